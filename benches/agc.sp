@@ -1,0 +1,102 @@
+* gx_agc block bench: wake-up after a long disable, loop phase margin and VTUNE range
+
+* supplies, enable and bias; the gain loop has its own supply for its current
+vdd vdd 0 {vdd}
+vdda vdda 0 {vdd}
+ven en 0 pulse(0 {vdd} 1u 1n 1n 1 2)
+venb enb 0 pulse({vdd} 0 1u 1n 1n 1 2)
+ibagc vdda iba 10u
+ibx vdd ibx 10u
+iby vdd iby 10u
+
+* VREF through 1 kOhm, with a 20 mV step once the loop has settled
+vref vref_src 0 pulse({vref} {vref+0.02} 4u 1n 1n 1 2)
+rref vref_src vref 1k
+
+xdut vdda 0 en enb vref vtune iba gx_agc
+
+* the two main attenuators on VTUNE, inputs at vcm through 1 kOhm
+vcm cm 0 {vcm}
+rxp cm xp 1k
+rxn cm xn 1k
+ryp cm yp 1k
+ryn cm yn 1k
+xattx vdd 0 en enb xp xn x2 x1 vtune ibx gx_atten
+xatty vdd 0 en enb yp yn y1 y2 vtune iby gx_atten
+
+* next stage on every attenuator output: two squarer gates and wiring
+vsq sq 0 1.0
+xgx1a sq x1 sq 0 sg13_hv_nmos w=1.6u l=4u ng=1 m=1
+xgx1b sq x1 sq 0 sg13_hv_nmos w=1.6u l=4u ng=1 m=1
+xgx2a sq x2 sq 0 sg13_hv_nmos w=1.6u l=4u ng=1 m=1
+xgx2b sq x2 sq 0 sg13_hv_nmos w=1.6u l=4u ng=1 m=1
+xgy1a sq y1 sq 0 sg13_hv_nmos w=1.6u l=4u ng=1 m=1
+xgy1b sq y1 sq 0 sg13_hv_nmos w=1.6u l=4u ng=1 m=1
+xgy2a sq y2 sq 0 sg13_hv_nmos w=1.6u l=4u ng=1 m=1
+xgy2b sq y2 sq 0 sg13_hv_nmos w=1.6u l=4u ng=1 m=1
+cwx1 x1 0 50f
+cwx2 x2 0 50f
+cwy1 y1 0 50f
+cwy2 y2 0 50f
+cwvt vtune 0 40f
+
+.control
+set num_threads=1
+save v(vtune) v(en) v(vdda) i(vdda) v(xdut.s1) v(xdut.s2) v(xattx.sp)
++ @n.xdut.xmpi2.nsg13_hv_pmos[vdss] @n.xdut.xmpr2.nsg13_hv_pmos[vdss]
++ @n.xdut.xmq11.nsg13_hv_nmos[vdss] @n.xdut.xmq22.nsg13_hv_nmos[vdss]
++ @n.xattx.xmt.nsg13_hv_nmos[vth]
+tran 1n 5.5u
+
+* settled state just before the VREF step
+let ind = vector(length(time))
+let iset = vecmax((time lt 3.95u)*ind)
+let vtfinal = v(vtune)[iset]
+echo "vtune_v = $&vtfinal"
+let idd = -1e6*i(vdda)[iset]
+echo "idd_ua = $&idd"
+
+* wake-up: last time VTUNE is outside 1 % of its final value, from the enable edge at 1 us
+let outside = abs(v(vtune) - vtfinal) gt 0.01*vtfinal
+let tlast = vecmax(outside*(time lt 3.95u)*time)
+let settle = 1e6*(tlast - 1u)
+echo "settle_us = $&settle"
+
+* working range of VTUNE: below the top, the ION and reference mirrors stay saturated;
+* above the bottom, the squarers with drains on VTUNE stay saturated and the main triode
+* keeps 0.19 V of overdrive at its far end, half the gate step at 1.1 V input
+let dsat1 = @n.xdut.xmpi2.nsg13_hv_pmos[vdss]
+let dsat2 = @n.xdut.xmpr2.nsg13_hv_pmos[vdss]
+let dsat3 = @n.xdut.xmq11.nsg13_hv_nmos[vdss]
+let dsat4 = @n.xdut.xmq22.nsg13_hv_nmos[vdss]
+let vthtri = @n.xattx.xmt.nsg13_hv_nmos[vth]
+let vtop = v(vdda)[iset] - abs(dsat1[iset])
+let vtop2 = v(vdda)[iset] - abs(dsat2[iset])
+let vhigh = 0.5*(vtop + vtop2 - abs(vtop - vtop2))
+let vlow1 = v(xdut.s1)[iset] + dsat3[iset]
+let vlow2 = v(xdut.s2)[iset] + dsat4[iset]
+let vlow3 = v(xattx.sp)[iset] + vthtri[iset] + 0.19
+let vlow12 = 0.5*(vlow1 + vlow2 + abs(vlow1 - vlow2))
+let vlow = 0.5*(vlow12 + vlow3 + abs(vlow12 - vlow3))
+let mhigh = vhigh - vtfinal
+let mlow = vtfinal - vlow
+let margin = 0.5*(mhigh + mlow - abs(mhigh - mlow))
+echo "vtune_low_v = $&vlow"
+echo "vtune_high_v = $&vhigh"
+echo "vtune_margin_v = $&margin"
+
+* phase margin of the loop, which is closed inside the cell: overshoot of VTUNE after the
+* 20 mV VREF step, converted to the phase margin of the equivalent second-order loop; a
+* response without overshoot is reported at the 0.01 % floor, 74.9 degrees
+let iend = length(time) - 1
+let vtend = v(vtune)[iend]
+let unit = (v(vtune) - vtfinal)/(vtend - vtfinal)
+let os = vecmax(unit*(time gt 4u)) - 1
+if os < 1e-4
+  let os = 1e-4
+end
+let zeta = -ln(os)/sqrt(pi*pi + ln(os)*ln(os))
+let pm = 180/pi*atan(2*zeta/sqrt(sqrt(1 + 4*zeta^4) - 2*zeta^2))
+echo "pm_deg = $&pm"
+.endc
+.end

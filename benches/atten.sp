@@ -1,0 +1,90 @@
+* gx_atten block bench: transfer, linearity, tail headroom and common-mode loop
+
+* supplies, enable and bias
+vdd vdd 0 {vdd}
+vddut vddut 0 {vdd}
+ven en 0 {vdd}
+venb enb 0 0
+ibatt vddut ib 10u
+ibagc vdd iba 10u
+
+* VTUNE as the gain loop sets it at this corner
+vref vref_src 0 {vref}
+rref vref_src vref 1k
+xagc vdd 0 en enb vref vtune iba gx_agc
+
+* differential input about vcm through 1 kOhm
+vcm cm 0 dc {vcm} ac 0
+vdiff vd 0 dc 0 ac 0
+ep inp_src cm vd 0 0.5
+en inn_src cm vd 0 -0.5
+rinp inp_src inp 1k
+rinn inn_src inn 1k
+
+xdut vddut 0 en enb inp inn outp outn vtune ib gx_atten
+
+* next stage: two squarer input gates and wiring per output
+vsq sq 0 1.0
+xgp1 sq outp sq 0 sg13_hv_nmos w=1.6u l=4u ng=1 m=1
+xgp2 sq outp sq 0 sg13_hv_nmos w=1.6u l=4u ng=1 m=1
+xgn1 sq outn sq 0 sg13_hv_nmos w=1.6u l=4u ng=1 m=1
+xgn2 sq outn sq 0 sg13_hv_nmos w=1.6u l=4u ng=1 m=1
+cwp outp 0 50f
+cwn outn 0 50f
+
+.control
+set num_threads=1
+
+* operating point at zero input
+op
+let cm0 = (v(outp)+v(outn))/2
+echo "cm_v = $&cm0"
+echo "vtune_v = $&v(vtune)"
+let idd = -1e6*i(vddut)
+echo "idd_ua = $&idd"
+
+* transfer over +-1.1 V, straight line by least squares
+save v(inp) v(inn) v(outp) v(outn) v(xdut.sp) v(xdut.sn) @n.xdut.xmtp.nsg13_hv_nmos[vdss] @n.xdut.xmtn.nsg13_hv_nmos[vdss]
+dc vdiff -1.1 1.1 0.01
+let xin = v(inp)-v(inn)
+let yout = v(outn)-v(outp)
+let xm = mean(xin)
+let ym = mean(yout)
+let slope = mean((xin-xm)*(yout-ym))/mean((xin-xm)*(xin-xm))
+let resid = yout - ym - slope*(xin-xm)
+let lin = 100*vecmax(abs(resid))/slope
+let headp = v(xdut.sp) - @n.xdut.xmtp.nsg13_hv_nmos[vdss]
+let headn = v(xdut.sn) - @n.xdut.xmtn.nsg13_hv_nmos[vdss]
+let headmin = vecmin(headp)
+let headmin2 = vecmin(headn)
+let tailmv = 500*(headmin + headmin2 - abs(headmin - headmin2))
+echo "gain = $&slope"
+echo "lin_pct = $&lin"
+echo "tail_mv = $&tailmv"
+
+* common-mode loop from its closed-loop response T = v(out cm)/v(input cm at the reference pin
+* of the amplifier): T = (1/beta) L/(1 + L) with 1/beta = T at low frequency, so L = T/(T0 - T)
+save all
+alter @vcm[acmag] = 1
+ac dec 40 10 2g
+let tcm = 0.5*(v(outp)+v(outn))/v(xdut.mp)
+let lcm = tcm/(tcm[0]*(1 + 1e-9) - tcm)
+let above = mag(lcm) gt 1
+let iu = vecmax(above*vector(length(lcm)))
+let lph = 180/pi*cph(lcm)
+let pm = 180 + lph[iu]
+let fu = 1e-6*frequency[iu]
+echo "cm_pm_deg = $&pm"
+echo "cm_fu_mhz = $&fu"
+
+* differential bandwidth with the next stage's gates as load
+alter @vcm[acmag] = 0
+alter @vdiff[acmag] = 1
+ac dec 40 10 2g
+let hd = mag(v(outn)-v(outp))
+let hlow = hd[0]
+let ibw = vecmax((hd gt 0.7071*hlow)*vector(length(hd)))
+let fbw = 1e-6*frequency[ibw]
+echo "bw_mhz = $&fbw"
+.endc
+.end
