@@ -105,3 +105,41 @@ Second review
      - Severity
      - Fix
      - Covered by
+   * - S1
+     - Mismatch in gx_agc spreads K by tens of percent, because the sensed current is a small
+       difference of large ones, and no row ran K under mismatch.
+     - blocks function (held for the plan)
+     - Our own row gain_mismatch holds func.gain over 30 fixed-seed samples at tt to mean +- 3 sigma
+       within 0.8 to 1.2. It confirmed the case: K spread from 0.47 to 1.47 on the first channel.
+       gx_agc drives its replica squarers' sources as well as their gates (four times the sensed
+       current); the remaining spread is listed as pending.
+     - func with 30 samples (own row gain_mismatch)
+   * - S2
+     - The main squarer's gate hung on R and the 2.5 uA diode T2, so offset-sized devices would put
+       its pole near 1.6 MHz and four devices' errors reached the output times 8.
+     - risks offset, bandwidth (held for the plan)
+     - R sits directly between G and the main gate. The replica's mirrored current is sourced into
+       the main gate and T2, equal to the replica with its gate and drain at G, sinks the same current
+       at G, so the attenuator drives the gate through R alone.
+     - sqcell (own row, abs(I(G)) under 10 nA), bw, offset
+   * - S3
+     - With plain rppd loads the attenuator outputs follow the bias current, falling to 1.43 V at
+       ff_hot and lower at ff, 125 C and 3.0 V, which starves the squarer sources.
+     - blocks linearity at the corners (held for the plan)
+     - Common-mode feedback in both attenuators and in gx_agc's replica holds the outputs at 2.00 V
+       (within 3 mV at the four corners).
+     - atten (own rows: common-mode margin, tail margin), func's smallest overdrive at every corner;
+       the ff, 125 C, 3.0 V crossing is next
+   * - S4
+     - The triode's overdrive must grow as mobility to the power -1.5, so VTUNE runs out of range
+       at ss_hot.
+     - blocks function at ss_hot (held for the plan)
+     - An rppd divider (0.35) ahead of each pair and of the replica shrinks the swing across the
+       triode. VTUNE spans 1.68 to 2.38 V over the corners.
+     - agc (own row vtune_margin, at least 0.1 V), func at every corner
+   * - S5
+     - gx_ybuf needs a local loop for its 200 Ohm, and that loop's stability was never checked.
+     - risks linearity, bandwidth (held for the plan: the first cut rang with 20 % overshoot)
+     - A compensation capacitor on the follower's high-impedance node and a level shift to the sink.
+     - ybuf (own rows: loop margin and output resistance, worst of Y at -FS, 0 and +FS, at every
+       corner); the same with the extracted core is next

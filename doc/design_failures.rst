@@ -1,0 +1,75 @@
+Design failures
+===============
+
+Each entry is a failure met while building the first channel, with its cause and the fix. Figures
+come from schematic simulations in ngspice with the PDK's models.
+
+The channel stayed disabled in every DC bench
+   The top level named its internal enable ``en`` beside the port ``EN``. SPICE names are not case
+   sensitive, so the level shifter's output drove its own input and the whole channel sat at 0.6 V
+   of enable. The internal nets are now ``en_hv`` and ``enb_hv``.
+
+The bias did not start in a DC analysis
+   gx_bias first had a start-up that fires once on the enable edge and then floats. A DC operating
+   point has no edge, so the all-off state was a valid solution and func read K = 0. A weak keeper
+   (MSUW, 0.5/50 um, gate on ENB) now holds the start-up node high whenever MREF carries no current.
+   It costs about 0.3 uA while enabled and nothing while disabled.
+
+The gate current of the squaring cell was 40 nA
+   T2 and the replica carry the same current only when their drains sit at the same voltage. With
+   the replica's mirror diode at 2.17 V and G at 2.0 V, the difference in drain voltage put 40 nA
+   into the attenuator output (sqcell bench, tt). The mirror diode was narrowed so that its drain
+   sits near G, the replica and T2 went to L = 8 um and one sixteenth of the squarer, and the gate
+   current is 5.5 nA at tt. The supply moves the diode's level, so the slow and fast corners still
+   show 10 to 17 nA.
+
+The triode resistor's conductance follows the X level
+   With its gate at VSS, the predistortion PMOS has an overdrive of MG - VT, so its resistance moves
+   by about 8 % over the X swing. That term does not cancel in the quarter-square sum. On the core
+   alone at tt, an ideal 16 kOhm resistor took the linearity error from 0.17 % FS (R shorted) to
+   0.04 %, while the PMOS of the same value gave 0.20 %. A gate that follows G at about 1.5 V below
+   it restored 0.04 %. At ss, -40 C the PMOS already helps (0.18 % to 0.10 %). A level-tracking
+   gate drive is the next step; the figures are in lin and lin_k0.
+
+The source buffer rang and its output resistance rose to 300 Ohm
+   The flipped voltage follower had no compensation, so its step response overshot by 20 % (about
+   35 degrees), and at Y = +FS the sink's gate was too low to keep the follower saturated. A 0.18 pF
+   cmim on the high-impedance node and a source follower between that node and the sink's gate
+   (so the node sits one Vgs higher) gave 8 to 25 Ohm and no overshoot at every corner (ybuf bench).
+
+The first channel had K = 1.58 /V
+   The plan assumed a squarer beta of 320 uA/V2. The predistortion raises the small-signal drive of
+   the main gate by 1 + R gm of the replica, and the sg13_hv device carries more current than the
+   square law at 0.5 V of overdrive, so the core's beta came out at about 700 uA/V2. The gain loop's
+   reference resistor RX was lengthened until func read 1.003 at tt.
+
+The wake bench took 9 CPU minutes at one corner
+   A 5 ns step limit over the 1 ms disable dominated the run. The step limit is now 10 us; the
+   waveform is still resolved near the edge, where the truncation-error control takes small steps.
+   Settling read 1.19 us against 1.13 us with the fine step.
+
+The attenuators' output common mode fell at ff_hot
+   Plain rppd loads carry the whole tail current, which follows the bias over the corners, so the
+   outputs dropped towards 1.4 V. The loads now return to a switched VDD node, common-mode feedback
+   supplies the rest of the tail from PMOS sources, and the reference is the input common mode. The
+   outputs sit at 2.00 V within 3 mV at every corner (atten bench).
+
+The attenuator left 0.34 % FS of error
+   With 40 uA tails the pair's source common mode moved with the square of the input and changed
+   the triode's overdrive. 60 uA tails with a small load current bound the swing on each side and
+   gave 0.03 to 0.17 % FS over the corners, at the price of 143 uA per attenuator.
+
+The gain loop's level shifters oscillated near 125 MHz
+   Their inner loop had no compensation. 0.3 pF on the high-impedance node fixed it.
+
+The op-amp's sink gave 140 uA at ss_cold
+   Channel-length modulation at 0.65 V out took the sink below 150 uA with L = 1 um. A 28 times
+   copy at L = 2 um gives 157 uA.
+
+gx_isub held IOP at 1.35 V at ss_cold
+   4 kOhm of degeneration left too little headroom for the squarer drains. 2 kOhm with W/L = 42
+   gives 1.59 V at 115 uA.
+
+The level shifter came up with OUT high when VDDD was absent
+   Node q coupled up through the cross-coupled PMOS gate while VDD ramped. Small gate capacitors on
+   q (to VSS) and qb (to VDD) set the power-up state.
