@@ -7,8 +7,9 @@ Vens ens 0 {vddd}
 
 .control
 set num_threads=1
-noise v(out) vxd lin 1 10k 10k
+noise v(out) vxd lin 1 10k 10k 1
 setplot noise1
+print all > noise_parts.txt
 let x_nv = inoise_spectrum * 1e9
 echo "x_nv = $&x_nv"
 .endc

@@ -4,7 +4,7 @@ import os
 import numpy as np
 import pytest
 
-from measure import gain, linearity, loopgain, margin, settle, thd
+from measure import gain, linearity, loopgain, margin, noise_share, settle, thd
 from measure.data import MeasurementError, read_table
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -223,3 +223,21 @@ def test_margins_refuse_a_loop_below_unity():
     frequency = np.logspace(2, 9, 101)
     with pytest.raises(MeasurementError):
         loopgain.margins(frequency, _two_pole_loop(0.5, 1e4, 1e7, frequency))
+
+
+# noise shares
+
+def test_noise_shares_count_each_device_once():
+    values = noise_share.read_contributions(os.path.join(CASES, "noise_parts.txt"))
+    shares = noise_share.shares_pct(values)
+    assert shares["xattx"] == pytest.approx(36.0)
+    assert shares["xout"] == pytest.approx(36.0)
+    assert shares["xcore"] == pytest.approx(16.0)
+    assert shares["bench"] == pytest.approx(4.0)
+
+
+def test_noise_shares_need_the_total(tmp_path):
+    path = tmp_path / "parts.txt"
+    path.write_text("onoise_rxp = 1e-6\n")
+    with pytest.raises(MeasurementError):
+        noise_share.read_contributions(str(path))
