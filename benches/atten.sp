@@ -23,14 +23,18 @@ rinn inn_src inn 1k
 
 xdut vddut 0 en enb inp inn outp outn vtune ib gx_atten
 
-* next stage: two squarer input gates and wiring per output
-vsq sq 0 1.0
-xgp1 sq outp sq 0 sg13_hv_nmos w=1.6u l=4u ng=1 m=1
-xgp2 sq outp sq 0 sg13_hv_nmos w=1.6u l=4u ng=1 m=1
-xgn1 sq outn sq 0 sg13_hv_nmos w=1.6u l=4u ng=1 m=1
-xgn2 sq outn sq 0 sg13_hv_nmos w=1.6u l=4u ng=1 m=1
-cwp outp 0 50f
-cwn outn 0 50f
+* next stage: the core, as the X attenuator sees it, with Y at its idle level and the drains into gx_isub
+.include netlist/gx_core.spice
+vyidle yidle 0 2.0
+ryidle1 yidle y1 32k
+ryidle2 yidle y2 32k
+ibc1 vdd ibc1 10u
+ibc2 vdd ibc2 10u
+xcore vdd 0 en enb outn outp y1 y2 iop ion ibc1 ibc2 gx_core
+xsub vdd 0 en enb iop ion sum gx_isub
+vsum sum 0 {vref}
+cwp outp 0 20f
+cwn outn 0 20f
 
 .control
 set num_threads=1
@@ -77,7 +81,7 @@ let fu = 1e-6*frequency[iu]
 echo "cm_pm_deg = $&pm"
 echo "cm_fu_mhz = $&fu"
 
-* differential bandwidth with the next stage's gates as load
+* differential bandwidth with the core as load
 alter @vcm[acmag] = 0
 alter @vdiff[acmag] = 1
 ac dec 40 10 2g
