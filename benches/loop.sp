@@ -1,44 +1,22 @@
 * goomix loop: transimpedance loop gain, opened at the op-amp output by Tian's method
-* The channel is written out here with gx_out's parts as separate instances, so the loop can be cut
-* between the op-amp output (outa) and the node that drives Rf, Cf and the load (out).
-.include netlist/goomix.spice
-
+* The loop is cut between the op-amp output (outa) and the node that drives Rf, Cf and the load (out).
+.include benches/channel_open.inc
 Vdd vdd 0 {vdd}
-Vddd vddd 0 {vddd}
-Vref vref 0 {vref}
+Vdd_ls vdd vdd_ls 0
+Vdd_bias vdd vdd_bias 0
+Vdd_agc vdd vdd_agc 0
+Vdd_attx vdd vdd_attx 0
+Vdd_atty vdd vdd_atty 0
+Vdd_core vdd vdd_core 0
+Vdd_isub vdd vdd_isub 0
+Vdd_ota vdd vdd_ota 0
 Vxd xd 0 1
 Vyd yd 0 0
 Vens ens 0 {vddd}
-Bxp xps 0 V={vcm}+v(xd)/2
-Bxn xns 0 V={vcm}-v(xd)/2
-Byp yps 0 V={vcm}+v(yd)/2
-Byn yns 0 V={vcm}-v(yd)/2
-Rxp xps xp 1k
-Rxn xns xn 1k
-Ryp yps yp 1k
-Ryn yns yn 1k
-Ren ens enp 1k
 
-* front of the channel
-Xls vddd vdd 0 enp en enb gx_lvlsh
-Xbias vdd 0 en enb ibx iby ibc1 ibc2 ibo iba gx_bias
-Xagc vdd 0 en enb vref vtune iba gx_agc
-Xattx vdd 0 en enb xp xn x2 x1 vtune ibx gx_atten
-Xatty vdd 0 en enb yp yn y1 y2 vtune iby gx_atten
-Xcore vdd 0 en enb x1 x2 y1 y2 iop ion ibc1 ibc2 gx_core
-
-* gx_out, opened
-Xsub vdd 0 en enb iop ion sum gx_isub
-Xamp vdd 0 en enb vref sum outa ibo gx_ota
-XRf out sum 0 rppd w=1e-6 l=192e-6 b=0 m=1
-XCf out sum cap_cmim w=11.5e-6 l=11.5e-6 m=1
-Xcw_sum sum 0 cparasitic c=15f
-Xcw_out out 0 cparasitic c=30f
+* the cut
 Vi out outa dc 0 ac 0
 Ii 0 out dc 0 ac 0
-
-Rload out vref 10k
-Cload out 0 2p
 
 .control
 set num_threads=1

@@ -1,0 +1,43 @@
+* goomix channel written out block by block, for benches that reach inside gx_out or meter each block
+* The including deck connects the op-amp output (outa) to OUT and feeds each block's supply node
+* (vdd_ls, vdd_bias, vdd_agc, vdd_attx, vdd_atty, vdd_core, vdd_isub, vdd_ota) from vdd.
+
+.include netlist/goomix.spice
+
+Vddd vddd 0 {vddd}
+Vref vref 0 {vref}
+Bxp xps 0 V={vcm}+v(xd)/2
+Bxn xns 0 V={vcm}-v(xd)/2
+Byp yps 0 V={vcm}+v(yd)/2
+Byn yns 0 V={vcm}-v(yd)/2
+Rxp xps xp 1k
+Rxn xns xn 1k
+Ryp yps yp 1k
+Ryn yns yn 1k
+Ren ens enp 1k
+
+* front of the channel, as in goomix
+Xls vddd vdd_ls 0 enp en enb gx_lvlsh
+Xbias vdd_bias 0 en enb ibx iby ibc1 ibc2 ibo iba gx_bias
+Xagc vdd_agc 0 en enb vref vtune iba gx_agc
+Xattx vdd_attx 0 en enb xp xn x2 x1 vtune ibx gx_atten
+Xatty vdd_atty 0 en enb yp yn y1 y2 vtune iby gx_atten
+Xcore vdd_core 0 en enb x1 x2 y1 y2 iop ion ibc1 ibc2 gx_core
+Xcw_vtune vtune 0 cparasitic c=40f
+Xcw_x1 x1 0 cparasitic c=20f
+Xcw_x2 x2 0 cparasitic c=20f
+Xcw_y1 y1 0 cparasitic c=20f
+Xcw_y2 y2 0 cparasitic c=20f
+Xcw_iop iop 0 cparasitic c=25f
+Xcw_ion ion 0 cparasitic c=25f
+
+* gx_out's parts
+Xsub vdd_isub 0 en enb iop ion sum gx_isub
+Xamp vdd_ota 0 en enb vref sum outa ibo gx_ota
+XRf out sum 0 rppd w=1e-6 l=192e-6 b=0 m=1
+XCf out sum cap_cmim w=11.5e-6 l=11.5e-6 m=1
+Xcw_sum sum 0 cparasitic c=15f
+Xcw_out out 0 cparasitic c=30f
+
+Rload out vref 10k
+Cload out 0 2p
