@@ -1,19 +1,23 @@
 * gx_agc block bench: wake-up after a long disable, loop phase margin and VTUNE range
 
-* supplies, enable and bias; the gain loop has its own supply for its current
+* supplies, enable and bias; the gain loop has its own supply for its current. The transient starts
+* disabled from the pulses, while the ac analysis at the end takes the enabled dc values.
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdd}
-ven en 0 pulse(0 {vdd} 1u 1n 1n 1 2)
-venb enb 0 pulse({vdd} 0 1u 1n 1n 1 2)
+ven en 0 dc {vdd} pulse(0 {vdd} 1u 1n 1n 1 2)
+venb enb 0 dc 0 pulse({vdd} 0 1u 1n 1n 1 2)
 ibagc vdda iba 10u
 ibx vdd ibx 10u
 iby vdd iby 10u
 
-* VREF through 1 kOhm, with a 20 mV step once the loop has settled
-vref vref_src 0 pulse({vref} {vref+0.02} 4u 1n 1n 1 2)
+* VREF through 1 kOhm, with a 20 mV step once the loop has settled, and the ac drive of the inner loops
+vref vref_src 0 dc {vref} ac 1 pulse({vref} {vref+0.02} 4u 1n 1n 1 2)
 rref vref_src vref 1k
 
 xdut vdda 0 en enb vref vtune iba gx_agc
+
+* ac test current into the level shift's low-impedance node S1, off in the transient
+iinj xdut.s1 0 dc 0 ac 0
 
 * the two main attenuators on VTUNE, inputs at vcm through 1 kOhm
 vcm cm 0 {vcm}
@@ -98,5 +102,34 @@ end
 let zeta = -ln(os)/sqrt(pi*pi + ln(os)*ln(os))
 let pm = 180/pi*atan(2*zeta/sqrt(sqrt(1 + 4*zeta^4) - 2*zeta^2))
 echo "pm_deg = $&pm"
+
+* inner loops, each from a closed-loop response in which the loop gain L appears as
+* T = T0 L/(1 + L), so L = T/(T0 - T), as in the attenuator bench. The replica's common-mode
+* loop holds its gate midpoint MG to VREF, so T = v(mg)/v(vref). The level shift loop returns a
+* current injected at S1 through M2A, whose gate BA carries T up to the constant gm of M2A.
+save all
+ac dec 40 10 2g
+let tcm = v(xdut.mg)/v(vref)
+let lcm = tcm/(tcm[0]*(1 + 1e-9) - tcm)
+let above = mag(lcm) gt 1
+let iu = vecmax(above*vector(length(lcm)))
+let lph = 180/pi*cph(lcm)
+let cmpm = 180 + lph[iu]
+let cmfu = 1e-6*frequency[iu]
+echo "cm_pm_deg = $&cmpm"
+echo "cm_fu_mhz = $&cmfu"
+
+alter @vref[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 40 10 2g
+let tsh = v(xdut.ba)
+let lsh = tsh/(tsh[0]*(1 + 1e-9) - tsh)
+let above = mag(lsh) gt 1
+let iu = vecmax(above*vector(length(lsh)))
+let lph = 180/pi*cph(lsh)
+let shpm = 180 + lph[iu]
+let shfu = 1e-6*frequency[iu]
+echo "shift_pm_deg = $&shpm"
+echo "shift_fu_mhz = $&shfu"
 .endc
 .end
