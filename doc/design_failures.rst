@@ -73,3 +73,27 @@ gx_isub held IOP at 1.35 V at ss_cold
 The level shifter came up with OUT high when VDDD was absent
    Node q coupled up through the cross-coupled PMOS gate while VDD ramped. Small gate capacitors on
    q (to VSS) and qb (to VDD) set the power-up state.
+
+K spread from 0.47 to 1.47 under mismatch
+   gx_agc's replica attenuator turned its input into a signal current of about 1 uA beside 15 uA
+   tails and 13 uA common-mode sources, so a 1 % current mismatch moved its output by about 10 %.
+   Runs of func with mismatch left on in one group of devices at a time (30 samples at tt) gave a
+   K sigma of 0.19 from the replica's tails and 0.20 from its common-mode sources, against 0.30 in
+   all. The replica's triode now has the main triode's size, one PMOS feeds both outputs through
+   resistors, the tails, squarers, followers and mirrors are larger, and the gate step is 0.5 V.
+   K now has a sigma of 4.6 % (gain_mismatch, schematic).
+
+A wider replica pair broke the gain tracking
+   A replica pair at the main pair's W/L but a quarter of its current left the replica's sources
+   0.15 V above the main ones, so VTUNE no longer meant the same gain in both and K read 1.57. The
+   replica pair now runs at the main pair's current density (9/4 um).
+
+The replica's common-mode loop had 26 degrees of margin
+   It was never measured in the first cut. A zero (30 kOhm in series with the compensation
+   capacitor) and less degeneration in its amplifier give 80 degrees or more (agc bench).
+
+The attenuator bench hid the real load
+   The first attenuator bench loaded each output with two NMOS gates and 50 fF and read a 60 MHz
+   pole. A G pin of gx_sqcell presents about 0.35 pF (sqcell input admittance at 1 MHz, ss_hot),
+   mostly the main squarer's gate behind R, and with the core as load the pole is 6.7 MHz at tt and
+   6.0 MHz at ss_hot. The bench now uses the core, and the row stays pending.

@@ -53,8 +53,9 @@ First review
    * - R6
      - Mirrors and squarers sized for offset alone put their poles at 1.2 to 5 MHz.
      - risks offset, bandwidth
-     - One rppd-degenerated mirror in each path, matched drain voltages, areas stated with currents.
-     - offset (30 samples), bw at ss_hot; extracted core next
+     - One rppd-degenerated mirror in each path, areas stated with currents. The IOP path needs a
+       second, NMOS, mirror to turn its current round; the ION path has one.
+     - offset (30 samples, still over its limit and pending), bw at ss_hot; extracted core next
    * - R7
      - A gain-tracking loop that starts from its off state can break the 3 us wake-up.
      - risks wakeup
@@ -110,9 +111,13 @@ Second review
        difference of large ones, and no row ran K under mismatch.
      - blocks function (held for the plan)
      - Our own row gain_mismatch holds func.gain over 30 fixed-seed samples at tt to mean +- 3 sigma
-       within 0.8 to 1.2. It confirmed the case: K spread from 0.47 to 1.47 on the first channel.
-       gx_agc drives its replica squarers' sources as well as their gates (four times the sensed
-       current); the remaining spread is listed as pending.
+       within 0.8 to 1.2. On the first channel it confirmed the case: K spread from 0.47 to 1.47
+       (func, 30 samples, schematic). Runs with mismatch in one group of devices at a time showed
+       the replica attenuator's tails and common-mode sources as the cause, because its signal
+       current was a fifteenth of its tail. The replica now has the main triode's size, one
+       common-mode source split by resistors, and larger squarers, followers and mirrors, and its
+       squarers have their sources driven as well as their gates. K is now 1.01 with a sigma of 4.6 %
+       (same run after the change).
      - func with 30 samples (own row gain_mismatch)
    * - S2
      - The main squarer's gate hung on R and the 2.5 uA diode T2, so offset-sized devices would put

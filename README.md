@@ -43,7 +43,66 @@ mobility degradation cancels to first order.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one whole sign-off run, `signoff run signoff/goomix.toml`, of the commit that
+carries this table, at the four corners of the limits file (tt, ss_cold, ss_hot, ff_hot) and with 30
+fixed-seed mismatch samples where a row asks for them. All are schematic figures: the leaf cells are
+netlisted from xschem and the levels above carry estimated wire loads. The core is not drawn yet, so rows
+that the specification judges on extracted transistors are held to the schematic until then. Rows marked
+"own" are our block rows, not the specification's. The table is printed by `tools/results_table.py` from
+that run's `build/signoff/goomix/spec/values.csv`.
+
+| row | figure | limit | at tt | worst (where) | status | from |
+|---|---|---|---|---|---|---|
+| function_tt | func.gain | >= 0.9 and <= 1.1 1/V | 0.9998 | 0.9998 (tt) | met | schematic |
+| function | func.gain | >= 0.8 and <= 1.2 1/V | 0.9998 | 1.141 (ff_hot) | met | schematic |
+| linearity | lin.err_pct | <= 1 % FS | 0.4471 | 0.7726 (ss_hot) | met | schematic |
+| linearity_k0 | lin_k0.err_pct | printed only % FS | 0.2001 | 0.2273 (ss_hot) | stretch, gates nothing | schematic |
+| thd | thd.thd_pct | <= 0.5 % | 0.1415 | 0.3192 (ss_hot) | met | schematic |
+| thd_typical | thd.thd_pct | <= 0.25 % | 0.1415 | 0.1415 (tt) | stretch, gates nothing | schematic |
+| bandwidth_x | bw.x_mhz | >= 5 MHz | 6.088 | 5.231 (ss_hot) | met | schematic |
+| bandwidth_y | bw.y_mhz | >= 5 MHz | 11.96 | 8.829 (ss_hot) | met | schematic |
+| wakeup | wake.settle_us | <= 3 us | 1.22 | 2.136 (ss_hot) | met | schematic |
+| offset | offset.vos_mv | >= -50 and <= 50 mV | -68.05, 53.41 | -68.05 (tt, 3sigma of 30 samples) | pending | schematic |
+| supply_on | supply.idd_on_ma | <= 1.2 mA | 1.143 | 1.143 (tt) | met | schematic |
+| supply_off | supply.idd_off_ua | <= 2 uA |  | 0.03657 (ff_hot) | met | schematic |
+| noise_x | noise.x_nv | <= 200 nV/rtHz | 2484 | 3116 (ss_hot) | stretch, gates nothing | schematic |
+| model_linearity | model.lin_gap_pct | <= 0.2 | | | pending, not built | |
+| stability_phase | loop.pm_deg | >= 60 deg | 67.09 | 62.73 (ff_hot) | met | schematic |
+| stability_gain | loop.gm_db | >= 10 dB | 20.92 | 20.2 (ss_cold) | met | schematic |
+| startup | bias_start.iref_ua | >= 2 uA | 10.08 | 7.739 (ss_cold) | met | schematic |
+| logic_bench | logic_sim.failures | <= 0 | | | pending, not built | |
+| logic_reset | logic_sim.unknown_outputs | <= 0 | | | pending, not built | |
+| logic_setup | logic_flow.setup_slack_ns | >= 0 | | | pending, not built | |
+| logic_hold | logic_flow.hold_slack_ns | >= 0 | | | pending, not built | |
+| logic_route | logic_flow.route_violations | <= 0 | | | pending, not built | |
+| gain_mismatch (own) | func.gain | >= 0.8 and <= 1.2  | 0.8707, 1.148 | 1.148 (tt, 3sigma of 30 samples) | met | schematic |
+| squarer_overdrive (own) | func.vov_min_v | >= 0.2 V | 0.3044 | 0.2437 (ss_cold) | met | schematic |
+| level_shift_delay (own) | bias.lvl_delay_ns | <= 10 ns | 1.891 | 3.051 (ss_cold) | met | schematic |
+| attenuator_linearity (own) | atten.lin_pct | <= 0.2 % FS | 0.03992 | 0.1424 (ss_cold) | met | schematic |
+| attenuator_tail (own) | atten.tail_mv | >= 50 mV | 251.6 | 188 (ss_hot) | met | schematic |
+| attenuator_pole (own) | atten.bw_mhz | >= 30 MHz | 6.695 | 5.966 (ss_hot) | pending | schematic |
+| attenuator_cm_stability (own) | atten.cm_pm_deg | >= 60 deg | 65.78 | 61.01 (ss_cold) | met | schematic |
+| gain_loop_stability (own) | agc.pm_deg | >= 60 deg | 74.92 | 74.92 (tt) | met | schematic |
+| gain_loop_settling (own) | agc.settle_us | <= 0.5 us | 0.4884 | 1.515 (ss_hot) | pending | schematic |
+| vtune_margin (own) | agc.vtune_margin_v | >= 0.1 V | 0.2705 | 0.1272 (ss_cold) | met | schematic |
+| squarer_gate_current (own) | sqcell.ig_na | <= 10 nA | 5.515 | 16.86 (ss_cold) | pending | schematic |
+| source_buffer_resistance (own) | ybuf.rout_ohm | <= 200 Ohm | 17.63 | 25.52 (ff_hot) | met | schematic |
+| source_buffer_stability (own) | ybuf.pm_deg | >= 60 deg | 64.79 | 62.48 (ff_hot) | met | schematic |
+| output_sink (own) | ota.sink_ua | >= 150 uA | 277.7 | 156.6 (ss_cold) | met | schematic |
+| transimpedance_bandwidth (own) | ota.tz_mhz | >= 10 MHz | 14.49 | 11.36 (ss_hot) | met | schematic |
+| disabled_vref_current (own) | supply.vref_off_na | <= 100 nA | 0.07419 | 6.674 (ff_hot) | met | schematic |
+| disabled_input_current (own) | supply.in_off_na | <= 100 nA | 0.00429 | 0.09173 (ff_hot) | met | schematic |
+| replica_cm_stability (own) | agc.cm_pm_deg | >= 60 deg | 82.03 | 79.8 (ss_cold) | met | schematic |
+| level_shift_stability (own) | agc.shift_pm_deg | >= 60 deg | 64.82 | 62.19 (ff_hot) | met | schematic |
+
+The predistortion does not pay at the typical corner yet. With the triode resistor shorted (lin_k0) the
+channel's linearity error is 0.20 % FS at tt against 0.45 % FS with it. Part of that is the gain: with R
+shorted K falls to about 0.63 (the slope of the lin_k0 sweeps), so the output swings less. On the core alone, the triode's gate at VSS was
+seen to make its resistance follow the X level, which undoes most of the correction; the runs are in
+`doc/design_failures.rst`. The block currents at tt
+come from the `blocks` bench: gx_bias 81.5 uA (60 uA of it delivered), gx_agc 97 uA, each gx_atten 134.5 uA,
+gx_core 76 uA besides the squarer currents, gx_isub 309 uA (the squarers' 160 uA included) and gx_ota 310 uA.
+
 
 ## Sign-off
 
