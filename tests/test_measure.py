@@ -241,3 +241,45 @@ def test_noise_shares_need_the_total(tmp_path):
     path.write_text("onoise_rxp = 1e-6\n")
     with pytest.raises(MeasurementError):
         noise_share.read_contributions(str(path))
+
+
+# worst over several runs, in both orders
+
+def _write_loop(path, loop, frequency):
+    with open(path, "w") as handle:
+        handle.write("frequency t_re t_im\n")
+        for f, t in zip(frequency, loop):
+            handle.write(f"{f:.9e} {t.real:.9e} {t.imag:.9e}\n")
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_loop_margin_reports_the_worse_loop_in_either_order(tmp_path, monkeypatch, capsys, order):
+    frequency = np.logspace(2, 10, 2001)
+    good = _two_pole_loop(1000, 1e4, 1e8, frequency) / (1 + 1j * frequency / 1e9)
+    poor = _two_pole_loop(1000, 1e4, 1e7, frequency) / (1 + 1j * frequency / 1e9)
+    _write_loop(tmp_path / f"loop_{order[0]}.txt", good, frequency)
+    _write_loop(tmp_path / f"loop_{order[1]}.txt", poor, frequency)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr("sys.argv", ["loopgain", "loop"])
+    loopgain._run()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["pm_deg"]) == pytest.approx(loopgain.margins(frequency, poor)[0], abs=1e-3)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_step_margin_reports_the_worse_step_in_either_order(tmp_path, monkeypatch, capsys, order):
+    time = np.linspace(0, 1e-6, 2001)
+    edge = 0.2e-6
+    ringing = np.where(time < edge, 0.0, 1.0 - np.exp(-(time - edge) / 40e-9) * np.cos((time - edge) / 15e-9))
+    smooth = np.where(time < edge, 0.0, 1.0 - np.exp(-(time - edge) / 40e-9))
+    for name, response in ((order[0], ringing), (order[1], smooth)):
+        with open(tmp_path / f"step_{name}.txt", "w") as handle:
+            handle.write("time vstep\n")
+            handle.writelines(f"{t:.9e} {0.7 + 0.01 * v:.9e}\n" for t, v in zip(time, response))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr("sys.argv", ["margin", "step", str(edge), "pm_deg"])
+    margin._run()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    overshoot = margin.overshoot_of_step(time, 0.7 + 0.01 * ringing, edge)
+    assert float(printed["pm_deg"]) == pytest.approx(margin.phase_margin_deg(margin.damping_from_overshoot(overshoot)), abs=1e-3)
+    assert float(printed["pm_deg"]) < 70

@@ -4,19 +4,11 @@ import csv
 import os
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
+from results_table import limit_text, specification
+
 CONFIG = "signoff/goomix.toml"
-
-
-def rows_by_name():
-    rows = {}
-    for path in (CONFIG, "signoff/goomix.limits.toml"):
-        with open(path, "rb") as handle:
-            for row in tomllib.load(handle).get("spec", []):
-                rows[row["name"]] = row
-    return rows
 
 
 def simulate(bench):
@@ -29,17 +21,8 @@ def simulate(bench):
     return bench, values or None, result.stdout + result.stderr
 
 
-def limit_text(row):
-    parts = []
-    if "min" in row:
-        parts.append(f">= {row['min']}")
-    if "max" in row:
-        parts.append(f"<= {row['max']}")
-    return " and ".join(parts) or "none"
-
-
 def main(benches):
-    rows = rows_by_name()
+    rows = {row["name"]: row for row in specification()}
     failed = False
     print("| row | figure | limit | value at tt | unit |")
     print("|---|---|---|---|---|")
