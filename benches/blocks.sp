@@ -1,14 +1,5 @@
 * goomix blocks: each block's VDD current at idle, inputs at zero, from a transient
 .include benches/channel_open.inc
-Vdd vdd 0 {vdd}
-Vdd_ls vdd vdd_ls 0
-Vdd_bias vdd vdd_bias 0
-Vdd_agc vdd vdd_agc 0
-Vdd_attx vdd vdd_attx 0
-Vdd_atty vdd vdd_atty 0
-Vdd_core vdd vdd_core 0
-Vdd_isub vdd vdd_isub 0
-Vdd_ota vdd vdd_ota 0
 Vxd xd 0 0
 Vyd yd 0 0
 Vens ens 0 {vddd}

@@ -1,10 +1,22 @@
 * goomix channel written out block by block, for benches that reach inside gx_out or meter each block
-* The including deck connects the op-amp output (outa) to OUT and feeds each block's supply node
-* (vdd_ls, vdd_bias, vdd_agc, vdd_attx, vdd_atty, vdd_core, vdd_isub, vdd_ota) from vdd.
+* The including deck connects the op-amp output (outa) to OUT. Each block's supply comes from vdd
+* through its own 0 V source, so a deck can read the block's current as i(vdd_<block>).
 
 .include netlist/goomix.spice
 
+Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
+
+* one supply meter for each block
+Vdd_ls vdd vdd_ls 0
+Vdd_bias vdd vdd_bias 0
+Vdd_agc vdd vdd_agc 0
+Vdd_attx vdd vdd_attx 0
+Vdd_atty vdd vdd_atty 0
+Vdd_core vdd vdd_core 0
+Vdd_isub vdd vdd_isub 0
+Vdd_ota vdd vdd_ota 0
+
 Vref vref 0 {vref}
 Bxp xps 0 V={vcm}+v(xd)/2
 Bxn xns 0 V={vcm}-v(xd)/2

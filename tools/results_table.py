@@ -59,7 +59,7 @@ def main():
             continue
         unit = found[0][2]
         at_tt = ", ".join(f"{value:.4g}" for where, value, _, _ in found if where.startswith("tt"))
-        where, value, _, netlist = worst(row, [(where, value, unit, netlist) for where, value, unit, netlist in found])
+        where, value, _, netlist = worst(row, found)
         if row.get("stretch"):
             status = "stretch, gates nothing"
         elif name in pending:
