@@ -1,4 +1,5 @@
-* gx_agc block bench: wake-up after a long disable, loop phase margin and VTUNE range
+* gx_agc block bench: wake-up after a long disable, VTUNE range and the inner loops' margins
+* (the gain-tracking loop's own margins come from the command bench agc_loop)
 
 * supplies, enable and bias; the gain loop has its own supply for its current. The transient starts
 * disabled from the pulses, while the ac analysis at the end takes the enabled dc values.
@@ -10,8 +11,8 @@ ibagc vdda iba 10u
 ibx vdd ibx 10u
 iby vdd iby 10u
 
-* VREF through 1 kOhm, with a 20 mV step once the loop has settled, and the ac drive of the inner loops
-vref vref_src 0 dc {vref} ac 1 pulse({vref} {vref+0.02} 4u 1n 1n 1 2)
+* VREF through 1 kOhm, with the ac drive of the replica's common-mode loop
+vref vref_src 0 dc {vref} ac 1
 rref vref_src vref 1k
 
 xdut vdda 0 en enb vref vtune iba gx_agc
@@ -19,30 +20,7 @@ xdut vdda 0 en enb vref vtune iba gx_agc
 * ac test current into the level shift's low-impedance node S1, off in the transient
 iinj xdut.s1 0 dc 0 ac 0
 
-* the two main attenuators on VTUNE, inputs at vcm through 1 kOhm
-vcm cm 0 {vcm}
-rxp cm xp 1k
-rxn cm xn 1k
-ryp cm yp 1k
-ryn cm yn 1k
-xattx vdd 0 en enb xp xn x2 x1 vtune ibx gx_atten
-xatty vdd 0 en enb yp yn y1 y2 vtune iby gx_atten
-
-* next stage on every attenuator output: two squarer gates and wiring
-vsq sq 0 1.0
-xgx1a sq x1 sq 0 sg13_hv_nmos w=1.6u l=4u ng=1 m=1
-xgx1b sq x1 sq 0 sg13_hv_nmos w=1.6u l=4u ng=1 m=1
-xgx2a sq x2 sq 0 sg13_hv_nmos w=1.6u l=4u ng=1 m=1
-xgx2b sq x2 sq 0 sg13_hv_nmos w=1.6u l=4u ng=1 m=1
-xgy1a sq y1 sq 0 sg13_hv_nmos w=1.6u l=4u ng=1 m=1
-xgy1b sq y1 sq 0 sg13_hv_nmos w=1.6u l=4u ng=1 m=1
-xgy2a sq y2 sq 0 sg13_hv_nmos w=1.6u l=4u ng=1 m=1
-xgy2b sq y2 sq 0 sg13_hv_nmos w=1.6u l=4u ng=1 m=1
-cwx1 x1 0 50f
-cwx2 x2 0 50f
-cwy1 y1 0 50f
-cwy2 y2 0 50f
-cwvt vtune 0 40f
+.include benches/vtune_load.inc
 
 .control
 set num_threads=1
@@ -50,9 +28,9 @@ save v(vtune) v(en) v(vdda) i(vdda) v(xdut.s1) v(xdut.s2) v(xattx.sp)
 + @n.xdut.xmpi2.nsg13_hv_pmos[vdss] @n.xdut.xmpr2.nsg13_hv_pmos[vdss]
 + @n.xdut.xmq11.nsg13_hv_nmos[vdss] @n.xdut.xmq22.nsg13_hv_nmos[vdss]
 + @n.xattx.xmt.nsg13_hv_nmos[vth]
-tran 1n 5.5u
+tran 1n 4u
 
-* settled state just before the VREF step
+* settled state at the end of the transient
 let ind = vector(length(time))
 let iset = vecmax((time lt 3.95u)*ind)
 let vtfinal = v(vtune)[iset]
@@ -88,20 +66,6 @@ let margin = 0.5*(mhigh + mlow - abs(mhigh - mlow))
 echo "vtune_low_v = $&vlow"
 echo "vtune_high_v = $&vhigh"
 echo "vtune_margin_v = $&margin"
-
-* phase margin of the loop, which is closed inside the cell: overshoot of VTUNE after the
-* 20 mV VREF step, converted to the phase margin of the equivalent second-order loop; a
-* response without overshoot is reported at the 0.01 % floor, 74.9 degrees
-let iend = length(time) - 1
-let vtend = v(vtune)[iend]
-let unit = (v(vtune) - vtfinal)/(vtend - vtfinal)
-let os = vecmax(unit*(time gt 4u)) - 1
-if os < 1e-4
-  let os = 1e-4
-end
-let zeta = -ln(os)/sqrt(pi*pi + ln(os)*ln(os))
-let pm = 180/pi*atan(2*zeta/sqrt(sqrt(1 + 4*zeta^4) - 2*zeta^2))
-echo "pm_deg = $&pm"
 
 * inner loops, each from a closed-loop response in which the loop gain L appears as
 * T = T0 L/(1 + L), so L = T/(T0 - T), as in the attenuator bench. The replica's common-mode

@@ -1,4 +1,5 @@
-* gx_ybuf block bench: output resistance and loop margin at Y = -FS, 0 and +FS, loaded by two squarers
+* gx_ybuf block bench: output resistance at Y = -FS, 0 and +FS, loaded by two squarers and gx_isub
+* (its loop margins come from the command bench ybuf_loop)
 .param ylevel=2.0
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
@@ -6,7 +7,7 @@ Venb enb 0 0
 Vsum sum 0 {vref}
 Ib vdd ib 10u
 
-Vy ys 0 dc {ylevel} pulse({ylevel} {ylevel+0.01} 200n 1n 1n 2u 4u)
+Vy ys 0 {ylevel}
 Ry ys y 1k
 Xdut vdd 0 en enb y s ib gx_ybuf
 Itest 0 s dc 0 ac 1
@@ -22,31 +23,20 @@ Xsub vdd 0 en enb iop ion sum gx_isub
 
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
 alterparam ylevel = 1.875
 reset
 ac lin 1 100k 100k
 let rout_neg = abs(v(s))
-tran 1n 1u 0 1n
-let vstep = v(s)
-wrdata ybuf_step_neg.txt vstep
 
 alterparam ylevel = 2.0
 reset
 ac lin 1 100k 100k
 let rout_mid = abs(v(s))
-tran 1n 1u 0 1n
-let vstep = v(s)
-wrdata ybuf_step_mid.txt vstep
 
 alterparam ylevel = 2.125
 reset
 ac lin 1 100k 100k
 let rout_pos = abs(v(s))
-tran 1n 1u 0 1n
-let vstep = v(s)
-wrdata ybuf_step_pos.txt vstep
 
 echo "rn = $&ac1.rout_neg rm = $&ac2.rout_mid rp = $&ac3.rout_pos"
 let rout_worst = max(max(ac1.rout_neg, ac2.rout_mid), ac3.rout_pos)

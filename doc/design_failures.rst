@@ -97,3 +97,12 @@ The attenuator bench hid the real load
    pole. A G pin of gx_sqcell presents about 0.35 pF (sqcell input admittance at 1 MHz, ss_hot),
    mostly the main squarer's gate behind R, and with the core as load the pole is 6.7 MHz at tt and
    6.0 MHz at ss_hot. The bench now uses the core, and the row stays pending.
+
+The source buffer's margin read from its step was too kind
+   The first stability row for gx_ybuf took the phase margin from the overshoot of a 10 mV step,
+   as if the loop had two poles, and read 65 degrees at tt. Opened at the sink's gate by Tian's
+   method (ybuf_loop bench, tt), the loop showed 53 degrees and 9.8 dB: a shelf between 3 and 30
+   MHz and the source node's pole near 100 MHz put unity gain at 55 MHz. The compensation cmim went
+   from 11 to 16 um a side (about 0.4 pF), which gives 87 to 91 degrees and 15.3 to 16.7 dB over
+   the four corners (ybuf_loop, schematic) and lowers the Y bandwidth at ss_hot from 8.8 to 6.8 MHz
+   (bw, schematic). The overshoot estimate is gone; both rows now come from the opened loop.

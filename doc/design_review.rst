@@ -60,8 +60,11 @@ First review
      - A gain-tracking loop that starts from its off state can break the 3 us wake-up.
      - risks wakeup
      - VTUNE parks at its typical value when disabled; the loop settles within 0.5 us at ss_cold
-       and has its own margin row.
-     - wake after 1 ms disabled, agc (own rows: settling and margin)
+       and tt, but takes 1.5 us at ss_hot, where its unity-gain frequency falls to 0.4 MHz (the
+       VTUNE node is mostly the triode gates, so a smaller integrator capacitor does not help).
+     - wake after 1 ms disabled, agc (own row gain_loop_settling, pending at ss_hot and ff_hot),
+       agc_loop (own rows gain_loop_stability and gain_loop_gain_margin, the loop opened at the
+       replica triode's gate)
    * - R8
      - Pulling every gate to a rail when disabled would load the input pins, short VREF and pull the
        summing node.
@@ -146,5 +149,7 @@ Second review
      - gx_ybuf needs a local loop for its 200 Ohm, and that loop's stability was never checked.
      - risks linearity, bandwidth (held for the plan: the first cut rang with 20 % overshoot)
      - A compensation capacitor on the follower's high-impedance node and a level shift to the sink.
-     - ybuf (own rows: loop margin and output resistance, worst of Y at -FS, 0 and +FS, at every
-       corner); the same with the extracted core is next
+     - ybuf_loop (own rows source_buffer_stability and source_buffer_gain_margin: the loop opened at
+       the sink's gate by Tian's method) and ybuf (source_buffer_resistance), each the worst of Y at
+       -FS, 0 and +FS at every corner, loaded by two squarers and gx_isub on the schematic; the same
+       with the extracted core is next

@@ -42,8 +42,12 @@ def margins(frequency, loop_gain):
 
 
 def _run():
-    prefix = sys.argv[1] if len(sys.argv) > 1 else "loop"
-    files = sorted(glob.glob(os.path.join(run_dir(), f"{prefix}_*.txt")))
+    report_margins(run_dir(), sys.argv[1] if len(sys.argv) > 1 else "loop")
+
+
+def report_margins(folder, prefix):
+    """Print the worst phase margin, gain margin and unity-gain frequency of the loop gains PREFIX_*.txt."""
+    files = sorted(glob.glob(os.path.join(folder, f"{prefix}_*.txt")))
     if not files:
         raise MeasurementError(f"no loop gains {prefix}_*.txt")
     results = []

@@ -4,7 +4,7 @@ import os
 import numpy as np
 import pytest
 
-from measure import gain, linearity, loopgain, margin, noise_share, settle, thd
+from measure import gain, linearity, loopgain, noise_share, settle, thd
 from measure.data import MeasurementError, read_table
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -140,34 +140,6 @@ def test_settling_refuses_an_edge_outside_the_record():
         settle.settling_time(time, np.ones(11), 2e-6, 0.01)
 
 
-# phase margin from overshoot
-
-def test_margin_of_a_known_damping():
-    overshoot = math.exp(-math.pi * 0.5 / math.sqrt(1 - 0.25))
-    assert margin.damping_from_overshoot(overshoot) == pytest.approx(0.5, rel=1e-6)
-    assert margin.phase_margin_deg(0.5) == pytest.approx(51.8, abs=0.1)
-
-
-def test_margin_without_overshoot_is_the_critically_damped_bound():
-    assert margin.phase_margin_deg(margin.damping_from_overshoot(0.0)) == pytest.approx(76.3, abs=0.1)
-
-
-def test_overshoot_follows_the_step_sign():
-    time = np.linspace(0, 1e-6, 1001)
-    edge = 0.2e-6
-    response = np.where(time < edge, 0.0, 1.0 + 0.2 * np.exp(-(time - edge) / 50e-9) * np.sin((time - edge) / 20e-9))
-    rising = margin.overshoot_of_step(time, 1.0 + 0.01 * response, edge)
-    falling = margin.overshoot_of_step(time, 1.0 - 0.01 * response, edge)
-    assert rising == pytest.approx(falling)
-    assert 0.05 < rising < 0.2
-
-
-def test_overshoot_needs_a_step():
-    time = np.linspace(0, 1e-6, 101)
-    with pytest.raises(MeasurementError):
-        margin.overshoot_of_step(time, np.ones(101), 0.5e-6)
-
-
 # reading results
 
 def test_reading_a_garbled_table_fails():
@@ -264,22 +236,3 @@ def test_loop_margin_reports_the_worse_loop_in_either_order(tmp_path, monkeypatc
     loopgain._run()
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["pm_deg"]) == pytest.approx(loopgain.margins(frequency, poor)[0], abs=1e-3)
-
-
-@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
-def test_step_margin_reports_the_worse_step_in_either_order(tmp_path, monkeypatch, capsys, order):
-    time = np.linspace(0, 1e-6, 2001)
-    edge = 0.2e-6
-    ringing = np.where(time < edge, 0.0, 1.0 - np.exp(-(time - edge) / 40e-9) * np.cos((time - edge) / 15e-9))
-    smooth = np.where(time < edge, 0.0, 1.0 - np.exp(-(time - edge) / 40e-9))
-    for name, response in ((order[0], ringing), (order[1], smooth)):
-        with open(tmp_path / f"step_{name}.txt", "w") as handle:
-            handle.write("time vstep\n")
-            handle.writelines(f"{t:.9e} {0.7 + 0.01 * v:.9e}\n" for t, v in zip(time, response))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr("sys.argv", ["margin", "step", str(edge), "pm_deg"])
-    margin._run()
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    overshoot = margin.overshoot_of_step(time, 0.7 + 0.01 * ringing, edge)
-    assert float(printed["pm_deg"]) == pytest.approx(margin.phase_margin_deg(margin.damping_from_overshoot(overshoot)), abs=1e-3)
-    assert float(printed["pm_deg"]) < 70

@@ -71,8 +71,8 @@ C {lab_pin.sym} 1020 -230 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 980 -200 0 0 {name=l38 lab=EN}
 C {lab_pin.sym} 1020 -170 0 1 {name=l39 lab=OUT}
 C {lab_pin.sym} 1020 -200 0 1 {name=l40 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 700 200 0 0 {name=CA model=cap_cmim w=11e-6 l=11e-6 m=1 spiceprefix=X}
-T {loop compensation, makes A the dominant pole, 62 degrees or more} 640 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 200 0 0 {name=CA model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
+T {loop compensation, about 0.4 pF: A dominant, unity gain near 25 MHz, below the source node pole} 640 280 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 170 0 0 {name=l41 lab=A}
 C {lab_pin.sym} 700 230 0 0 {name=l42 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=MLS l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

@@ -132,8 +132,8 @@ The flow needs xschem, ngspice 45, the `signoff` command, the IHP SG13G2 PDK und
 |---|---|
 | `xschem/` | leaf schematics; gx_sqcell and gx_ybuf are hand-written, the other six are typed out by the scripts in `tools/schematic/` (edit the script, then rerun it) |
 | `netlist/` | hand-written SPICE levels: gx_core, gx_out, goomix |
-| `benches/` | ngspice decks, one per bench, and the fixture `channel.inc` |
-| `measure/` | measurement code the benches call: linearity fit, gain fit, THD, settling, loop margins |
+| `benches/` | ngspice decks, one per bench, the fixtures `channel.inc` and `channel_open.inc`, and two command benches that run a deck on an edited copy of the netlist: `lin_k0.py` (predistortion shorted) and `loop_cut.py` (a loop inside a cell opened at a gate for Tian's method: gx_ybuf and gx_agc) |
+| `measure/` | measurement code the benches call: linearity fit, gain fit, THD, settling, loop margins, and the netlist edits of the command benches |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest for the measurement code and the schematic scripts; inputs we wrote are in `tests/cases/` |
 | `doc/` | the design review table and the design failures met so far |
