@@ -57,11 +57,11 @@ that run's `build/signoff/goomix/spec/values.csv`.
 | function | func.gain | >= 0.8 and <= 1.2 1/V | 0.9998 | 1.141 (ff_hot) | met | schematic |
 | linearity | lin.err_pct | <= 1 % FS | 0.4471 | 0.7726 (ss_hot) | met | schematic |
 | linearity_k0 | lin_k0.err_pct | printed only % FS | 0.2001 | 0.2273 (ss_hot) | stretch, gates nothing | schematic |
-| thd | thd.thd_pct | <= 0.5 % | 0.1415 | 0.3192 (ss_hot) | met | schematic |
-| thd_typical | thd.thd_pct | <= 0.25 % | 0.1415 | 0.1415 (tt) | stretch, gates nothing | schematic |
-| bandwidth_x | bw.x_mhz | >= 5 MHz | 6.088 | 5.231 (ss_hot) | met | schematic |
-| bandwidth_y | bw.y_mhz | >= 5 MHz | 11.96 | 8.829 (ss_hot) | met | schematic |
-| wakeup | wake.settle_us | <= 3 us | 1.22 | 2.136 (ss_hot) | met | schematic |
+| thd | thd.thd_pct | <= 0.5 % | 0.1416 | 0.3193 (ss_hot) | met | schematic |
+| thd_typical | thd.thd_pct | <= 0.25 % | 0.1416 | 0.1416 (tt) | stretch, gates nothing | schematic |
+| bandwidth_x | bw.x_mhz | >= 5 MHz | 6.089 | 5.234 (ss_hot) | met | schematic |
+| bandwidth_y | bw.y_mhz | >= 5 MHz | 9.553 | 6.831 (ss_hot) | met | schematic |
+| wakeup | wake.settle_us | <= 3 us | 1.244 | 2.137 (ss_hot) | met | schematic |
 | offset | offset.vos_mv | >= -50 and <= 50 mV | -68.05, 53.41 | -68.05 (tt, 3sigma of 30 samples) | pending | schematic |
 | supply_on | supply.idd_on_ma | <= 1.2 mA | 1.143 | 1.143 (tt) | met | schematic |
 | supply_off | supply.idd_off_ua | <= 2 uA |  | 0.03657 (ff_hot) | met | schematic |
@@ -81,16 +81,18 @@ that run's `build/signoff/goomix/spec/values.csv`.
 | attenuator_linearity (own) | atten.lin_pct | <= 0.2 % FS | 0.03992 | 0.1424 (ss_cold) | met | schematic |
 | attenuator_tail (own) | atten.tail_mv | >= 50 mV | 251.6 | 188 (ss_hot) | met | schematic |
 | attenuator_pole (own) | atten.bw_mhz | >= 30 MHz | 6.695 | 5.966 (ss_hot) | pending | schematic |
-| attenuator_cm_stability (own) | atten.cm_pm_deg | >= 60 deg | 65.78 | 61.01 (ss_cold) | met | schematic |
-| gain_loop_stability (own) | agc.pm_deg | >= 60 deg | 74.92 | 74.92 (tt) | met | schematic |
+| attenuator_cm_stability (own) | atten.cm_pm_deg | >= 60 deg | 65.93 | 61.24 (ss_cold) | met | schematic |
+| gain_loop_stability (own) | agc_loop.pm_deg | >= 60 deg | 82.23 | 78.34 (ss_cold) | met | schematic |
+| gain_loop_gain_margin (own) | agc_loop.gm_db | >= 10 dB | 27.58 | 24.81 (ss_cold) | met | schematic |
 | gain_loop_settling (own) | agc.settle_us | <= 0.5 us | 0.4884 | 1.515 (ss_hot) | pending | schematic |
 | vtune_margin (own) | agc.vtune_margin_v | >= 0.1 V | 0.2705 | 0.1272 (ss_cold) | met | schematic |
 | squarer_gate_current (own) | sqcell.ig_na | <= 10 nA | 5.515 | 16.86 (ss_cold) | pending | schematic |
-| source_buffer_resistance (own) | ybuf.rout_ohm | <= 200 Ohm | 17.63 | 25.52 (ff_hot) | met | schematic |
-| source_buffer_stability (own) | ybuf.pm_deg | >= 60 deg | 64.79 | 62.48 (ff_hot) | met | schematic |
+| source_buffer_resistance (own) | ybuf.rout_ohm | <= 200 Ohm | 24.28 | 36.47 (ss_hot) | met | schematic |
+| source_buffer_stability (own) | ybuf_loop.pm_deg | >= 60 deg | 88.38 | 87.12 (ff_hot) | met | schematic |
+| source_buffer_gain_margin (own) | ybuf_loop.gm_db | >= 10 dB | 15.94 | 15.3 (ff_hot) | met | schematic |
 | output_sink (own) | ota.sink_ua | >= 150 uA | 277.7 | 156.6 (ss_cold) | met | schematic |
 | transimpedance_bandwidth (own) | ota.tz_mhz | >= 10 MHz | 14.49 | 11.36 (ss_hot) | met | schematic |
-| disabled_vref_current (own) | supply.vref_off_na | <= 100 nA | 0.07419 | 6.674 (ff_hot) | met | schematic |
+| disabled_vref_current (own) | supply.vref_off_na | <= 100 nA | 0.0742 | 6.674 (ff_hot) | met | schematic |
 | disabled_input_current (own) | supply.in_off_na | <= 100 nA | 0.00429 | 0.09173 (ff_hot) | met | schematic |
 | replica_cm_stability (own) | agc.cm_pm_deg | >= 60 deg | 82.03 | 79.8 (ss_cold) | met | schematic |
 | level_shift_stability (own) | agc.shift_pm_deg | >= 60 deg | 64.82 | 62.19 (ff_hot) | met | schematic |
@@ -102,6 +104,12 @@ seen to make its resistance follow the X level, which undoes most of the correct
 `doc/design_failures.rst`. The block currents at tt
 come from the `blocks` bench: gx_bias 81.5 uA (60 uA of it delivered), gx_agc 97 uA, each gx_atten 134.5 uA,
 gx_core 76 uA besides the squarer currents, gx_isub 309 uA (the squarers' 160 uA included) and gx_ota 310 uA.
+
+The wake bench starts from the disabled channel, whose operating point at ss_cold was found in the last
+CI run only by ngspice's transient fallback (gmin and source stepping both failed there; at tt and ff_hot
+gmin stepping converged; the run log of ss_hot shows no stepping). Disabled, the summing node, VREF and
+the pins are not driven, which is the likely cause, but the node that fails to converge has not been traced
+yet. The bench keeps EN low for 1 ms before it rises, and the settling figure is taken from EN's edge.
 
 
 ## Sign-off
