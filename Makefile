@@ -6,10 +6,11 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlists channel test pytest signoff pending clean
+.PHONY: all netlists layout rules picture channel test pytest signoff pending clean
 
-all: netlists channel
+all: netlists layout channel
 
 netlists: $(NETLISTS)
 
@@ -21,15 +22,33 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\*\*\.ends' $@ 2>/dev/null || { echo "xschem wrote no netlist for $*"; cat build/xschem/$*.log; rm -f $@; exit 1; }
 	@echo "netlisted $*"
 
+# the drawn core; each run gets its own TMPDIR because the kit's PCell library writes there
+layout: build/layout/gx_core.gds build/layout/gx_core.spice
+
+build/layout/gx_core.gds: layout/gx_core.py netlist/gx_core.spice build/xschem/gx_sqcell.spice build/xschem/gx_ybuf.spice
+	@mkdir -p build/layout
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(LAYOUT_PYTHON) layout/gx_core.py $@; status=$$?; rm -rf $$tmp; exit $$status
+
+# the core's schematic for LVS, without the estimated wire loads that the drawing replaces
+build/layout/gx_core.spice: netlist/gx_core.spice
+	@mkdir -p build/layout
+	grep -vw cparasitic $< >$@
+
+rules: build/layout/gx_core.gds
+	python3 layout/rules.py build/layout/gx_core.gds
+
+picture: build/layout/gx_core.gds
+	$(LAYOUT_PYTHON) layout/snapshot.py build/layout/gx_core.gds doc/gx_core_layout.png
+
 channel: netlists
 	python3 tools/channel_table.py $(CHANNEL_BENCHES)
 
-test: netlists pytest signoff pending
+test: netlists layout pytest rules signoff pending
 
 pytest:
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:

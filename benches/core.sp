@@ -1,0 +1,71 @@
+* gx_core block bench: multiplier constant, X bandwidth and idle current of the core, outputs held by voltage sources
+.param xd=0 yd=0
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Venb enb 0 0
+Ib1 vdd ib1 10u
+Ib2 vdd ib2 10u
+
+* attenuator outputs at 2.0 V behind their 32 kOhm loads
+Vx1 x1s 0 {2.0 + xd/2} ac 0.5
+Vx2 x2s 0 {2.0 - xd/2} ac 0.5 180
+Vy1 y1s 0 {2.0 + yd/2}
+Vy2 y2s 0 {2.0 - yd/2}
+Rx1 x1s x1 32k
+Rx2 x2s x2 32k
+Ry1 y1s y1 32k
+Ry2 y2s y2 32k
+
+* the subtractor's inputs sit about 1.2 V below VDD
+Viop iop 0 {vdd - 1.2}
+Vion ion 0 {vdd - 1.2}
+
+Xdut vdd 0 en enb x1 x2 y1 y2 iop ion ib1 ib2 gx_core
+
+.control
+set num_threads=1
+save i(viop) i(vion)
+
+op
+let idle_ua = -(i(viop) + i(vion)) * 1e6
+echo "idle_ua = $&idle_ua"
+
+alterparam xd = 0.25
+alterparam yd = 0.25
+reset
+op
+let pp = i(viop) - i(vion)
+set pp = "$&pp"
+alterparam yd = -0.25
+reset
+op
+let pn = i(viop) - i(vion)
+set pn = "$&pn"
+alterparam xd = -0.25
+reset
+op
+let nn = i(viop) - i(vion)
+set nn = "$&nn"
+alterparam yd = 0.25
+reset
+op
+let np = i(viop) - i(vion)
+set np = "$&np"
+
+* the four quadrants, each current saved as text because every op opens a new plot
+let k_ua = ($pp - $pn - $np + $nn) / (4 * 0.25 * 0.25) * 1e6
+echo "k_ua = $&k_ua"
+
+* X path with Y at +FS, from the attenuator side of the 32 kOhm loads to the output current
+alterparam xd = 0
+alterparam yd = 0.25
+reset
+ac dec 20 100k 1g
+let gain_db = db(i(viop) - i(vion))
+meas ac gain_low find gain_db at=100k
+let edge = gain_low - 3
+meas ac x_hz when gain_db = $&edge fall=1
+let x_mhz = x_hz / 1e6
+echo "x_mhz = $&x_mhz"
+.endc
+.end
