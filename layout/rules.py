@@ -104,7 +104,7 @@ def main(argv):
         return 2
     for line in found:
         print(line)
-    print(f"rules: {len(found)} violations of LU.b and the wide-metal spacing in {argv[0]}")
+    print(f"rules: {len(found)} violations in {argv[0]}")
     return 1 if found else 0
 
 
