@@ -1,4 +1,4 @@
-* gx_core block bench: multiplier constant, X bandwidth and idle current of the core, outputs held by voltage sources
+* gx_core drawn-block bench: idle current, multiplier constant and X bandwidth, outputs held by voltage sources
 .param xd=0 yd=0
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
