@@ -12,7 +12,8 @@ VIN in_src 0 pwl(0 0 12u 0 12.001u {vddd} 20u {vddd} 20.001u 0 40u 0 40.001u {vd
 RIN in_src in 1k
 
 Xls vddd vdd vss in en enb gx_lvlsh
-Xbias vdd vss en enb ibx iby ibc1 ibc2 ibo iba gx_bias
+Xbias vdd vss en enb vref ibx iby ibo iba ibc1 ibc2 gx_bias
+VREF vref 0 {vref}
 
 * enable gates of the other blocks, about 0.3 pF on each line
 XCen en vss cap_cmim w=14.1u l=14.1u m=1

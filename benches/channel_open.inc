@@ -30,7 +30,7 @@ Ren ens enp 1k
 
 * front of the channel, as in goomix
 Xls vddd vdd_ls 0 enp en enb gx_lvlsh
-Xbias vdd_bias 0 en enb ibx iby ibc1 ibc2 ibo iba gx_bias
+Xbias vdd_bias 0 en enb vref ibx iby ibo iba ibc1 ibc2 gx_bias
 Xagc vdd_agc 0 en enb vref vtune iba gx_agc
 Xattx vdd_attx 0 en enb xp xn x2 x1 vtune ibx gx_atten
 Xatty vdd_atty 0 en enb yp yn y1 y2 vtune iby gx_atten

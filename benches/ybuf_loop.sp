@@ -5,7 +5,7 @@ Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Venb enb 0 0
 Vsum sum 0 {vref}
-Ib vdd ib 10u
+Ib vdd ib 8u
 
 Vy ys 0 {ylevel}
 Ry ys y 1k
@@ -20,8 +20,8 @@ Vx1 x1s 0 2.0
 Vx2 x2s 0 2.0
 Rx1 x1s x1 30k
 Rx2 x2s x2 30k
-Xsq1 vdd 0 x1 s iop gx_sqcell
-Xsq2 vdd 0 x2 s ion gx_sqcell
+Xsq1 vdd 0 en enb x1 s iop ib gx_sqcell
+Xsq2 vdd 0 en enb x2 s ion ib gx_sqcell
 Xsub vdd 0 en enb iop ion sum gx_isub
 
 .control

@@ -27,11 +27,12 @@ def edit_device(netlist, cell, pattern, replacement):
     return netlist[:start] + body + netlist[end:]
 
 
-def run_on_copy(name, title, edit, bench):
+def run_on_copy(name, title, edit, bench, params=None):
     """Run the deck BENCH (its title line dropped) on an edited copy of the cells, in the run folder.
 
     The copy is EDIT applied to $SIGNOFF_NETLIST; the deck gets $SIGNOFF_HEADER, so it runs at the
-    corner and sample that signoff set. A failed or interrupted simulation raises.
+    corner and sample that signoff set, and PARAMS as .param lines. A failed or interrupted simulation
+    raises.
     """
     folder = run_dir()
     with open(os.environ["SIGNOFF_NETLIST"]) as handle:
@@ -43,7 +44,8 @@ def run_on_copy(name, title, edit, bench):
     with open(bench) as handle:
         body = handle.read().split("\n", 1)[1]
     with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
-        handle.write(f"* {title}\n" + header + f".include cells_{name}.spice\n" + body)
+        lines = "".join(f".param {key}={value}\n" for key, value in (params or {}).items())
+        handle.write(f"* {title}\n" + header + lines + f".include cells_{name}.spice\n" + body)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=1200)
     log = result.stdout + result.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:

@@ -7,7 +7,7 @@
 
 * enable and bias
 Xls VDDD VDD VSS EN en_hv enb_hv gx_lvlsh
-Xbias VDD VSS en_hv enb_hv ibx iby ibc1 ibc2 ibo iba gx_bias
+Xbias VDD VSS en_hv enb_hv VREF ibx iby ibo iba ibc1 ibc2 gx_bias
 Xagc VDD VSS en_hv enb_hv VREF vtune iba gx_agc
 
 * attenuators; OUTN rises with the input, so X1 = OUTN of X and Y2 = OUTN of Y give K > 0

@@ -2,11 +2,11 @@
 
 .subckt gx_core VDD VSS EN ENB X1 X2 Y1 Y2 IOP ION IB1 IB2
 
-* squarer ij has its gate at Xi and its source at buffered Yj
-Xsq11 VDD VSS X1 s1 IOP gx_sqcell
-Xsq22 VDD VSS X2 s2 IOP gx_sqcell
-Xsq12 VDD VSS X1 s2 ION gx_sqcell
-Xsq21 VDD VSS X2 s1 ION gx_sqcell
+* squarer ij has its gate at Xi and its source at buffered Yj; IBj also biases its cells' level shifts
+Xsq11 VDD VSS EN ENB X1 s1 IOP IB1 gx_sqcell
+Xsq22 VDD VSS EN ENB X2 s2 IOP IB2 gx_sqcell
+Xsq12 VDD VSS EN ENB X1 s2 ION IB2 gx_sqcell
+Xsq21 VDD VSS EN ENB X2 s1 ION IB1 gx_sqcell
 
 * source buffers
 Xbuf1 VDD VSS EN ENB Y1 s1 IB1 gx_ybuf

@@ -6,45 +6,85 @@ S {}
 E {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 -360 0 0 {name=p3 lab=G}
-C {iopin.sym} -400 -340 0 0 {name=p4 lab=S}
-C {iopin.sym} -400 -320 0 0 {name=p5 lab=D}
+C {ipin.sym} -400 -360 0 0 {name=p3 lab=EN}
+C {ipin.sym} -400 -340 0 0 {name=p4 lab=ENB}
+C {ipin.sym} -400 -320 0 0 {name=p5 lab=G}
+C {iopin.sym} -400 -300 0 0 {name=p6 lab=S}
+C {iopin.sym} -400 -280 0 0 {name=p7 lab=D}
+C {ipin.sym} -400 -260 0 0 {name=p8 lab=NB}
 T {replica mirror} 0 -330 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 1 {name=MPD l=4u w=2.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {mirror diode, 0.3 V overdrive at 5 uA, L = 4u for output resistance} -360 -260 0 0 0.2 0.2 {}
+T {mirror diode for the replica current, L = 4u for output resistance} -360 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 -230 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 20 -200 0 1 {name=l2 lab=P}
 C {lab_pin.sym} -20 -170 0 0 {name=l3 lab=P}
 C {lab_pin.sym} -20 -200 0 0 {name=l4 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -200 0 0 {name=MPM l=4u w=2.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {matched to MPD, drains both near 2.1 V} 240 -260 0 0 0.2 0.2 {}
+T {matched to MPD, sources the replica current into MG} 240 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -230 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 180 -200 0 0 {name=l6 lab=P}
 C {lab_pin.sym} 220 -170 0 1 {name=l7 lab=MG}
 C {lab_pin.sym} 220 -200 0 1 {name=l8 lab=VDD}
 T {predistortion} 0 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MK l=2u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {triode R, about 16 kOhm so k / theta is near its best, follows hole mobility} 240 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MK l=2u w=1.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {triode R, W from the core bench's k sweep, the best error at tt and a gain over R shorted at every corner} 240 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -30 0 1 {name=l9 lab=MG}
-C {lab_pin.sym} 180 0 0 0 {name=l10 lab=VSS}
+C {lab_pin.sym} 180 0 0 0 {name=l10 lab=KG}
 C {lab_pin.sym} 220 30 0 1 {name=l11 lab=G}
 C {lab_pin.sym} 220 0 0 1 {name=l12 lab=MG}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MR l=8u w=1.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {replica T1, one eighth of MM} -360 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -200 0 0 {name=MKF l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {follower from G, narrow so KG sits a full Vgs down} 640 -260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 -230 0 1 {name=l25 lab=VDD}
+C {lab_pin.sym} 580 -200 0 0 {name=l26 lab=G}
+C {lab_pin.sym} 620 -170 0 1 {name=l27 lab=KG}
+C {lab_pin.sym} 620 -200 0 1 {name=l28 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -200 0 0 {name=MKF2 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {follower from MG, matched to MKF: KG tracks the midpoint of MK, so its channel stays linear} 840 -260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 -230 0 1 {name=l29 lab=VDD}
+C {lab_pin.sym} 780 -200 0 0 {name=l30 lab=MG}
+C {lab_pin.sym} 820 -170 0 1 {name=l31 lab=KG}
+C {lab_pin.sym} 820 -200 0 1 {name=l32 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MKB l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {2 uA sink for both followers, a quarter of the buffer's bias diode} 640 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 -30 0 1 {name=l33 lab=KG}
+C {lab_pin.sym} 580 0 0 0 {name=l34 lab=NB}
+C {lab_pin.sym} 620 30 0 1 {name=l35 lab=VSS}
+C {lab_pin.sym} 620 0 0 1 {name=l36 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MR l=12u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {replica T1, one eleventh of MM in W/L, about 1.5 uA, L = 12u so its drain level matters little} -360 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 170 0 1 {name=l13 lab=P}
 C {lab_pin.sym} -20 200 0 0 {name=l14 lab=G}
 C {lab_pin.sym} 20 230 0 1 {name=l15 lab=S}
 C {lab_pin.sym} 20 200 0 1 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=MT l=8u w=1.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {T2, equal to MR, returns the R current from G to S} 240 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=MT l=12u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {T2, equal to MR, returns the R current from G to S, so G carries under 10 nA} 240 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 170 0 1 {name=l17 lab=G}
 C {lab_pin.sym} 180 200 0 0 {name=l18 lab=G}
 C {lab_pin.sym} 220 230 0 1 {name=l19 lab=S}
 C {lab_pin.sym} 220 200 0 1 {name=l20 lab=VSS}
 T {squarer} 400 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 200 0 0 {name=MM l=4u w=12.8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {main squarer T3, 40 uA at 0.5 V overdrive, L = 4u for matching and a small theta} 540 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 200 0 0 {name=MM l=4u w=4.4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {main squarer T3, 20 uA at 0.6 V overdrive, narrow so that beta_eff gives K = 1/V at 0.3 V of swing, L = 4u for a small theta} 540 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 170 0 1 {name=l21 lab=D}
 C {lab_pin.sym} 480 200 0 0 {name=l22 lab=MG}
 C {lab_pin.sym} 520 230 0 1 {name=l23 lab=S}
 C {lab_pin.sym} 520 200 0 1 {name=l24 lab=VSS}
+T {power-down} 800 100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 200 0 0 {name=MSP l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {parks P at VDD} 840 140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 170 0 1 {name=l37 lab=VDD}
+C {lab_pin.sym} 780 200 0 0 {name=l38 lab=EN}
+C {lab_pin.sym} 820 230 0 1 {name=l39 lab=P}
+C {lab_pin.sym} 820 200 0 1 {name=l40 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 200 0 0 {name=MSG l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {parks MG at VSS} 1040 140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 170 0 1 {name=l41 lab=MG}
+C {lab_pin.sym} 980 200 0 0 {name=l42 lab=ENB}
+C {lab_pin.sym} 1020 230 0 1 {name=l43 lab=VSS}
+C {lab_pin.sym} 1020 200 0 1 {name=l44 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 200 0 0 {name=MSK l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {parks KG at VSS} 1240 140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 170 0 1 {name=l45 lab=KG}
+C {lab_pin.sym} 1180 200 0 0 {name=l46 lab=ENB}
+C {lab_pin.sym} 1220 230 0 1 {name=l47 lab=VSS}
+C {lab_pin.sym} 1220 200 0 1 {name=l48 lab=VSS}

@@ -13,7 +13,7 @@ C {opin.sym} -400 -300 0 0 {name=p6 lab=OUT}
 C {iopin.sym} -400 -280 0 0 {name=p7 lab=IB}
 T {bias} -200 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -200 200 0 1 {name=MIB l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {input diode for the 10 uA from gx_bias} -440 260 0 0 0.2 0.2 {}
+T {input diode for the 8 uA from gx_bias, also biases the squaring cells' level shifts (IB)} -440 260 0 0 0.2 0.2 {}
 C {lab_pin.sym} -220 170 0 0 {name=l1 lab=IB}
 C {lab_pin.sym} -180 200 0 1 {name=l2 lab=IB}
 C {lab_pin.sym} -220 230 0 0 {name=l3 lab=VSS}
@@ -31,14 +31,14 @@ C {lab_pin.sym} 20 -200 0 1 {name=l10 lab=PB}
 C {lab_pin.sym} -20 -170 0 0 {name=l11 lab=PB}
 C {lab_pin.sym} -20 -200 0 0 {name=l12 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -200 0 0 {name=MPS l=4u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {10 uA into the follower} 240 -260 0 0 0.2 0.2 {}
+T {bias current into the follower} 240 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -230 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 180 -200 0 0 {name=l14 lab=PB}
 C {lab_pin.sym} 220 -170 0 1 {name=l15 lab=A}
 C {lab_pin.sym} 220 -200 0 1 {name=l16 lab=VDD}
 T {flipped voltage follower} 400 -100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=MF l=4u w=4.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {follower, a squarer copy at 10 uA, so OUT sits one squarer Vgs below IN} 540 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=MF l=4u w=3.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {follower at the squarers' density, so their idle overdrive is its own, 0.5 V at 8 uA from the constant-overdrive bias} 540 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 -30 0 1 {name=l17 lab=A}
 C {lab_pin.sym} 480 0 0 0 {name=l18 lab=IN}
 C {lab_pin.sym} 520 30 0 1 {name=l19 lab=OUT}
@@ -82,7 +82,7 @@ C {lab_pin.sym} 280 0 0 0 {name=l44 lab=A}
 C {lab_pin.sym} 320 30 0 1 {name=l45 lab=G2}
 C {lab_pin.sym} 320 0 0 1 {name=l46 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 200 0 0 {name=MLB l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {10 uA for the level shift} 240 260 0 0 0.2 0.2 {}
+T {bias current for the level shift} 240 260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 170 0 1 {name=l47 lab=G2}
 C {lab_pin.sym} 280 200 0 0 {name=l48 lab=IB}
 C {lab_pin.sym} 320 230 0 1 {name=l49 lab=VSS}

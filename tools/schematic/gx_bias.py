@@ -1,30 +1,47 @@
-"""Constant-gm bias with six current outputs, gx_bias."""
+"""Constant-gm bias and constant-overdrive bias for the core, gx_bias."""
 
 from schgen import main, nmos, pmos, rppd
 
-OUTPUTS = ("IBX", "IBY", "IBC1", "IBC2", "IBO", "IBA")
+OUTPUTS = ("IBX", "IBY", "IBO", "IBA")
+CORE_OUTPUTS = ("IBC1", "IBC2")
 
-PORTS = [("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "EN"), ("ipin", "ENB")] + [("opin", output) for output in OUTPUTS]
+PORTS = ([("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "EN"), ("ipin", "ENB"), ("ipin", "VREF")]
+         + [("opin", output) for output in OUTPUTS + CORE_OUTPUTS])
 
-DESCRIPTION = ("Constant-gm reference. MSUW holds kick high while MREF carries no current, so the off state is"
-               " no operating point when enabled and the DC analyses start too. It draws about 0.3 uA through"
-               " MSUS once the reference runs, and nothing when disabled.")
+DESCRIPTION = ("Constant-gm reference for the attenuators, the gain loop and the op-amp, and a constant-overdrive"
+               " reference for the core. The second one is a beta multiplier whose resistor is a triode NMOS with"
+               " its gate at VREF, so its overdrive is (beta_t/beta_ref)(VREF - VT) and no longer follows mobility."
+               " MSUW and MSUW2 hold the kick nodes high while the references carry no current, so the off state is"
+               " no operating point when enabled and the DC analyses start too.")
 
 GROUPS = [
     ("constant-gm core", [
-        pmos("MPA", "vn vp VDD VDD", "16u", "4u", 2, "long L, same size as the outputs"),
-        pmos("MPB", "vp vp VDD VDD", "16u", "4u", 2, "long L, 0.4 V overdrive at 10 uA"),
-        nmos("MREF", "vn vn VSS VSS", "20u", "4u", 2, "0.2 V overdrive at 10 uA, long L to match MK"),
-        nmos("MK", "vp vn nr VSS", "80u", "4u", 8, "four times MREF, K = 4"),
-        rppd("RREF", "nr VSS", "1u", "38.6u", "10 kOhm sets 10 uA, gm of MREF = 1/R"),
+        pmos("MPA", "vn vp VDD VDD", "8u", "4u", 1, "half an output, the core runs at 5 uA"),
+        pmos("MPB", "vp vp VDD VDD", "8u", "4u", 1, "long L, 0.4 V overdrive at 5 uA"),
+        nmos("MREF", "vn vn VSS VSS", "10u", "4u", 1, "0.2 V overdrive at 5 uA, long L to match MK"),
+        nmos("MK", "vp vn nr VSS", "40u", "4u", 4, "four times MREF, K = 4"),
+        rppd("RREF", "nr VSS", "1u", "77.4u", "20 kOhm sets 5 uA, gm of MREF = 1/R"),
     ]),
     ("outputs", [
-        pmos(f"MO{index}", f"{output} vp VDD VDD", "16u", "4u", 2, "long L, 0.1 % change over 0.8 to 1.3 V out")
+        pmos(f"MO{index}", f"{output} vp VDD VDD", "16u", "4u", 2, "twice MPB, long L, 0.1 % over 0.8 to 1.3 V out")
         for index, output in enumerate(OUTPUTS, 1)
+    ]),
+    ("constant-overdrive core", [
+        pmos("MPC", "vm vq VDD VDD", "4u", "4u", 1, "half an output, the core runs at 4 uA"),
+        pmos("MPD", "vq vq VDD VDD", "4u", "4u", 1, "matched to MPC"),
+        nmos("MRC", "vm vm VSS VSS", "1.6u", "4u", 1, "follower density, 0.5 V overdrive at 4 uA"),
+        nmos("MKC", "vq vm nt VSS", "6.4u", "4u", 4, "four times MRC, K = 4"),
+        nmos("MTC", "nt VREF VSS VSS", "1.9u", "8u", 1, "triode, W/L sets the overdrive, gate at VREF"),
+    ]),
+    ("core outputs", [
+        pmos(f"MC{index}", f"{output} vq VDD VDD", "8u", "4u", 1, "twice MPD, 8 uA into the source buffers")
+        for index, output in enumerate(CORE_OUTPUTS, 1)
     ]),
     ("power down", [
         pmos("MOFFP", "vp EN VDD VDD", "1u", "0.45u", 1, "power-down, mirror gates to VDD"),
         nmos("MOFFN", "vn ENB VSS VSS", "1u", "0.45u", 1, "power-down, reference gate to VSS"),
+        pmos("MOFFQ", "vq EN VDD VDD", "1u", "0.45u", 1, "power-down, core mirror gates to VDD"),
+        nmos("MOFFM", "vm ENB VSS VSS", "1u", "0.45u", 1, "power-down, core reference gate to VSS"),
     ]),
     ("start-up", [
         pmos("MSUP", "kick EN VDD VDD", "1u", "0.45u", 1, "precharges kick while disabled"),
@@ -32,6 +49,11 @@ GROUPS = [
         nmos("MSU1", "vp kick su VSS", "1u", "6u", 1, "weak pull, start overshoot about 30 %"),
         nmos("MSU2", "su EN VSS VSS", "1u", "0.45u", 1, "opens the start-up path while disabled"),
         pmos("MSUW", "kick ENB VDD VDD", "0.5u", "50u", 1, "weak keeper on kick, long L for a fraction of a uA"),
+        pmos("MSUP2", "kick2 EN VDD VDD", "1u", "0.45u", 1, "precharges kick2 while disabled"),
+        nmos("MSUS2", "kick2 vm VSS VSS", "4u", "1u", 1, "clears kick2 once MRC conducts"),
+        nmos("MSU3", "vq kick2 su2 VSS", "1u", "6u", 1, "weak pull on the core mirror"),
+        nmos("MSU4", "su2 EN VSS VSS", "1u", "0.45u", 1, "opens the start-up path while disabled"),
+        pmos("MSUW2", "kick2 ENB VDD VDD", "0.5u", "50u", 1, "weak keeper on kick2"),
     ]),
 ]
 
