@@ -25,11 +25,12 @@ UNIT_GAP = 1.0
 SEGMENT_GAP = 3.0
 WELL_GAP = 3.0
 TAP_EVERY = 12.0
+TAP_SPAN = 30.0
 TRACK_PITCH = 1.0
-TRACK_WIDTH = 0.3
+TRACK_WIDTH = 0.2
 STUB_WIDTH = 0.16
 SPINE_PITCH = 1.5
-SPINE_WIDTH = 0.3
+SPINE_WIDTH = 0.21
 RING_MARGIN = 2.0
 
 
@@ -263,7 +264,7 @@ class Builder:
 
 def with_taps(kind, units, tie):
     """Taps at both ends of a run and about every TAP_EVERY um inside it (LU.b)."""
-    result, span = [tap(kind, tie)], 0.0
+    result, span, total = [tap(kind, tie)], 0.0, 0.0
     for unit in units:
         width = unit.w if unit.kind == "cap" else unit.l * unit.ng + 1.0
         if span + width > TAP_EVERY and span > 0:
@@ -271,21 +272,38 @@ def with_taps(kind, units, tie):
             span = 0.0
         result.append(unit)
         span += width + UNIT_GAP
-    result.append(tap(kind, tie))
+        total += width + UNIT_GAP
+
+    # a short well needs one tap only, which keeps small wells on signal nets small
+    if kind == "nmos" or total > TAP_EVERY:
+        result.append(tap(kind, tie))
+    return result
+
+
+def array(units, kind, tie):
+    """An array row with taps at its ends and between equal groups of units, placed symmetrically."""
+    pitch = units[0].l * units[0].ng + 0.68 + UNIT_GAP
+    size = max(1, int(TAP_SPAN // pitch))
+    groups = -(-len(units) // size)
+    sizes = [len(units) // groups] * groups
+    for index in range(len(units) % groups):
+        middle = groups // 2 + (index + 1) // 2 * (1 if index % 2 else -1)
+        sizes[middle] += 1
+    result, start = [tap(kind, tie)], 0
+    for count in sizes:
+        result += units[start:start + count] + [tap(kind, tie)]
+        start += count
     return result
 
 
 def pmos_runs(units):
-    """PMOS units grouped by body net, each group in its own well with its own taps."""
-    result, group = [], []
-    for unit in units + [None]:
-        if group and (unit is None or unit.body != group[0].body):
-            if result:
-                result.append(None)
-            result += with_taps("pmos", group, group[0].body)
-            group = []
-        if unit is not None:
-            group.append(unit)
+    """PMOS units grouped by body net, each group in its own well with its own taps, VDD wells first."""
+    bodies = sorted({unit.body for unit in units}, key=lambda body: (body != "VDD", [u.body for u in units].index(body)))
+    result = []
+    for body in bodies:
+        if result:
+            result.append(None)
+        result += with_taps("pmos", [unit for unit in units if unit.body == body], body)
     return result
 
 
@@ -306,13 +324,11 @@ def plan(instances, devices):
     # main squarers, fingers in common centroid (ABCD DCBA)
     squarers = [take(cell, "MM") for cell in cells]
     fingers = squarers[0]["ng"]
-    array = []
+    units = []
     for finger in range(fingers):
         order = squarers if finger % 2 == 0 else squarers[::-1]
-        if finger == fingers // 2 and fingers > 1:
-            array.append(tap("nmos", "VSS"))
-        array += [mos_unit(device, fingers=True) for device in order]
-    squarer_row = [tap("nmos", "VSS"), dummy(array[0], "VSS")] + array + [dummy(array[-1], "VSS"), tap("nmos", "VSS")]
+        units += [mos_unit(device, fingers=True) for device in order]
+    squarer_row = array([dummy(units[0], "VSS")] + units + [dummy(units[-1], "VSS")], "nmos", "VSS")
 
     # replicas and T2s, point-symmetric over two rows so every cell's pair centres on the array
     replicas = [take(cell, "MR") for cell in cells]
@@ -322,8 +338,7 @@ def plan(instances, devices):
     replica_rows = []
     for order in (order_a, order_b):
         units = [mos_unit(device) for device in order]
-        replica_rows.append([tap("nmos", "VSS"), dummy(units[0], "VSS")] + units[:2] + [tap("nmos", "VSS")]
-                            + units[2:] + [dummy(units[-1], "VSS"), tap("nmos", "VSS")])
+        replica_rows.append(array([dummy(units[0], "VSS")] + units + [dummy(units[-1], "VSS")], "nmos", "VSS"))
 
     # PMOS mirrors, each cell's diode and output interdigitated
     mirrors = []
@@ -332,17 +347,19 @@ def plan(instances, devices):
         mirrors += pair if index % 2 == 0 else pair[::-1]
     mirror_row = pmos_runs([dummy(mirrors[0], "VDD")] + mirrors + [dummy(mirrors[-1], "VDD")])
 
-    # everything else, cell by cell
+    # everything else, cell by cell, with the cells on X1 nearest the spines
     def rest(names, kind):
         return [mos_unit(d) if kind != "cap" else Unit("cap", device=d, nets=tuple(d["nets"]), w=d["w"], l=d["l"])
-                for d in devices if d["instance"] in names and d["kind"] == kind and d["name"] not in used]
+                for name in names for d in devices
+                if d["instance"] == name and d["kind"] == kind and d["name"] not in used]
 
+    by_input = sorted(cells, key=lambda cell: find[(cell, "MT")]["nets"][1], reverse=True)
     rows = [[mirror_row]]
     if rest(cells, "pmos"):
-        rows.append([pmos_runs(rest(cells, "pmos"))])
-    rows += [[squarer_row]] + [[row] for row in replica_rows]
+        rows.append([pmos_runs(rest(by_input, "pmos"))])
     if rest(cells, "nmos"):
-        rows.append([with_taps("nmos", rest(cells, "nmos"), "VSS")])
+        rows.append([with_taps("nmos", rest(by_input, "nmos"), "VSS")])
+    rows += [[squarer_row]] + [[row] for row in replica_rows]
 
     # source buffers below the squaring cells, side by side
     rows.append([pmos_runs(rest([b], "pmos")) for b in buffers])
@@ -359,12 +376,12 @@ def build(output):
     builder = Builder(drawing)
     rows = plan(instances, devices)
 
-    # rows from the bottom up, each with its channel above, right-aligned on the spines
-    right = max(builder.extent(segments)[0] for segments in rows)
+    # rows from the bottom up, centred, each with its channel above
+    span = max(builder.extent(segments)[0] for segments in rows)
     y = 0.0
     for segments in reversed(rows):
         width, _ = builder.extent(segments)
-        builder.row(right - width, y, segments)
+        builder.row((span - width) / 2, y, segments)
         channel = builder.channels[-1]
         nets = sorted({net for _, _, net in channel["terminals"]},
                       key=lambda net: min(x for x, _, n in channel["terminals"] if n == net))
@@ -372,19 +389,25 @@ def build(output):
         y = channel["bottom"] + 0.5 + len(nets) * TRACK_PITCH + 1.2
     top = y
 
-    # spines for nets that several channels carry; VSS goes to the ring instead
-    counts = {}
+    # spines for nets that several channels carry, on the side nearer their terminals; VSS goes to the ring
+    counts, sums = {}, {}
     for channel in builder.channels:
         for net in channel["tracks"]:
             counts[net] = counts.get(net, 0) + 1
+        for x, _, net in channel["terminals"]:
+            sums.setdefault(net, []).append(x)
+
     # the squarers' gate, source and X nets take the spines nearest the arrays
     signal = {d["nets"][i] for d in devices for i in (1, 2) if d["role"] == "MM"}
     signal |= {d["nets"][1] for d in devices if d["role"] == "MT"}
     spine_nets = sorted((net for net, count in counts.items() if count > 1 and net != "VSS"),
                         key=lambda net: (net not in signal, net))
-    spine_x = {net: right + 1.0 + index * SPINE_PITCH for index, net in enumerate(spine_nets)}
-    ring_left = -RING_MARGIN - 0.78
-    ring_right = right + 1.0 + len(spine_nets) * SPINE_PITCH + RING_MARGIN
+    left_nets = [net for net in spine_nets if sum(sums[net]) / len(sums[net]) < span / 2]
+    right_nets = [net for net in spine_nets if net not in left_nets]
+    spine_x = {net: -1.0 - index * SPINE_PITCH for index, net in enumerate(left_nets)}
+    spine_x.update({net: span + 1.0 + index * SPINE_PITCH for index, net in enumerate(right_nets)})
+    ring_left = -1.0 - len(left_nets) * SPINE_PITCH - RING_MARGIN
+    ring_right = span + 1.0 + len(right_nets) * SPINE_PITCH + RING_MARGIN
     ring_bottom, ring_top = -RING_MARGIN - 0.78, top + RING_MARGIN - 1.2
 
     # stubs and tracks
@@ -397,11 +420,12 @@ def build(output):
             xs = [x for x, _, n in channel["terminals"] if n == net]
             left, far = min(xs) - 0.25, max(xs) + 0.25
             if net in spine_x:
-                far = spine_x[net] + 0.25
+                left, far = min(left, spine_x[net] - 0.25), max(far, spine_x[net] + 0.25)
                 via(drawing, spine_x[net], track)
             if net == "VSS":
                 left = ring_left + 0.39 - 0.25
                 via(drawing, ring_left + 0.39, track)
+            far = max(far, left + 0.8)
             drawing.box("Metal2", left, track - TRACK_WIDTH / 2, far, track + TRACK_WIDTH / 2)
     for net, x in spine_x.items():
         ys = [channel["tracks"][net] for channel in builder.channels if net in channel["tracks"]]

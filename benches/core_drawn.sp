@@ -6,15 +6,17 @@ Venb enb 0 0
 Ib1 vdd ib1 10u
 Ib2 vdd ib2 10u
 
-* attenuator outputs at 2.0 V behind their 32 kOhm loads
+* attenuator outputs at 2.0 V behind their 20 kOhm loads and 50 fF, as in the channel's core bench
 Vx1 x1s 0 {2.0 + xd/2} ac 0.5
 Vx2 x2s 0 {2.0 - xd/2} ac 0.5 180
 Vy1 y1s 0 {2.0 + yd/2}
 Vy2 y2s 0 {2.0 - yd/2}
-Rx1 x1s x1 32k
-Rx2 x2s x2 32k
-Ry1 y1s y1 32k
-Ry2 y2s y2 32k
+Rx1 x1s x1 20k
+Rx2 x2s x2 20k
+Ry1 y1s y1 20k
+Ry2 y2s y2 20k
+Cx1 x1 0 50f
+Cx2 x2 0 50f
 
 * the subtractor's inputs sit about 1.2 V below VDD
 Viop iop 0 {vdd - 1.2}
@@ -30,35 +32,35 @@ op
 let idle_ua = -(i(viop) + i(vion)) * 1e6
 echo "idle_ua = $&idle_ua"
 
-alterparam xd = 0.25
-alterparam yd = 0.25
+* the four full-scale quadrants, each current kept as text because every op opens a new plot
+alterparam xd = 0.3
+alterparam yd = 0.3
 reset
 op
 let pp = i(viop) - i(vion)
 set pp = "$&pp"
-alterparam yd = -0.25
+alterparam yd = -0.3
 reset
 op
 let pn = i(viop) - i(vion)
 set pn = "$&pn"
-alterparam xd = -0.25
+alterparam xd = -0.3
 reset
 op
 let nn = i(viop) - i(vion)
 set nn = "$&nn"
-alterparam yd = 0.25
+alterparam yd = 0.3
 reset
 op
 let np = i(viop) - i(vion)
 set np = "$&np"
 
-* the four quadrants, each current saved as text because every op opens a new plot
-let k_ua = ($pp - $pn - $np + $nn) / (4 * 0.25 * 0.25) * 1e6
+let k_ua = ($pp - $pn - $np + $nn) / (4 * 0.3 * 0.3) * 1e6
 echo "k_ua = $&k_ua"
 
-* X path with Y at +FS, from the attenuator side of the 32 kOhm loads to the output current
+* X path with Y at +FS, from the attenuator side of the 20 kOhm loads to the output current
 alterparam xd = 0
-alterparam yd = 0.25
+alterparam yd = 0.3
 reset
 ac dec 20 100k 1g
 let gain_db = db(i(viop) - i(vion))
