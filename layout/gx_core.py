@@ -141,11 +141,11 @@ class Unit:
         self.terminals = []
 
 
-def mos_unit(device, fingers=None):
-    """A transistor, or one finger of it when fingers split it for a common-centroid array."""
+def mos_unit(device, split=False):
+    """A transistor, or one finger of it when split for a common-centroid array."""
     drain, gate, source, body = device["nets"]
-    ng = device["ng"] if fingers is None else 1
-    w = device["w"] if fingers is None else device["w"] / device["ng"]
+    ng = 1 if split else device["ng"]
+    w = device["w"] / device["ng"] if split else device["w"]
     return Unit(device["kind"], device=device, nets=(drain, gate, source), w=w, l=device["l"], ng=ng, body=body)
 
 
@@ -327,10 +327,10 @@ def plan(instances, devices):
     units = []
     for finger in range(fingers):
         order = squarers if finger % 2 == 0 else squarers[::-1]
-        units += [mos_unit(device, fingers=True) for device in order]
+        units += [mos_unit(device, split=True) for device in order]
     squarer_row = array([dummy(units[0], "VSS")] + units + [dummy(units[-1], "VSS")], "nmos", "VSS")
 
-    # replicas and T2s, point-symmetric over two rows so every cell's pair centres on the array
+    # replicas and T2s of the four cells, point-symmetric over two rows so every cell's pair centres on the array
     replicas = [take(cell, "MR") for cell in cells]
     seconds = [take(cell, "MT") for cell in cells]
     order_a = [replicas[0], seconds[1], replicas[2], seconds[3]]
@@ -347,7 +347,7 @@ def plan(instances, devices):
         mirrors += pair if index % 2 == 0 else pair[::-1]
     mirror_row = pmos_runs([dummy(mirrors[0], "VDD")] + mirrors + [dummy(mirrors[-1], "VDD")])
 
-    # everything else, cell by cell, with the cells on X1 nearest the spines
+    # everything else, cell by cell, grouped by input so that each X net stays on its own side
     def rest(names, kind):
         return [mos_unit(d) if kind != "cap" else Unit("cap", device=d, nets=tuple(d["nets"]), w=d["w"], l=d["l"])
                 for name in names for d in devices
@@ -376,6 +376,10 @@ def build(output):
     builder = Builder(drawing)
     rows = plan(instances, devices)
 
+    # the squarers' gate, source and X nets take the tracks and spines nearest the devices
+    signal = {d["nets"][i] for d in devices for i in (1, 2) if d["role"] == "MM"}
+    signal |= {d["nets"][1] for d in devices if d["role"] == "MT"}
+
     # rows from the bottom up, centred, each with its channel above
     span = max(builder.extent(segments)[0] for segments in rows)
     y = 0.0
@@ -384,7 +388,7 @@ def build(output):
         builder.row((span - width) / 2, y, segments)
         channel = builder.channels[-1]
         nets = sorted({net for _, _, net in channel["terminals"]},
-                      key=lambda net: min(x for x, _, n in channel["terminals"] if n == net))
+                      key=lambda net: (net not in signal, min(x for x, _, n in channel["terminals"] if n == net)))
         channel["tracks"] = {net: channel["bottom"] + 0.5 + index * TRACK_PITCH for index, net in enumerate(nets)}
         y = channel["bottom"] + 0.5 + len(nets) * TRACK_PITCH + 1.2
     top = y
@@ -397,9 +401,6 @@ def build(output):
         for x, _, net in channel["terminals"]:
             sums.setdefault(net, []).append(x)
 
-    # the squarers' gate, source and X nets take the spines nearest the arrays
-    signal = {d["nets"][i] for d in devices for i in (1, 2) if d["role"] == "MM"}
-    signal |= {d["nets"][1] for d in devices if d["role"] == "MT"}
     spine_nets = sorted((net for net, count in counts.items() if count > 1 and net != "VSS"),
                         key=lambda net: (net not in signal, net))
     left_nets = [net for net in spine_nets if sum(sums[net]) / len(sums[net]) < span / 2]
