@@ -6,8 +6,10 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CROSSING_BENCHES := bias atten agc sqcell ybuf ota core func
+CROSSING_CORNERS := ss_cold_3v6,ff_hot_3v0,ss_cold_bcs,ff_hot_wcs
 
-.PHONY: all netlists channel test pytest signoff pending clean
+.PHONY: all netlists channel test pytest signoff pending crossings clean
 
 all: netlists channel
 
@@ -35,6 +37,12 @@ signoff: netlists
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+crossings: netlists
+	@mkdir -p build
+	signoff sim crossings/goomix_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
+		--out build/crossings 2>&1 | tee build/crossings.log
 
 clean:
 	rm -rf build

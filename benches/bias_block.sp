@@ -29,14 +29,17 @@ XLO ibo ibo vss vss sg13_hv_nmos w=2u l=2u ng=1 m=1
 XLA iba iba vss vss sg13_hv_nmos w=2u l=2u ng=1 m=1
 
 .options method=gear
-.save all @n.xbias.xmref.nsg13_hv_nmos[ids]
+.save all @n.xbias.xmref.nsg13_hv_nmos[ids] @n.xbias.xmrc.nsg13_hv_nmos[ids]
 .tran 1n 44u 0 2n
 
 .control
 set num_threads=1
 run
 
-let iref = @n.xbias.xmref.nsg13_hv_nmos[ids]
+* the smaller of the two references
+let iref_gm = @n.xbias.xmref.nsg13_hv_nmos[ids]
+let iref_core = @n.xbias.xmrc.nsg13_hv_nmos[ids]
+let iref = (iref_gm + iref_core - abs(iref_gm - iref_core)) / 2
 let half_in = v(vddd)[length(v(vddd)) - 1] / 2
 let half_out = v(vdd)[length(v(vdd)) - 1] / 2
 

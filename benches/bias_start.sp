@@ -10,9 +10,12 @@ Vens ens 0 pwl(0 {vddd} 20u {vddd} 20.001u 0 30u 0 30.001u {vddd} 35u {vddd} 35.
 
 .control
 set num_threads=1
-save @n.xdut.xbias.xmref.nsg13_hv_nmos[ids]
+save @n.xdut.xbias.xmref.nsg13_hv_nmos[ids] @n.xdut.xbias.xmrc.nsg13_hv_nmos[ids]
 tran 2n 38u 0 5n uic
-let iref = @n.xdut.xbias.xmref.nsg13_hv_nmos[ids]
+* the smaller of the two references
+let iref_gm = @n.xdut.xbias.xmref.nsg13_hv_nmos[ids]
+let iref_core = @n.xdut.xbias.xmrc.nsg13_hv_nmos[ids]
+let iref = (iref_gm + iref_core - abs(iref_gm - iref_core)) / 2
 let iref_ramp = -1
 let iref_long = -1
 let iref_mid = -1

@@ -1,4 +1,4 @@
-"""lin_k0: the lin bench on a copy of the netlist whose predistortion resistor is shorted (k = 0)."""
+"""lin_k0: the lin bench on a copy of the netlist whose predistortion resistor is shorted (k = 0), in % of its own swing."""
 
 import os
 import sys
@@ -19,7 +19,7 @@ def short_predistortion(netlist):
 
 def _run():
     folder = run_on_copy("lin_k0", "lin with the predistortion resistor shorted", short_predistortion, "benches/lin.sp")
-    linearity.main_report(folder)
+    linearity.main_report(folder, own_scale=True)
 
 
 if __name__ == "__main__":

@@ -106,3 +106,36 @@ The source buffer's margin read from its step was too kind
    from 11 to 16 um a side (about 0.4 pF), which gives 87 to 91 degrees and 15.3 to 16.7 dB over
    the four corners (ybuf_loop, schematic) and lowers the Y bandwidth at ss_hot from 8.8 to 6.8 MHz
    (bw, schematic). The overshoot estimate is gone; both rows now come from the opened loop.
+
+The triode gate on a follower of G made the predistortion compress
+   Driving MK's gate from an NMOS follower of G keeps its resistance from following X, but MK then
+   sees Vsg = Vgs + (MG - G), so its conductance rises with the lift it is meant to produce. On the
+   core bench at tt (0.3 V swing, schematic) the cell with this drive gave 0.30 % FS against 0.24 %
+   with R shorted, while an ideal 50 kOhm resistor gave 0.14 %. A second follower from MG, sharing
+   the sink, puts KG near the midpoint of G and MG, where the triode's channel is linear to first
+   order. The same run then gave 0.08 % with the ideal drive.
+
+The predistortion did not pay at ss_hot on a constant-gm bias
+   With the source buffers on the constant-gm current the squarers idled at 0.62 V of overdrive at
+   tt and about 0.75 V at ss_hot, and every strength of k made the core's error at ss_hot worse than
+   R shorted (0.24 % against 0.17 % at 0.3 V of swing, core bench, schematic). The larger overdrive
+   brings more mobility degradation than the replica's lift can follow. A second reference in
+   gx_bias, a beta multiplier whose resistor is a triode NMOS with its gate at VREF, holds the
+   follower's overdrive within 5 % over the four corners, and the predistortion then pays at every
+   corner.
+
+The squarers' smallest overdrive fell under 0.2 V at ss_hot
+   The gain loop raises the core's swing as mobility falls, to about 0.4 V at ss_hot against 0.3 V
+   at tt, while a constant-overdrive bias holds the idle overdrive. At 0.52 V of idle overdrive the
+   smallest overdrive at the full-scale corners was 0.16 V at ss_hot (core bench, schematic). The
+   triode of the second reference was widened from 1.3 to 1.9 um, so the squarers idle near 0.6 V,
+   and the squarers were narrowed from 5.2 to 4.4 um to keep beta_eff. The smallest overdrive is
+   now 0.24 V at ss_hot.
+
+The best k moves with temperature
+   On the core bench the error is smallest at about 0.83 times the design's k at ss_cold and above
+   1.4 times at ss_hot, because the mobility degradation that the lift cancels grows with the
+   overdrive and the swing. Making the level-shift followers work near weak inversion, so that MK's
+   gate drive falls when hot, did not move the optimum and needed a 3.6 times wider MK. The design
+   takes the k that is best at tt and ff_hot. Its error against R shorted at each corner is in the
+   core bench's k sweep.

@@ -26,7 +26,19 @@ def worst_deviation_pct(sweeps, full_scale=1.0):
     return max(deviation_pct(sweep, out, full_scale) for sweep, out in sweeps)
 
 
-def main_report(folder):
+def own_full_scale(sweeps):
+    """The largest swing of the fitted lines over their sweeps, for a channel whose gain is not the design's."""
+    swing = 0.0
+    for sweep, out in sweeps:
+        slope, _ = np.polyfit(np.asarray(sweep, dtype=float), np.asarray(out, dtype=float), 1)
+        swing = max(swing, abs(slope) * np.max(np.abs(sweep)))
+    if swing <= 0:
+        raise MeasurementError("the sweeps carry no signal")
+    return swing
+
+
+def main_report(folder, own_scale=False):
+    """err_pct in % of the 1 V full scale, or with OWN_SCALE in % of the channel's own full-scale swing."""
     files = sorted(glob.glob(os.path.join(folder, "lin_*.txt")))
     if len(files) != 4:
         raise MeasurementError(f"expected four sweeps lin_*.txt, found {len(files)}")
@@ -35,7 +47,7 @@ def main_report(folder):
         table = read_table(path)
         names = list(table)
         sweeps.append((table[names[0]], column(table, "vout")))
-    report("err_pct", worst_deviation_pct(sweeps))
+    report("err_pct", worst_deviation_pct(sweeps, own_full_scale(sweeps) if own_scale else 1.0))
 
 
 def _run():

@@ -236,3 +236,25 @@ def test_loop_margin_reports_the_worse_loop_in_either_order(tmp_path, monkeypatc
     loopgain._run()
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["pm_deg"]) == pytest.approx(loopgain.margins(frequency, poor)[0], abs=1e-3)
+
+
+def test_own_full_scale_follows_the_channel_gain():
+    from measure.linearity import own_full_scale
+    sweep = np.linspace(-1, 1, 41)
+    assert own_full_scale([(sweep, 0.63 * sweep), (sweep, -0.5 * sweep)]) == pytest.approx(0.63)
+    assert own_full_scale([(sweep, -0.5 * sweep), (sweep, 0.63 * sweep)]) == pytest.approx(0.63)
+    with pytest.raises(MeasurementError):
+        own_full_scale([(sweep, 0 * sweep)])
+
+
+def test_smallest_margin_takes_the_worst_of_squarers_and_sinks():
+    from measure.gain import smallest_margin
+    names = ("m11", "m22", "m12", "m21", "ms1", "ms2")
+    first = {name: np.array([0.5, 0.4, 0.6, 0.45]) for name in names}
+    second = dict(first, ms2=np.array([0.5, 0.08, 0.6, 0.45]))
+    assert smallest_margin([first, second]) == pytest.approx(0.08)
+    assert smallest_margin([second, first]) == pytest.approx(0.08)
+    with pytest.raises(MeasurementError):
+        smallest_margin([dict(first, m12=np.array([0.5, 0.4]))])
+    with pytest.raises(MeasurementError):
+        smallest_margin([])
