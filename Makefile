@@ -7,8 +7,10 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+CROSSING_BENCHES := bias atten agc sqcell ybuf ota core func
+CROSSING_CORNERS := ss_cold_3v6,ff_hot_3v0,ss_cold_bcs,ff_hot_wcs
 
-.PHONY: all netlists layout rules picture channel test pytest signoff pending clean
+.PHONY: all netlists layout rules picture channel test pytest signoff pending crossings clean
 
 all: netlists layout channel
 
@@ -54,6 +56,12 @@ signoff: netlists layout
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+crossings: netlists
+	@mkdir -p build
+	signoff sim crossings/goomix_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
+		--out build/crossings 2>&1 | tee build/crossings.log
 
 clean:
 	rm -rf build
