@@ -103,4 +103,19 @@ half of X1's is to VSS. Its Metal2 tracks run about 220 um, mostly along the two
 units are 12.7 um long and spread over the whole row by the common centroid, and its spine is 57 um
 long. Each gate net behind the triode (MG) carries 31 to 39 fF, which the schematic does not estimate
 at all. The drawn core therefore keeps the X pole of the core bench above 5 MHz at the three corners,
-but about 28 % below the schematic, and the channel's bandwidth_x row must be checked with it.
+but about 28 % below the schematic.
+
+In the channel the margin is thin. With a copy of the channel configuration that lists gx_core by its
+layout in place of gx_sqcell and gx_ybuf (not committed), ``signoff sim ... bw`` gave the X bandwidth
+below. The Y bandwidth fell from 7.30 to 6.59 MHz at ss_hot in the same runs.
+
+======  ===================================  ==================
+corner  schematic with estimated loads (MHz)  drawn core (MHz)
+======  ===================================  ==================
+tt      7.82                                 6.08
+ss_hot  6.39                                 5.07
+ff_hot  8.00                                 6.11
+======  ===================================  ==================
+
+We also tried one mixed row holding the cells' other PMOS and NMOS, to save a channel on X, MG and the
+triode gate. It left X1 at 51 to 52 fF (against 53) because the row grew long, and was dropped.
