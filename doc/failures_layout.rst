@@ -65,38 +65,38 @@ the -3 dB frequency of IOP - ION with Y at +FS.
 
 First leaves, 32 kOhm drive (``signoff sim signoff/gx_core.toml core --corner tt``):
 
-==================================================  =====================  ===============
-layout                                               X1 / MG of Xsq11 (fF)  X pole (MHz)
-==================================================  =====================  ===============
-schematic, no wire loads                             none                   5.68
-buffers beside the mirrors, rows left-aligned       76 / 68                4.23
-rows right-aligned on the spines                    56 / 53                not run
-buffers in rows of their own, track pitch 1.0 um    36 / 33                4.72
-==================================================  =====================  ===============
+================================================  =====================  ============
+layout                                            X1 / MG of Xsq11 (fF)  X pole (MHz)
+================================================  =====================  ============
+schematic, no wire loads                          none                   5.68
+buffers beside the mirrors, rows left-aligned     76 / 68                4.23
+rows right-aligned on the spines                  56 / 53                not run
+buffers in rows of their own, track pitch 1.0 um  36 / 33                4.72
+================================================  =====================  ============
 
 Current leaves, 32 kOhm drive (``signoff sim`` of the bench's first version, at tt unless noted):
 
-==================================================  ==================  =================================
-layout                                               X1 / X2 (fF)        X pole (MHz)
-==================================================  ==================  =================================
-schematic, no wire loads                             none                8.00 (tt), 7.82 (ss_hot), 7.53 (ff_hot)
-floorplan above, unchanged                           68 / 65             5.42 (tt), 5.29 (ss_hot), 5.18 (ff_hot)
-cells' other devices grouped by input               57 / 66             5.63
-spines on both sides                                 59 / 55             5.56
-tracks narrowed to 0.2 um                            56 / 52             5.67
-==================================================  ==================  =================================
+=====================================  ============  =======================================
+layout                                 X1 / X2 (fF)  X pole (MHz)
+=====================================  ============  =======================================
+schematic, no wire loads               none          8.00 (tt), 7.82 (ss_hot), 7.53 (ff_hot)
+floorplan above, unchanged             68 / 65       5.42 (tt), 5.29 (ss_hot), 5.18 (ff_hot)
+cells' other devices grouped by input  57 / 66       5.63
+spines on both sides                   59 / 55       5.56
+tracks narrowed to 0.2 um              56 / 52       5.67
+=====================================  ============  =======================================
 
 Current leaves, 20 kOhm and 50 fF as in the channel's core bench (``signoff sim`` of ``core_drawn``,
 and the whole ``signoff run signoff/gx_core.toml`` for the last line):
 
-==================================================  ==================  =================================
-layout                                               X1 / X2 (fF)        X pole tt / ss_hot / ff_hot (MHz)
-==================================================  ==================  =================================
-schematic, no wire loads                             none                10.35 / 9.84 / 9.60
-schematic with its estimated loads (15 fF on X)      15 / 15             10.22 / 9.72 / 9.50
-extracted, tracks narrowed to 0.2 um                 56 / 52             7.38 / 6.90 / 6.87
-extracted, signal nets on the lowest tracks          53 / 49             7.41 / 6.96 / 6.91
-==================================================  ==================  =================================
+===============================================  ============  =================================
+layout                                           X1 / X2 (fF)  X pole tt / ss_hot / ff_hot (MHz)
+===============================================  ============  =================================
+schematic, no wire loads                         none          10.35 / 9.84 / 9.60
+schematic with its estimated loads (15 fF on X)  15 / 15       10.22 / 9.72 / 9.50
+extracted, tracks narrowed to 0.2 um             56 / 52       7.38 / 6.90 / 6.87
+extracted, signal nets on the lowest tracks      53 / 49       7.41 / 6.96 / 6.91
+===============================================  ============  =================================
 
 The capacitances are the sums of every extracted capacitor on the net (to VSS and coupling). About
 half of X1's is to VSS. Its Metal2 tracks run about 220 um, mostly along the two replica rows, whose
@@ -109,13 +109,13 @@ In the channel the margin is thin. With a copy of the channel configuration that
 layout in place of gx_sqcell and gx_ybuf (not committed), ``signoff sim ... bw`` gave the X bandwidth
 below. The Y bandwidth fell from 7.30 to 6.59 MHz at ss_hot in the same runs.
 
-======  ===================================  ==================
+======  ====================================  ================
 corner  schematic with estimated loads (MHz)  drawn core (MHz)
-======  ===================================  ==================
-tt      7.82                                 6.08
-ss_hot  6.39                                 5.07
-ff_hot  8.00                                 6.11
-======  ===================================  ==================
+======  ====================================  ================
+tt      7.82                                  6.08
+ss_hot  6.39                                  5.07
+ff_hot  8.00                                  6.11
+======  ====================================  ================
 
 We also tried one mixed row holding the cells' other PMOS and NMOS, to save a channel on X, MG and the
 triode gate. It left X1 at 51 to 52 fF (against 53) because the row grew long, and was dropped.
