@@ -13,58 +13,58 @@ C {iopin.sym} -400 -300 0 0 {name=p6 lab=S}
 C {iopin.sym} -400 -280 0 0 {name=p7 lab=D}
 C {ipin.sym} -400 -260 0 0 {name=p8 lab=NB}
 T {replica mirror} 0 -330 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 1 {name=MPD l=4u w=2.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {mirror diode for the replica current, L = 4u for output resistance} -360 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 1 {name=MPD l=12u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {mirror diode, 96 um2 at 0.2 V overdrive: its mismatch moves every squarer's lift} -360 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 -230 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 20 -200 0 1 {name=l2 lab=P}
 C {lab_pin.sym} -20 -170 0 0 {name=l3 lab=P}
 C {lab_pin.sym} -20 -200 0 0 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -200 0 0 {name=MPM l=4u w=2.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {matched to MPD, sources the replica current into MG} 240 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -200 0 0 {name=MPM l=12u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {matched to MPD, sources the replica current into MG, low overdrive keeps it saturated at MG = 2.5 V, 3.0 V} 240 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -230 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 180 -200 0 0 {name=l6 lab=P}
 C {lab_pin.sym} 220 -170 0 1 {name=l7 lab=MG}
 C {lab_pin.sym} 220 -200 0 1 {name=l8 lab=VDD}
 T {predistortion} 0 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MK l=2u w=1.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {triode R, W from the core bench's k sweep, the best error at tt and a gain over R shorted at every corner} 240 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MK l=4u w=4.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {triode R near 45k, W from the core bench's k sweep (best at tt, a gain over R shorted at every corner), 17 um2 for matching} 240 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -30 0 1 {name=l9 lab=MG}
 C {lab_pin.sym} 180 0 0 0 {name=l10 lab=KG}
 C {lab_pin.sym} 220 30 0 1 {name=l11 lab=G}
 C {lab_pin.sym} 220 0 0 1 {name=l12 lab=MG}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 -200 0 0 {name=MKF l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {follower from G, narrow so KG sits a full Vgs down} 640 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -200 0 0 {name=MKF l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {follower from G, W/L 0.25 so KG sits a full Vgs down, 16 um2 for matching} 640 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -230 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} 580 -200 0 0 {name=l26 lab=G}
 C {lab_pin.sym} 620 -170 0 1 {name=l27 lab=KG}
 C {lab_pin.sym} 620 -200 0 1 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -200 0 0 {name=MKF2 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -200 0 0 {name=MKF2 l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {follower from MG, matched to MKF: KG tracks the midpoint of MK, so its channel stays linear} 840 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 -230 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 780 -200 0 0 {name=l30 lab=MG}
 C {lab_pin.sym} 820 -170 0 1 {name=l31 lab=KG}
 C {lab_pin.sym} 820 -200 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MKB l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {2 uA sink for both followers, a quarter of the buffer's bias diode} 640 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MKB l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {2 uA sink for both followers, same W/L as the buffer's bias diode over 4} 640 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -30 0 1 {name=l33 lab=KG}
 C {lab_pin.sym} 580 0 0 0 {name=l34 lab=NB}
 C {lab_pin.sym} 620 30 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 620 0 0 1 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MR l=12u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {replica T1, one eleventh of MM in W/L, about 1.5 uA, L = 12u so its drain level matters little} -360 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MR l=17u w=1.7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {replica T1, one eleventh of MM in W/L, about 1.6 uA, 29 um2 because its mismatch moves the lift, long L against drain level} -360 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 170 0 1 {name=l13 lab=P}
 C {lab_pin.sym} -20 200 0 0 {name=l14 lab=G}
 C {lab_pin.sym} 20 230 0 1 {name=l15 lab=S}
 C {lab_pin.sym} 20 200 0 1 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=MT l=12u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=MT l=17u w=1.7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {T2, equal to MR, returns the R current from G to S, so G carries under 10 nA} 240 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 170 0 1 {name=l17 lab=G}
 C {lab_pin.sym} 180 200 0 0 {name=l18 lab=G}
 C {lab_pin.sym} 220 230 0 1 {name=l19 lab=S}
 C {lab_pin.sym} 220 200 0 1 {name=l20 lab=VSS}
 T {squarer} 400 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 200 0 0 {name=MM l=4u w=4.4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {main squarer T3, 20 uA at 0.6 V overdrive, narrow so that beta_eff gives K = 1/V at 0.3 V of swing, L = 4u for a small theta} 540 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 200 0 0 {name=MM l=6u w=6.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {main squarer T3, 25 uA at 0.6 V overdrive, W/L sets beta_eff for K = 1/V at 0.3 V of swing, 40 um2 for offset, gate pole with MK near 30 MHz} 540 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 170 0 1 {name=l21 lab=D}
 C {lab_pin.sym} 480 200 0 0 {name=l22 lab=MG}
 C {lab_pin.sym} 520 230 0 1 {name=l23 lab=S}
