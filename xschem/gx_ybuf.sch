@@ -37,7 +37,7 @@ C {lab_pin.sym} 180 -200 0 0 {name=l14 lab=PB}
 C {lab_pin.sym} 220 -170 0 1 {name=l15 lab=A}
 C {lab_pin.sym} 220 -200 0 1 {name=l16 lab=VDD}
 T {flipped voltage follower} 400 -100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=MF l=4u w=3.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=MF l=6u w=4.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {follower at the squarers' density, so their idle overdrive is its own, 0.5 V at 8 uA from the constant-overdrive bias} 540 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 -30 0 1 {name=l17 lab=A}
 C {lab_pin.sym} 480 0 0 0 {name=l18 lab=IN}
@@ -71,8 +71,8 @@ C {lab_pin.sym} 1020 -230 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 980 -200 0 0 {name=l38 lab=EN}
 C {lab_pin.sym} 1020 -170 0 1 {name=l39 lab=OUT}
 C {lab_pin.sym} 1020 -200 0 1 {name=l40 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 700 200 0 0 {name=CA model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
-T {loop compensation, about 0.4 pF: A dominant, unity gain near 25 MHz, below the source node pole} 640 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 200 0 0 {name=CA model=cap_cmim w=19e-6 l=19e-6 m=1 spiceprefix=X}
+T {loop compensation, about 0.55 pF: A dominant, unity gain near 15 MHz, below the source node pole with the 40 um2 squarers} 640 280 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 170 0 0 {name=l41 lab=A}
 C {lab_pin.sym} 700 230 0 0 {name=l42 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=MLS l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
