@@ -1,4 +1,4 @@
-* gx_sqcell block bench: current into G over the gate range, with the cell in its place in the core
+* gx_sqcell block bench: current into G over the gate range, and whether R follows the gate level alone
 .param ylevel=2.0
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
@@ -21,10 +21,23 @@ Xsub vdd 0 en enb iop ion sum gx_isub
 
 .control
 set num_threads=1
-save i(vg)
+set wr_singlescale
+set wr_vecnames
+save i(vg) v(g) v(s) v(xdut.mg) @n.xdut.xmr.nsg13_hv_nmos[ids]
 dc vg 1.8 2.2 0.005
 let ig = abs(i(vg))
 let ig_na = vecmax(ig) * 1e9
 echo "ig_na = $&ig_na"
+
+* R against the cell's gate-source voltage, moved once by G and once by S
+dc vg 1.85 2.15 0.015
+let vgs = v(g) - v(s)
+let r = (v(xdut.mg) - v(g)) / @n.xdut.xmr.nsg13_hv_nmos[ids]
+wrdata sqcell_r_gate.txt vgs r
+alter vg dc = 2.0
+dc vy 2.15 1.85 -0.015
+let vgs = v(g) - v(s)
+let r = (v(xdut.mg) - v(g)) / @n.xdut.xmr.nsg13_hv_nmos[ids]
+wrdata sqcell_r_source.txt vgs r
 .endc
 .end

@@ -60,3 +60,20 @@ def smallest_overdrive(folder):
     if any(value.size != 4 for value in values):
         raise MeasurementError("core_vov.txt does not hold the four full-scale corners")
     return float(min(np.min(value) for value in values))
+
+
+def tracking_pct(by_gate, by_source):
+    """Largest difference in % between R with the gate level moved and R with the source moved, at equal Vgs.
+
+    Each argument is (vgs, r); the second is interpolated onto the first's Vgs.
+    """
+    vgs_gate, r_gate = (np.asarray(v, dtype=float) for v in by_gate)
+    vgs_source, r_source = (np.asarray(v, dtype=float) for v in by_source)
+    if vgs_gate.size < 3 or vgs_source.size < 3:
+        raise MeasurementError("each R sweep needs three points or more")
+    order = np.argsort(vgs_source)
+    inside = (vgs_gate >= vgs_source[order][0]) & (vgs_gate <= vgs_source[order][-1])
+    if np.count_nonzero(inside) < 3:
+        raise MeasurementError("the two R sweeps do not overlap in Vgs")
+    reference = np.interp(vgs_gate[inside], vgs_source[order], r_source[order])
+    return float(100 * np.max(np.abs(r_gate[inside] / reference - 1)))

@@ -55,3 +55,13 @@ def test_smallest_overdrive_and_a_garbled_table(tmp_path):
 def test_missing_sweeps_fail(tmp_path):
     with pytest.raises(MeasurementError):
         core.error_pct(core.read_sweeps(str(tmp_path)), 0.3)
+
+
+def test_tracking_compares_at_equal_vgs_in_either_order():
+    vgs = np.linspace(1.1, 1.4, 11)
+    flat = (vgs, 50e3 + 0 * vgs)
+    tilted = (vgs[::-1], 50e3 * (1 + 0.2 * (vgs[::-1] - 1.25)))
+    assert core.tracking_pct(tilted, flat) == pytest.approx(3.0)
+    assert core.tracking_pct(flat, tilted) == pytest.approx(100 * (1 / (1 - 0.03) - 1))
+    with pytest.raises(MeasurementError):
+        core.tracking_pct((vgs + 1, flat[1]), flat)

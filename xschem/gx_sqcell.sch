@@ -26,19 +26,19 @@ C {lab_pin.sym} 180 -200 0 0 {name=l6 lab=P}
 C {lab_pin.sym} 220 -170 0 1 {name=l7 lab=MG}
 C {lab_pin.sym} 220 -200 0 1 {name=l8 lab=VDD}
 T {predistortion} 0 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MK l=4u w=4.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {triode R near 45k, W from the core bench's k sweep (best at tt, a gain over R shorted at every corner), 17 um2 for matching} 240 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MK l=4u w=2.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {triode R near 67k, W from the core bench's k sweep (best at tt, a gain over R shorted at every corner), 10 um2 for matching} 240 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -30 0 1 {name=l9 lab=MG}
 C {lab_pin.sym} 180 0 0 0 {name=l10 lab=KG}
 C {lab_pin.sym} 220 30 0 1 {name=l11 lab=G}
 C {lab_pin.sym} 220 0 0 1 {name=l12 lab=MG}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 -200 0 0 {name=MKF l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {follower from G, W/L 0.25 so KG sits a full Vgs down, 16 um2 for matching} 640 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -200 0 0 {name=MKF l=16u w=1.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {follower from G, W/L 0.1 so KG sits 1.3 V down and MK's overdrive is large against the followers' gain error} 640 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -230 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} 580 -200 0 0 {name=l26 lab=G}
 C {lab_pin.sym} 620 -170 0 1 {name=l27 lab=KG}
 C {lab_pin.sym} 620 -200 0 1 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -200 0 0 {name=MKF2 l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -200 0 0 {name=MKF2 l=16u w=1.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {follower from MG, matched to MKF: KG tracks the midpoint of MK, so its channel stays linear} 840 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 -230 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 780 -200 0 0 {name=l30 lab=MG}
@@ -63,8 +63,8 @@ C {lab_pin.sym} 180 200 0 0 {name=l18 lab=G}
 C {lab_pin.sym} 220 230 0 1 {name=l19 lab=S}
 C {lab_pin.sym} 220 200 0 1 {name=l20 lab=VSS}
 T {squarer} 400 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 200 0 0 {name=MM l=6u w=6.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {main squarer T3, 25 uA at 0.6 V overdrive, W/L sets beta_eff for K = 1/V at 0.3 V of swing, 40 um2 for offset, gate pole with MK near 30 MHz} 540 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 200 0 0 {name=MM l=6u w=5.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {main squarer T3, 21 uA at 0.6 V overdrive, W/L sets beta_eff for K = 1/V at 0.3 V of swing, 34 um2 for offset} 540 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 170 0 1 {name=l21 lab=D}
 C {lab_pin.sym} 480 200 0 0 {name=l22 lab=MG}
 C {lab_pin.sym} 520 230 0 1 {name=l23 lab=S}
