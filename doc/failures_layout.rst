@@ -5,12 +5,15 @@ The core is drawn by ``layout/gx_core.py`` from the netlisted leaves, so a new s
 gx_sqcell or gx_ybuf lands in the layout with ``make layout``. Devices sit in rows of the kit's PCells,
 each row routes straight up in Metal1 to horizontal Metal2 tracks in the channel above it, and nets
 that several channels carry join on vertical Metal1 spines at either side. The rows are, from the top:
-the PMOS mirrors, the cells' other PMOS, the cells' other NMOS, the main squarers (fingers in ABCD DCBA),
-the replicas and T2s (two point-symmetric rows), the source buffers' PMOS and NMOS, and their
-capacitors. ``doc/gx_core_layout.png`` shows it (``make picture``).
+the PMOS mirrors and the cells' other NMOS devices (one row for each X input, each), the cells' other
+PMOS, the main squarers (fingers in ABCD DCBA), the replicas and T2s (two point-symmetric rows), the
+source buffers' PMOS and NMOS, and their capacitors. ``doc/gx_core_layout.png`` shows it
+(``make picture``). The buffers sit below the cells and not beside the mirrors, because that placement
+gave the shorter X wiring (first table below).
 
-The failures below were met while the flow was brought up, in the order met. Figures marked "first
-leaves" come from the leaf schematics before the 0.3 V core swing, the others from the current ones.
+The failures below were met while the flow was brought up, in the order met. Three versions of the
+leaves were drawn: the first leaves, the leaves for the 0.3 V core swing, and the current leaves sized
+for offset (longer squarers, replicas, mirror and followers).
 
 LVS saw the wire loads
 ----------------------
@@ -74,7 +77,7 @@ rows right-aligned on the spines                  56 / 53                not run
 buffers in rows of their own, track pitch 1.0 um  36 / 33                4.72
 ================================================  =====================  ============
 
-Current leaves, 32 kOhm drive (``signoff sim`` of the bench's first version, at tt unless noted):
+Leaves for the 0.3 V swing, 32 kOhm drive (``signoff sim`` of the bench's first version, at tt unless noted):
 
 =====================================  ============  =======================================
 layout                                 X1 / X2 (fF)  X pole (MHz)
@@ -86,7 +89,7 @@ spines on both sides                   59 / 55       5.56
 tracks narrowed to 0.2 um              56 / 52       5.67
 =====================================  ============  =======================================
 
-Current leaves, 20 kOhm and 50 fF as in the channel's core bench (``signoff sim`` of ``core_drawn``,
+Leaves for the 0.3 V swing, 20 kOhm and 50 fF as in the channel's core bench (``signoff sim`` of ``core_drawn``,
 and the whole ``signoff run signoff/gx_core.toml`` for the last line):
 
 ===============================================  ============  =================================
@@ -117,5 +120,28 @@ ss_hot  6.39                                  5.07
 ff_hot  8.00                                  6.11
 ======  ====================================  ================
 
-We also tried one mixed row holding the cells' other PMOS and NMOS, to save a channel on X, MG and the
+We also tried, on these leaves, one mixed row holding the cells' other PMOS and NMOS, to save a channel on X, MG and the
 triode gate. It left X1 at 51 to 52 fF (against 53) because the row grew long, and was dropped.
+
+Current leaves
+--------------
+
+The leaves sized for offset drew and passed DRC, LVS and ``layout/rules.py`` unchanged, but the
+core grew to 50687 um2 because the row of the cells' other NMOS (followers with L = 16 um) and the
+mirror row (L = 12 um) became the widest rows. Each of them is now split into one row for each X
+input. The same runs as above (``signoff run signoff/gx_core.toml`` and ``signoff extract``) gave:
+
+===============================  ==========  ============  ====================  =================================
+layout                           area (um2)  wiring (fF)   X1 / X2 / MG (fF)     X pole tt / ss_hot / ff_hot (MHz)
+===============================  ==========  ============  ====================  =================================
+schematic, no wire loads         none        none          none                  2.12 / 1.95 / 1.89
+previous floorplan               50687       1297          99 / 90 / 58 to 74    1.84 / 1.69 / 1.66
+other NMOS split by input        39827       1145          85 / 86 / 51, 54      1.90 / 1.74 / 1.71
+mirrors split by input as well   35067       1070          78 / 80 / 46 to 50    1.92 / 1.76 / 1.72
+===============================  ==========  ============  ====================  =================================
+
+The X pole of these leaves is under the 5 MHz of core_bandwidth_x on the schematic already, so that
+row fails at every corner. The layout takes about 10 % of it. In the channel (the uncommitted copy of
+the channel configuration above, ``bw`` bench) the X bandwidth is 1.94 / 1.63 / 1.81 MHz at tt, ss_hot
+and ff_hot on the schematic and 1.74 / 1.47 / 1.64 MHz with the drawn core, and the Y bandwidth 3.48 /
+2.53 / 2.89 MHz against 3.18 / 2.32 / 2.63 MHz.

@@ -340,12 +340,16 @@ def plan(instances, devices):
         units = [mos_unit(device) for device in order]
         replica_rows.append(array([dummy(units[0], "VSS")] + units + [dummy(units[-1], "VSS")], "nmos", "VSS"))
 
-    # PMOS mirrors, each cell's diode and output interdigitated
-    mirrors = []
-    for index, cell in enumerate(cells):
-        pair = [mos_unit(take(cell, "MPD")), mos_unit(take(cell, "MPM"))]
-        mirrors += pair if index % 2 == 0 else pair[::-1]
-    mirror_row = pmos_runs([dummy(mirrors[0], "VDD")] + mirrors + [dummy(mirrors[-1], "VDD")])
+    # PMOS mirrors, one row for each input, each cell's diode and output interdigitated
+    inputs = sorted({find[(cell, "MT")]["nets"][1] for cell in cells}, reverse=True)
+    sides = [[cell for cell in cells if find[(cell, "MT")]["nets"][1] == net] for net in inputs]
+    mirror_rows = []
+    for side in sides:
+        mirrors = []
+        for index, cell in enumerate(side):
+            pair = [mos_unit(take(cell, "MPD")), mos_unit(take(cell, "MPM"))]
+            mirrors += pair if index % 2 == 0 else pair[::-1]
+        mirror_rows.append([pmos_runs([dummy(mirrors[0], "VDD")] + mirrors + [dummy(mirrors[-1], "VDD")])])
 
     # everything else, cell by cell, grouped by input so that each X net stays on its own side
     def rest(names, kind):
@@ -353,12 +357,11 @@ def plan(instances, devices):
                 for name in names for d in devices
                 if d["instance"] == name and d["kind"] == kind and d["name"] not in used]
 
-    by_input = sorted(cells, key=lambda cell: find[(cell, "MT")]["nets"][1], reverse=True)
-    rows = [[mirror_row]]
+    # and the long NMOS rest in one row for each input
+    rows = list(mirror_rows)
     if rest(cells, "pmos"):
-        rows.append([pmos_runs(rest(by_input, "pmos"))])
-    if rest(cells, "nmos"):
-        rows.append([with_taps("nmos", rest(by_input, "nmos"), "VSS")])
+        rows.append([pmos_runs(rest([cell for side in sides for cell in side], "pmos"))])
+    rows += [[with_taps("nmos", rest(side, "nmos"), "VSS")] for side in sides if rest(side, "nmos")]
     rows += [[squarer_row]] + [[row] for row in replica_rows]
 
     # source buffers below the squaring cells, side by side

@@ -24,9 +24,8 @@ def snapshot(gds, png, width=900):
         view.insert_layer(view.end_layers(), props)
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.zoom_fit()
-    box = view.box()
-    view.save_image_with_options(png, width, int(width * box.height() / box.width()), 1, 1, 0, db.DBox(), False)
+    box = view.active_cellview().layout().top_cell().dbbox()
+    view.save_image_with_options(png, width, int(width * box.height() / box.width()), 1, 1, 0, box, False)
 
 
 if __name__ == "__main__":
