@@ -120,8 +120,9 @@ ss_hot  6.39                                  5.07
 ff_hot  8.00                                  6.11
 ======  ====================================  ================
 
-We also tried, on these leaves, one mixed row holding the cells' other PMOS and NMOS, to save a channel on X, MG and the
-triode gate. It left X1 at 51 to 52 fF (against 53) because the row grew long, and was dropped.
+We also tried, on these leaves, one mixed row holding the cells' other PMOS and NMOS, to save a
+channel on X, MG and the triode gate. It left X1 at 51 to 52 fF (against 53) because the row grew
+long, and was dropped.
 
 Current leaves
 --------------
@@ -129,16 +130,20 @@ Current leaves
 The leaves sized for offset drew and passed DRC, LVS and ``layout/rules.py`` unchanged, but the
 core grew to 50687 um2 because the row of the cells' other NMOS (followers with L = 16 um) and the
 mirror row (L = 12 um) became the widest rows. Each of them is now split into one row for each X
-input. The same runs as above (``signoff run signoff/gx_core.toml`` and ``signoff extract``) gave:
+input. The same runs as above (``signoff run signoff/gx_core.toml`` and ``signoff extract``) gave the
+lines below. The core bench fed its buffers 10 uA until the last two lines, which use the 8 uA that
+gx_bias's core outputs give at tt.
 
-===============================  ==========  ============  ====================  =================================
-layout                           area (um2)  wiring (fF)   X1 / X2 / MG (fF)     X pole tt / ss_hot / ff_hot (MHz)
-===============================  ==========  ============  ====================  =================================
-schematic, no wire loads         none        none          none                  2.12 / 1.95 / 1.89
-previous floorplan               50687       1297          99 / 90 / 58 to 74    1.84 / 1.69 / 1.66
-other NMOS split by input        39827       1145          85 / 86 / 51, 54      1.90 / 1.74 / 1.71
-mirrors split by input as well   35067       1070          78 / 80 / 46 to 50    1.92 / 1.76 / 1.72
-===============================  ==========  ============  ====================  =================================
+==============================  ==========  ===========  ==================  =================================
+layout                          area (um2)  wiring (fF)  X1 / X2 / MG (fF)   X pole tt / ss_hot / ff_hot (MHz)
+==============================  ==========  ===========  ==================  =================================
+schematic, no wire loads        none        none         none                2.12 / 1.95 / 1.89
+previous floorplan              50687       1297         99 / 90 / 58 to 74  1.84 / 1.69 / 1.66
+other NMOS split by input       39827       1145         85 / 86 / 51, 54    1.90 / 1.74 / 1.71
+mirrors split by input as well  35067       1070         78 / 80 / 46 to 50  1.92 / 1.76 / 1.72
+schematic, 8 uA bias            none        none         none                2.04 / 1.86 / 1.81
+mirrors split, 8 uA bias        35067       1070         78 / 80 / 46 to 50  1.85 / 1.68 / 1.65
+==============================  ==========  ===========  ==================  =================================
 
 The X pole of these leaves is under the 5 MHz of core_bandwidth_x on the schematic already, so that
 row fails at every corner. The layout takes about 10 % of it. In the channel (the uncommitted copy of
