@@ -1,29 +1,35 @@
-gx_ota loop gain with gx_isub and the transimpedance network
+gx_ota loop gain with gx_isub, the core's drains and the transimpedance network
 
 .param ioff1=0 ioff2=0 ioff3=0 ioff4=0 ioff5=0 ioff6=0
+.param icore=45u
 
 * The loop is broken at OUT by Tian's method. Copies 1 and 2 sit at OUT = 0.65 V, 3 and 4 at
 * 1.65 V, 5 and 6 at 2.65 V, odd copies taking the voltage injection and even ones the current.
 * Copy 7 stays closed for the transimpedance response. Every copy has its own input resistors,
 * because copies sharing one 1 kOhm on EN or INP couple and spoil the loop gain.
-.subckt tzloop vdd ens enbs ref ib out fb ioff=0 iac=0
+.subckt tzloop vdd vdds vdda ens enbs ref ib out fb ioff=0 iac=0
 ren ens en 1k
 renb enbs enb 1k
 rinp ref inp 1k
-xsub vdd 0 en enb iop ion sum gx_isub
-xamp vdd 0 en enb inp sum out ib gx_ota
+xsub vdds 0 en enb iop ion sum gx_isub
+xamp vdda 0 en enb inp sum out ib gx_ota
 xrf fb sum 0 rppd w=1e-6 l=192e-6 b=0 m=1
-xcf fb sum cap_cmim w=11.5e-6 l=11.5e-6 m=1
+xcf fb sum cap_cmim w=10.6e-6 l=10.6e-6 m=1
 xcw_sum sum 0 cparasitic c=15f
 xcw_out fb 0 cparasitic c=30f
 rload fb ref 10k
 cload fb 0 2p
 
-* core idle drains
+* Core drains at their idle current. Each pin sees two squarer drains, estimated as 300 kOhm
+* and 60 fF, and the channel's wire load.
 vmp iop iopx 0
 vmn ion ionx 0
-ip iopx 0 dc 80u
-in ionx 0 dc 80u ac {iac}
+ip iopx 0 dc {icore} ac {-iac/2}
+in ionx 0 dc {icore} ac {iac/2}
+rcp iopx 0 300k
+rcn ionx 0 300k
+ccp iopx 0 60f
+ccn ionx 0 60f
 xcw_iop iop 0 cparasitic c=45f
 xcw_ion ion 0 cparasitic c=45f
 
@@ -44,20 +50,25 @@ renb enbs enbk 1k
 .param ibias='10u*(temper < 0 ? 0.57 : (temper > 100 ? (vdd > 3.45 ? 1.84 : 1.13) : 1))'
 bib1 vdd ib1 i={ibias}
 bib2 vdd ib2 i={ibias}
-bib3 vdd ib3 i={ibias}
+bib3 vdd ib3x i={ibias}
+vib3 ib3x ib3 0
 bib4 vdd ib4 i={ibias}
 bib5 vdd ib5 i={ibias}
 bib6 vdd ib6 i={ibias}
 bib7 vdd ib7 i={ibias}
 bib8 vdd ib8 i={ibias}
 
-x1 vdd ens enbs ref ib1 out1 fb1 tzloop ioff={ioff1}
-x2 vdd ens enbs ref ib2 out2 fb2 tzloop ioff={ioff2}
-x3 vdd ens enbs ref ib3 out3 fb3 tzloop ioff={ioff3}
-x4 vdd ens enbs ref ib4 out4 fb4 tzloop ioff={ioff4}
-x5 vdd ens enbs ref ib5 out5 fb5 tzloop ioff={ioff5}
-x6 vdd ens enbs ref ib6 out6 fb6 tzloop ioff={ioff6}
-x7 vdd ens enbs ref ib7 out7 fb7 tzloop iac=1
+* block supplies of copy 3, at OUT = 1.65 V
+vdds3 vdd vdds3 0
+vdda3 vdd vdda3 0
+
+x1 vdd vdd vdd ens enbs ref ib1 out1 fb1 tzloop ioff={ioff1}
+x2 vdd vdd vdd ens enbs ref ib2 out2 fb2 tzloop ioff={ioff2}
+x3 vdd vdds3 vdda3 ens enbs ref ib3 out3 fb3 tzloop ioff={ioff3}
+x4 vdd vdd vdd ens enbs ref ib4 out4 fb4 tzloop ioff={ioff4}
+x5 vdd vdd vdd ens enbs ref ib5 out5 fb5 tzloop ioff={ioff5}
+x6 vdd vdd vdd ens enbs ref ib6 out6 fb6 tzloop ioff={ioff6}
+x7 vdd vdd vdd ens enbs ref ib7 out7 fb7 tzloop iac=1
 
 * loop breaks
 vi1 fb1 out1 dc 0 ac 1
@@ -113,10 +124,9 @@ echo "offset_mv = $&vos"
 let sink = -i(vsink)*1e6
 echo "sink_ua = $&sink"
 
-* supply currents at OUT = 1.65 V, the bias current included
-let iota = @n.x3.xamp.xm5.nsg13_hv_pmos[ids] + @n.x3.xamp.xm6.nsg13_hv_pmos[ids] + @n.x3.xamp.xm7.nsg13_hv_pmos[ids]
-let iota = (abs(iota) + abs(@n.x3.xamp.xm1.nsg13_hv_nmos[ids]))*1e6
-let isub = abs(@n.x3.xsub.xm2.nsg13_hv_pmos[ids] + @n.x3.xsub.xm4.nsg13_hv_pmos[ids])*1e6
+* supply currents at OUT = 1.65 V: gx_ota with its bias current, gx_isub without the pins' currents
+let iota = (i(vdda3) + i(vib3))*1e6
+let isub = (i(vdds3) - i(v.x3.vmp) - i(v.x3.vmn))*1e6
 echo "ota_idd_ua = $&iota"
 echo "isub_idd_ua = $&isub"
 

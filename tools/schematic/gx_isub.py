@@ -5,40 +5,50 @@ from schgen import main, nmos, pmos, rppd
 PORTS = [("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "EN"), ("ipin", "ENB"),
          ("iopin", "IOP"), ("iopin", "ION"), ("iopin", "IOUT")]
 
-PMOS = ("84u", "2u", 12)
-NMOS = ("48u", "2u", 6)
-# rppd lengths for 2k and 7.5k from 260 l/w + 70e-6/w, without the width offset of resistor()
-SOURCE_RESISTOR = ("8e-6", "61.3e-6")
-SINK_RESISTOR = ("8e-6", "230.5e-6")
-MATCHED_RESISTOR = "as R1, wide for matching"
+# The four pin-mirror devices share one size and one resistor so that IOP and ION see the same
+# transfer. L stays at 1 um because at 0.5 um the length spread alone gave 13 mV of output offset.
+PIN_MIRROR = ("400u", "1u", 40)
+CASCODE = ("200u", "0.5u", 20)
+NMOS_MIRROR = ("100u", "2u", 10)
+NMOS_CASCODE = ("100u", "1u", 10)
+
+# rppd lengths from 260 l/w + 70e-6/w, with the kit's 6 nm width offset
+SOURCE_RESISTOR = ("4e-6", "64.44e-6")
+SINK_RESISTOR = ("4e-6", "92.20e-6")
+PIN_NOTE = "as M1, one transfer for both pins"
+RESISTOR_NOTE = "as R1"
 
 GROUPS = [
-    ("ION path, one PMOS mirror", [
-        rppd("R1", "VDD sn1", *SOURCE_RESISTOR, "2k, 0.16 V at 80 uA, more would pull ION below 1.55 V at ss cold"),
-        pmos("M1", "ION gn sn1 sn1", *PMOS, "ION diode 80 uA, W/L 42 keeps the pin in its window, body on source"),
-        rppd("R2", "VDD sn2", *SOURCE_RESISTOR, MATCHED_RESISTOR),
-        pmos("M2", "IOUT gn sn2 sn2", *PMOS, "sources ION into IOUT, as M1"),
+    ("pin mirrors, IOP and ION alike", [
+        rppd("R1", "VDD s1", *SOURCE_RESISTOR, "4.2k, 0.42 V at 100 uA keeps IOP above 1.8 V at ss hot"),
+        pmos("M1", "IOP IOP s1 s1", *PIN_MIRROR, "IOP diode, W/L 400 for a low Vsg, 400 um2 for matching"),
+        rppd("R2", "VDD s2", *SOURCE_RESISTOR, RESISTOR_NOTE),
+        pmos("M2", "xp IOP s2 s2", *PIN_MIRROR, PIN_NOTE),
+        rppd("R3", "VDD s3", *SOURCE_RESISTOR, RESISTOR_NOTE),
+        pmos("M3", "ION ION s3 s3", *PIN_MIRROR, PIN_NOTE),
+        rppd("R4", "VDD s4", *SOURCE_RESISTOR, RESISTOR_NOTE),
+        pmos("M4", "xn ION s4 s4", *PIN_MIRROR, PIN_NOTE),
+        pmos("M5", "A vc xp xp", *CASCODE, "cascode, holds the IOP copy's drain where the ION copy's is"),
+        pmos("M6", "IOUT vc xn xn", *CASCODE, "cascode, as M5, ION copy into IOUT"),
     ]),
-    ("IOP path, PMOS mirror then NMOS mirror to turn the current round", [
-        rppd("R3", "VDD sp1", *SOURCE_RESISTOR, MATCHED_RESISTOR),
-        pmos("M3", "IOP gp sp1 sp1", *PMOS, "IOP diode 80 uA, as M1"),
-        rppd("R4", "VDD sp2", *SOURCE_RESISTOR, MATCHED_RESISTOR),
-        pmos("M4", "nd gp sp2 sp2", *PMOS, "IOP copy into the NMOS mirror, as M1"),
-        nmos("M5", "nd nd sn5 VSS", *NMOS, "second mirror turns IOP round, 96 um2 for matching"),
-        rppd("R5", "sn5 VSS", *SINK_RESISTOR, "7.5k, 0.6 V at 80 uA, puts nd near IOUT at 1.65 V"),
-        nmos("M6", "IOUT nd sn6 VSS", *NMOS, "sinks IOP from IOUT, as M5"),
-        rppd("R6", "sn6 VSS", *SINK_RESISTOR, "as R5"),
+    ("cascode bias at 0.47 VDD", [
+        pmos("M7", "vt ENB VDD VDD", "2u", "0.45u", 1, "divider switch, off when disabled"),
+        rppd("R7", "vt vc", "0.5e-6", "622.5e-6", "320k, 5 uA divider, vc near 1.4 V at 3.0 V"),
+        rppd("R8", "vc VSS", "0.5e-6", "544.6e-6", "280k, pulls vc low when disabled"),
     ]),
-    ("diode switches, opened when disabled so the pins are never driven", [
-        nmos("M7", "ION EN gn VSS", "4u", "0.45u", 1, "diode switch, no DC current"),
-        pmos("M8", "gn ENB ION VDD", "8u", "0.45u", 1, "diode switch, on at high ION"),
-        nmos("M9", "IOP EN gp VSS", "4u", "0.45u", 1, "diode switch, no DC current"),
-        pmos("M10", "gp ENB IOP VDD", "8u", "0.45u", 1, "diode switch, on at high IOP"),
+    ("NMOS mirror turns the IOP copy round, self-biased cascode", [
+        rppd("R9", "A B", "2e-6", "26.73e-6", "3.5k, sets the lower devices' Vds near 0.16 V"),
+        nmos("M8", "B A y1 VSS", *NMOS_CASCODE, "input cascode"),
+        nmos("M9", "y1 B t1 VSS", *NMOS_MIRROR, "input device, 200 um2 for matching"),
+        rppd("R10", "t1 VSS", *SINK_RESISTOR, "6k, 0.27 V at 45 uA, as much as the cascode allows"),
+        nmos("M10", "IOUT A y2 VSS", *NMOS_CASCODE, "output cascode, as M8"),
+        nmos("M11", "y2 B t2 VSS", *NMOS_MIRROR, "sinks the IOP copy from IOUT, as M9"),
+        rppd("R11", "t2 VSS", *SINK_RESISTOR, "as R10"),
     ]),
-    ("power down", [
-        pmos("M11", "gn EN VDD VDD", "1u", "0.45u", 1, "holds ION gates off"),
-        pmos("M12", "gp EN VDD VDD", "1u", "0.45u", 1, "holds IOP gates off"),
-        nmos("M13", "nd ENB VSS VSS", "1u", "0.45u", 1, "holds NMOS mirror off"),
+    ("parking when disabled; IOUT is never driven", [
+        pmos("M12", "IOP EN VDD VDD", "1u", "0.45u", 1, "parks IOP and the IOP mirror at VDD"),
+        pmos("M13", "ION EN VDD VDD", "1u", "0.45u", 1, "parks ION and the ION mirror at VDD"),
+        nmos("M14", "A ENB VSS VSS", "1u", "0.45u", 1, "parks the NMOS mirror"),
     ]),
 ]
 

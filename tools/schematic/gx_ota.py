@@ -1,4 +1,4 @@
-"""Two-stage Miller op-amp, gx_ota."""
+"""Two-stage Miller op-amp with a class-AB output, gx_ota."""
 
 from schgen import cmim, main, nmos, pmos, rppd
 
@@ -6,27 +6,53 @@ PORTS = [("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "EN"), ("ipin", "ENB"), ("
          ("opin", "OUT"), ("iopin", "IB")]
 
 INPUT_PAIR = ("28u", "2u", 4)
-LOAD = ("16u", "2u", 2)
+LOAD = ("32u", "2u", 4)
+UNIT_SINK = ("4u", "2u", 1)
+SWITCH = ("1u", "0.45u", 1)
 
 GROUPS = [
-    ("bias and first stage", [
-        nmos("M1", "IB IB VSS VSS", "4u", "2u", 1, "bias diode 10 uA, L 2u as the sink it sets"),
-        nmos("M2", "tail IB VSS VSS", "8u", "2u", 2, "tail 20 uA, 2x bias"),
-        nmos("M3", "ld INN tail VSS", *INPUT_PAIR, "input pair 10 uA each, 56 um2 for 1.3 mV offset sigma"),
-        nmos("M4", "A INP tail VSS", *INPUT_PAIR, "input pair, as M3"),
-        pmos("M5", "ld ld VDD VDD", *LOAD, "load 10 uA, W/L 8 near the density of M7"),
-        pmos("M6", "A ld VDD VDD", *LOAD, "load mirror, as M5"),
+    ("bias", [
+        nmos("M1", "IB IB VSS VSS", *UNIT_SINK, "bias diode 10 uA"),
+        nmos("M2", "tail IB VSS VSS", "16u", "2u", 4, "tail 40 uA, 4x bias"),
+        nmos("M3", "pr IB VSS VSS", *UNIT_SINK, "10 uA into the PMOS reference"),
+        pmos("M4", "pr pr VDD VDD", "8u", "2u", 1, "PMOS reference diode"),
     ]),
-    ("output stage, class A", [
-        pmos("M7", "OUT A VDD VDD", "120u", "0.5u", 12, "driver, W/L 240 for 0.35 V headroom at 120 uA out"),
-        nmos("M8", "OUT IB VSS VSS", "112u", "2u", 14, "class A sink, 28x bias, 150 uA at ss cold"),
-        # 7k from 260 l/w + 70e-6/w, without the width offset of resistor()
-        rppd("R1", "A z", "2e-6", "53.6e-6", "nulling resistor 7k, zero near the output pole"),
-        cmim("C1", "z OUT", "20.0e-6", "20.0e-6", "Miller cap 0.6 pF, 60 deg at OUT 0.65 V ss cold"),
+    ("first stage", [
+        nmos("M5", "ld INN tail VSS", *INPUT_PAIR, "input pair 20 uA each, 56 um2 for 1.3 mV offset sigma"),
+        nmos("M6", "A INP tail VSS", *INPUT_PAIR, "input pair, as M5"),
+        pmos("M7", "ld ld VDD VDD", *LOAD, "load 20 uA"),
+        pmos("M8", "A ld VDD VDD", *LOAD, "load mirror, as M7"),
+    ]),
+    ("class-AB control between A and B", [
+        pmos("M9", "A pr VDD VDD", "8u", "2u", 1, "10 uA into A for the floating pair, as M4"),
+        nmos("M10", "B IB VSS VSS", *UNIT_SINK, "10 uA out of B, as M1"),
+        pmos("M11", "B vbp A VDD", "4u", "1u", 1, "floating PMOS, matched to M13"),
+        nmos("M12", "A vbn B VSS", "2u", "1u", 1, "floating NMOS, matched to M16"),
+    ]),
+    ("translinear references for the quiescent current", [
+        pmos("M13", "vbp vbp vp VDD", "4u", "1u", 1, "replica of M11 at 5 uA"),
+        pmos("M14", "vp vp VDD VDD", "5u", "0.5u", 1, "1/24 of M17, output quiescent 130 uA at tt"),
+        nmos("M15", "vbp IB VSS VSS", "2u", "2u", 1, "5 uA through the PMOS stack"),
+        pmos("M26", "vbn pr VDD VDD", "4u", "2u", 1, "5 uA into the NMOS stack"),
+        nmos("M16", "vbn vbn vn VSS", "2u", "1u", 1, "replica of M12"),
+        nmos("M19", "vn vn VSS VSS", "2u", "0.5u", 1, "1/24 of M18"),
+    ]),
+    ("output stage, class AB", [
+        pmos("M17", "OUT A VDD VDD", "120u", "0.5u", 12, "driver, W/L 240 for 0.35 V headroom at 120 uA out"),
+        nmos("M18", "OUT B VSS VSS", "48u", "0.5u", 8, "sink, several mA at OUT 0.65 V when B rises"),
+        # 12k from 260 l/w + 70e-6/w with the kit's width offset
+        rppd("R1", "A z1", "2e-6", "92.32e-6", "12k, zero near the output pole"),
+        cmim("C1", "z1 OUT", "20.0e-6", "20.0e-6", "Miller cap 0.6 pF on A"),
+        rppd("R2", "B z2", "2e-6", "92.32e-6", "as R1"),
+        cmim("C2", "z2 OUT", "14.14e-6", "14.14e-6", "0.3 pF on B, damps the floating pair's peak"),
     ]),
     ("power down", [
-        nmos("M9", "IB ENB VSS VSS", "1u", "0.45u", 1, "holds the bias gates off"),
-        pmos("M10", "A EN VDD VDD", "1u", "0.45u", 1, "holds the driver off"),
+        nmos("M20", "IB ENB VSS VSS", *SWITCH, "holds the NMOS bias gates off"),
+        pmos("M21", "A EN VDD VDD", *SWITCH, "holds the driver off"),
+        pmos("M22", "pr EN VDD VDD", *SWITCH, "holds the PMOS bias gates off"),
+        pmos("M23", "vbp EN VDD VDD", *SWITCH, "holds the floating PMOS off"),
+        nmos("M24", "B ENB VSS VSS", *SWITCH, "holds the sink off"),
+        nmos("M25", "vbn ENB VSS VSS", *SWITCH, "holds the floating NMOS off"),
     ]),
 ]
 
