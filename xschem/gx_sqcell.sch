@@ -13,32 +13,32 @@ C {iopin.sym} -400 -300 0 0 {name=p6 lab=S}
 C {iopin.sym} -400 -280 0 0 {name=p7 lab=D}
 C {ipin.sym} -400 -260 0 0 {name=p8 lab=NB}
 T {replica mirror} 0 -330 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 1 {name=MPD l=12u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {mirror diode, 96 um2 at 0.2 V overdrive: its mismatch moves every squarer's lift} -360 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 1 {name=MPD l=2u w=3.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {mirror diode, 3.6/2 um: small, because its pole at P sets the core's X bandwidth (7.4 MHz at ss_hot against 2 MHz at 8/12 um), L = 2 um against length spread} -360 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 -230 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 20 -200 0 1 {name=l2 lab=P}
 C {lab_pin.sym} -20 -170 0 0 {name=l3 lab=P}
 C {lab_pin.sym} -20 -200 0 0 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -200 0 0 {name=MPM l=12u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {matched to MPD, sources the replica current into MG, low overdrive keeps it saturated at MG = 2.5 V, 3.0 V} 240 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -200 0 0 {name=MPM l=2u w=3.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {matched to MPD, sources the replica current into MG; W/L 1.8 keeps MR saturated at ss, 3.0 V, 125 C} 240 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -230 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 180 -200 0 0 {name=l6 lab=P}
 C {lab_pin.sym} 220 -170 0 1 {name=l7 lab=MG}
 C {lab_pin.sym} 220 -200 0 1 {name=l8 lab=VDD}
 T {predistortion} 0 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MK l=4u w=2.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {triode R near 67k, W from the core bench's k sweep (best at tt, a gain over R shorted at every corner), 10 um2 for matching} 240 -60 0 0 0.2 0.2 {}
+T {triode R, W from the core bench's k sweep (best at tt, a gain over R shorted at every corner), 10 um2 for matching} 240 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -30 0 1 {name=l9 lab=MG}
 C {lab_pin.sym} 180 0 0 0 {name=l10 lab=KG}
 C {lab_pin.sym} 220 30 0 1 {name=l11 lab=G}
 C {lab_pin.sym} 220 0 0 1 {name=l12 lab=MG}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 -200 0 0 {name=MKF l=16u w=1.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {follower from G, W/L 0.1 so KG sits 1.3 V down and MK's overdrive is large against the followers' gain error} 640 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -200 0 0 {name=MKF l=6u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {follower from G, W/L 0.1 so KG sits 1.3 V down and MK's overdrive is large against the followers' gain error; 3.6 um2 keeps G light} 640 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -230 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} 580 -200 0 0 {name=l26 lab=G}
 C {lab_pin.sym} 620 -170 0 1 {name=l27 lab=KG}
 C {lab_pin.sym} 620 -200 0 1 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -200 0 0 {name=MKF2 l=16u w=1.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -200 0 0 {name=MKF2 l=6u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {follower from MG, matched to MKF: KG tracks the midpoint of MK, so its channel stays linear} 840 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 -230 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 780 -200 0 0 {name=l30 lab=MG}
@@ -50,13 +50,13 @@ C {lab_pin.sym} 620 -30 0 1 {name=l33 lab=KG}
 C {lab_pin.sym} 580 0 0 0 {name=l34 lab=NB}
 C {lab_pin.sym} 620 30 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 620 0 0 1 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MR l=17u w=1.7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {replica T1, one eleventh of MM in W/L, about 1.6 uA, 29 um2 because its mismatch moves the lift, long L against drain level} -360 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MR l=12u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {replica T1, one ninth of MM in W/L, about 2.3 uA; L = 12 um against its drain level, 14 um2 as a share of G's load} -360 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 170 0 1 {name=l13 lab=P}
 C {lab_pin.sym} -20 200 0 0 {name=l14 lab=G}
 C {lab_pin.sym} 20 230 0 1 {name=l15 lab=S}
 C {lab_pin.sym} 20 200 0 1 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=MT l=17u w=1.7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=MT l=12u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {T2, equal to MR, returns the R current from G to S, so G carries under 10 nA} 240 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 170 0 1 {name=l17 lab=G}
 C {lab_pin.sym} 180 200 0 0 {name=l18 lab=G}
