@@ -10,7 +10,7 @@ LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 CROSSING_BENCHES := bias atten agc sqcell ybuf ota core func
 CROSSING_CORNERS := ss_cold_3v6,ff_hot_3v0,ss_cold_bcs,ff_hot_wcs
 
-.PHONY: all netlists layout rules picture channel test pytest signoff pending crossings clean
+.PHONY: all netlists layout rules picture channel ksweep test pytest signoff pending crossings clean
 
 all: netlists layout channel
 
@@ -56,6 +56,10 @@ signoff: netlists layout
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# the core bench's k sweep at the four corners, for the datasheet
+ksweep: netlists
+	python3 tools/plot_ksweep.py doc/core_ksweep.png
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 crossings: netlists
