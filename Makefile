@@ -42,7 +42,7 @@ rules: build/layout/gx_core.gds
 picture: build/layout/gx_core.gds
 	$(LAYOUT_PYTHON) layout/snapshot.py build/layout/gx_core.gds doc/gx_core_layout.png
 
-channel: netlists
+channel: netlists layout
 	python3 tools/channel_table.py $(CHANNEL_BENCHES)
 
 test: netlists layout pytest rules signoff pending
@@ -58,7 +58,7 @@ pending:
 	@cat signoff/pending
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
-crossings: netlists
+crossings: netlists layout
 	@mkdir -p build
 	signoff sim crossings/goomix_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
 		--out build/crossings 2>&1 | tee build/crossings.log

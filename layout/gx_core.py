@@ -15,7 +15,7 @@ CORE = "netlist/gx_core.spice"
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
-    "Via1": (19, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "NWell": (31, 0),
+    "Via1": (19, 0), "Metal3": (30, 0), "Via2": (29, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "NWell": (31, 0),
     "ThickGateOx": (44, 0), "Metal1.text": (8, 25), "Metal2.text": (10, 25),
 }
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
@@ -29,8 +29,8 @@ TAP_SPAN = 30.0
 TRACK_PITCH = 1.0
 TRACK_WIDTH = 0.2
 STUB_WIDTH = 0.16
-SPINE_PITCH = 1.5
-SPINE_WIDTH = 0.21
+SPINE_PITCH = 0.8
+SPINE_WIDTH = 0.2
 RING_MARGIN = 2.0
 
 
@@ -340,29 +340,34 @@ def plan(instances, devices):
         units = [mos_unit(device) for device in order]
         replica_rows.append(array([dummy(units[0], "VSS")] + units + [dummy(units[-1], "VSS")], "nmos", "VSS"))
 
-    # PMOS mirrors, one row for each input, each cell's diode and output interdigitated
-    inputs = sorted({find[(cell, "MT")]["nets"][1] for cell in cells}, reverse=True)
-    sides = [[cell for cell in cells if find[(cell, "MT")]["nets"][1] == net] for net in inputs]
-    mirror_rows = []
-    for side in sides:
-        mirrors = []
-        for index, cell in enumerate(side):
-            pair = [mos_unit(take(cell, "MPD")), mos_unit(take(cell, "MPM"))]
-            mirrors += pair if index % 2 == 0 else pair[::-1]
-        mirror_rows.append([pmos_runs([dummy(mirrors[0], "VDD")] + mirrors + [dummy(mirrors[-1], "VDD")])])
+    # The squarers' gate nets (MG) load the X path most, so every row that MG reaches sits next
+    # to the squarer row: the mirrors and triodes above it, MG's own NMOS in a short row below, and the
+    # cells' other NMOS below that. The cells take the squarer row's nesting (A C D B for ABCD DCBA), so
+    # each MG spine can stand inside its squarer track.
+    ordered = [cells[0], cells[2], cells[3], cells[1]] if len(cells) == 4 else cells
+    gates = {find[(cell, "MM")]["nets"][1] for cell in cells}
 
-    # everything else, cell by cell, grouped by input so that each X net stays on its own side
+    # PMOS mirrors in one row, each cell's diode and output interdigitated
+    mirrors = []
+    for index, cell in enumerate(ordered):
+        pair = [mos_unit(take(cell, "MPD")), mos_unit(take(cell, "MPM"))]
+        mirrors += pair if index % 2 == 0 else pair[::-1]
+    mirror_row = pmos_runs([dummy(mirrors[0], "VDD")] + mirrors + [dummy(mirrors[-1], "VDD")])
+
     def rest(names, kind):
         return [mos_unit(d) if kind != "cap" else Unit("cap", device=d, nets=tuple(d["nets"]), w=d["w"], l=d["l"])
                 for name in names for d in devices
                 if d["instance"] == name and d["kind"] == kind and d["name"] not in used]
 
-    # and the long NMOS rest in one row for each input
-    rows = list(mirror_rows)
+    # rows around the squarers
+    rows = [[mirror_row]]
     if rest(cells, "pmos"):
-        rows.append([pmos_runs(rest([cell for side in sides for cell in side], "pmos"))])
-    rows += [[with_taps("nmos", rest(side, "nmos"), "VSS")] for side in sides if rest(side, "nmos")]
-    rows += [[squarer_row]] + [[row] for row in replica_rows]
+        rows.append([pmos_runs(rest(ordered, "pmos"))])
+    rows.append([squarer_row])
+    nmos = rest(ordered, "nmos")
+    rows.append([with_taps("nmos", [unit for unit in nmos if gates & set(unit.nets)], "VSS")])
+    rows.append([with_taps("nmos", [unit for unit in nmos if not gates & set(unit.nets)], "VSS")])
+    rows += [[row] for row in replica_rows]
 
     # source buffers below the squaring cells, side by side
     rows.append([pmos_runs(rest([b], "pmos")) for b in buffers])
@@ -379,9 +384,11 @@ def build(output):
     builder = Builder(drawing)
     rows = plan(instances, devices)
 
-    # the squarers' gate, source and X nets take the tracks and spines nearest the devices
-    signal = {d["nets"][i] for d in devices for i in (1, 2) if d["role"] == "MM"}
-    signal |= {d["nets"][1] for d in devices if d["role"] == "MT"}
+    # tracks and spines nearest the devices, by weight on the X bandwidth: MG, P, X, S
+    signal = [d["nets"][1] for d in devices if d["role"] == "MM"]
+    signal += [d["nets"][0] for d in devices if d["role"] == "MR"]
+    signal += [d["nets"][1] for d in devices if d["role"] == "MT"] + [d["nets"][2] for d in devices if d["role"] == "MM"]
+    rank = {net: index for index, net in reversed(list(enumerate(signal)))}
 
     # rows from the bottom up, centred, each with its channel above
     span = max(builder.extent(segments)[0] for segments in rows)
@@ -391,27 +398,40 @@ def build(output):
         builder.row((span - width) / 2, y, segments)
         channel = builder.channels[-1]
         nets = sorted({net for _, _, net in channel["terminals"]},
-                      key=lambda net: (net not in signal, min(x for x, _, n in channel["terminals"] if n == net)))
+                      key=lambda net: (rank.get(net, len(rank)), min(x for x, _, n in channel["terminals"] if n == net)))
         channel["tracks"] = {net: channel["bottom"] + 0.5 + index * TRACK_PITCH for index, net in enumerate(nets)}
         y = channel["bottom"] + 0.5 + len(nets) * TRACK_PITCH + 1.2
     top = y
 
-    # spines for nets that several channels carry, on the side nearer their terminals; VSS goes to the ring
-    counts, sums = {}, {}
+    # Nets that several channels carry rise on Metal3 spines over the rows, each placed where its
+    # tracks need the least extra length; VSS goes to the ring in Metal2.
+    spans = {}
     for channel in builder.channels:
-        for net in channel["tracks"]:
-            counts[net] = counts.get(net, 0) + 1
-        for x, _, net in channel["terminals"]:
-            sums.setdefault(net, []).append(x)
+        for net, track in channel["tracks"].items():
+            xs = [x for x, _, n in channel["terminals"] if n == net]
+            spans.setdefault(net, []).append((min(xs), max(xs), track))
+    spine_nets = sorted((net for net, found in spans.items() if len(found) > 1 and net != "VSS"),
+                        key=lambda net: (rank.get(net, len(rank)), net))
+    spine_x, taken = {}, []
+    for net in spine_nets:
+        low, high = min(y for _, _, y in spans[net]), max(y for _, _, y in spans[net])
+        middle = sorted(x for channel in builder.channels for x, _, n in channel["terminals"] if n == net)
+        middle = middle[len(middle) // 2]
 
-    spine_nets = sorted((net for net, count in counts.items() if count > 1 and net != "VSS"),
-                        key=lambda net: (net not in signal, net))
-    left_nets = [net for net in spine_nets if sum(sums[net]) / len(sums[net]) < span / 2]
-    right_nets = [net for net in spine_nets if net not in left_nets]
-    spine_x = {net: -1.0 - index * SPINE_PITCH for index, net in enumerate(left_nets)}
-    spine_x.update({net: span + 1.0 + index * SPINE_PITCH for index, net in enumerate(right_nets)})
-    ring_left = -1.0 - len(left_nets) * SPINE_PITCH - RING_MARGIN
-    ring_right = span + 1.0 + len(right_nets) * SPINE_PITCH + RING_MARGIN
+        def extra(x):
+            return sum(max(0.0, left - x) + max(0.0, x - right) for left, right, _ in spans[net])
+
+        def free(x):
+            return all(abs(x - other) >= SPINE_PITCH for other, bottom, top in taken if bottom < high + 1.0 and top > low - 1.0)
+
+        edges = [x for left, right, _ in spans[net] for x in (left, right)]
+        candidates = [round(min(edges) + step * 0.1, 2) for step in range(int((max(edges) - min(edges)) / 0.1) + 1)]
+        candidates += [x + sign * SPINE_PITCH * k for x in (min(edges), max(edges)) for sign in (-1, 1) for k in range(1, 40)]
+        x = min((c for c in candidates if free(c)), key=lambda c: (extra(c), abs(c - middle)))
+        spine_x[net] = x
+        taken.append((x, low, high))
+    ring_left = min([-1.0] + [x - 1.0 for x in spine_x.values()]) - RING_MARGIN
+    ring_right = max([span + 1.0] + [x + 1.0 for x in spine_x.values()]) + RING_MARGIN
     ring_bottom, ring_top = -RING_MARGIN - 0.78, top + RING_MARGIN - 1.2
 
     # stubs and tracks
@@ -425,7 +445,7 @@ def build(output):
             left, far = min(xs) - 0.25, max(xs) + 0.25
             if net in spine_x:
                 left, far = min(left, spine_x[net] - 0.25), max(far, spine_x[net] + 0.25)
-                via(drawing, spine_x[net], track)
+                via2(drawing, spine_x[net], track)
             if net == "VSS":
                 left = ring_left + 0.39 - 0.25
                 via(drawing, ring_left + 0.39, track)
@@ -433,7 +453,7 @@ def build(output):
             drawing.box("Metal2", left, track - TRACK_WIDTH / 2, far, track + TRACK_WIDTH / 2)
     for net, x in spine_x.items():
         ys = [channel["tracks"][net] for channel in builder.channels if net in channel["tracks"]]
-        drawing.box("Metal1", x - SPINE_WIDTH / 2, min(ys) - 0.2, x + SPINE_WIDTH / 2, max(ys) + 0.2)
+        drawing.box("Metal3", x - SPINE_WIDTH / 2, min(ys) - 0.2, x + SPINE_WIDTH / 2, max(ys) + 0.2)
 
     # substrate ring on VSS
     width, height = ring_right - ring_left, ring_top - ring_bottom
@@ -456,9 +476,6 @@ def build(output):
     for port in ports:
         if port == "VSS":
             label(drawing, "Metal1.text", port, ring_left + 0.39, (ring_bottom + ring_top) / 2)
-        elif port in spine_x:
-            ys = [channel["tracks"][port] for channel in builder.channels if port in channel["tracks"]]
-            label(drawing, "Metal1.text", port, spine_x[port], min(ys))
         else:
             for channel in builder.channels:
                 if port in channel["tracks"]:
@@ -477,6 +494,10 @@ def build(output):
 def via(drawing, x, y):
     drawing.box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
     drawing.box("Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+
+
+def via2(drawing, x, y):
+    drawing.box("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
 def label(drawing, layer, text, x, y):

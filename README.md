@@ -129,8 +129,11 @@ The flow needs xschem, ngspice 45, the `signoff` command, the IHP SG13G2 PDK und
 | command | what it does |
 |---|---|
 | `make netlists` | netlists the leaf schematics into `build/xschem/` |
-| `make` | netlists, then runs the channel benches at tt and prints their rows |
-| `make test` | pytest on the measurement code, `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make layout` | draws gx_core with the kit's PCells (`layout/gx_core.py`) into `build/layout/gx_core.gds`, and writes its LVS schematic without the estimated wire loads |
+| `make rules` | measures LU.b and the wide-metal spacing on the drawn core (`layout/rules.py`) |
+| `make picture` | renders the drawn core into `doc/gx_core_layout.png` |
+| `make` | netlists, draws the core, then runs the channel benches at tt and prints their rows |
+| `make test` | pytest on the measurement code and the layout rules, `make rules`, `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 | `bash .ci/run` | what CI runs: installs the Python packages, builds from scratch and runs `make test` |
 | `signoff sim signoff/goomix.toml BENCH --corner tt` | one bench at one corner while designing |
 
