@@ -25,14 +25,20 @@ build/xschem/%.spice: xschem/%.sch
 	@echo "netlisted $*"
 
 # the drawn core; each run gets its own TMPDIR because the kit's PCell library writes there
-layout: build/layout/gx_core.gds build/layout/gx_core.spice
+CORE_SCHEMATICS := build/layout/gx_core.spice build/layout/gx_sqcell.spice build/layout/gx_ybuf.spice
 
-build/layout/gx_core.gds: layout/gx_core.py netlist/gx_core.spice build/xschem/gx_sqcell.spice build/xschem/gx_ybuf.spice
+layout: build/layout/gx_core.gds $(CORE_SCHEMATICS)
+
+build/layout/gx_core.gds: layout/gx_core.py $(CORE_SCHEMATICS)
 	@mkdir -p build/layout
 	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(LAYOUT_PYTHON) layout/gx_core.py $@; status=$$?; rm -rf $$tmp; exit $$status
 
-# the core's schematic for LVS, without the estimated wire loads that the drawing replaces
+# the core's schematics for LVS, without the estimated wire loads that the drawing replaces
 build/layout/gx_core.spice: netlist/gx_core.spice
+	@mkdir -p build/layout
+	grep -vw cparasitic $< >$@
+
+build/layout/%.spice: build/xschem/%.spice
 	@mkdir -p build/layout
 	grep -vw cparasitic $< >$@
 

@@ -10,7 +10,7 @@ import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401  (registers the SG13_dev library)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-LEAVES = {"gx_sqcell": "build/xschem/gx_sqcell.spice", "gx_ybuf": "build/xschem/gx_ybuf.spice"}
+LEAVES = {"gx_sqcell": "build/layout/gx_sqcell.spice", "gx_ybuf": "build/layout/gx_ybuf.spice"}
 CORE = "netlist/gx_core.spice"
 
 LAYERS = {

@@ -88,3 +88,16 @@ C {lab_pin.sym} 1220 170 0 1 {name=l45 lab=KG}
 C {lab_pin.sym} 1180 200 0 0 {name=l46 lab=ENB}
 C {lab_pin.sym} 1220 230 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1220 200 0 1 {name=l48 lab=VSS}
+T {estimated wire loads} 0 370 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 0 500 0 0 {name=CWP model=cparasitic C=18f spiceprefix=X}
+T {mirror gate line, drawn 16 to 20 fF} 40 430 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 470 0 0 {name=l900 lab=P}
+C {lab_pin.sym} 0 530 0 0 {name=l901 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 400 500 0 0 {name=CWMG model=cparasitic C=21f spiceprefix=X}
+T {squarer gate line, drawn 19 to 23 fF} 440 430 0 0 0.2 0.2 {}
+C {lab_pin.sym} 400 470 0 0 {name=l902 lab=MG}
+C {lab_pin.sym} 400 530 0 0 {name=l903 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 800 500 0 0 {name=CWKG model=cparasitic C=8f spiceprefix=X}
+T {follower node} 840 430 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 470 0 0 {name=l904 lab=KG}
+C {lab_pin.sym} 800 530 0 0 {name=l905 lab=VSS}

@@ -92,3 +92,16 @@ C {lab_pin.sym} 1220 170 0 1 {name=l51 lab=G2}
 C {lab_pin.sym} 1180 200 0 0 {name=l52 lab=ENB}
 C {lab_pin.sym} 1220 230 0 1 {name=l53 lab=VSS}
 C {lab_pin.sym} 1220 200 0 1 {name=l54 lab=VSS}
+T {estimated wire loads} 0 770 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 0 900 0 0 {name=CWA model=cparasitic C=10f spiceprefix=X}
+T {follower drain and sink driver} 40 830 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 870 0 0 {name=l900 lab=A}
+C {lab_pin.sym} 0 930 0 0 {name=l901 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 400 900 0 0 {name=CWG2 model=cparasitic C=8f spiceprefix=X}
+T {sink gate} 440 830 0 0 0.2 0.2 {}
+C {lab_pin.sym} 400 870 0 0 {name=l902 lab=G2}
+C {lab_pin.sym} 400 930 0 0 {name=l903 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 800 900 0 0 {name=CWPB model=cparasitic C=5f spiceprefix=X}
+T {source bias gate} 840 830 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 870 0 0 {name=l904 lab=PB}
+C {lab_pin.sym} 800 930 0 0 {name=l905 lab=VSS}
