@@ -73,7 +73,7 @@ C {lab_pin.sym} 1220 490 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 1220 520 0 1 {name=l34 lab=VDD}
 T {constant-overdrive core} -200 910 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1040 0 0 {name=MPC w=4u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {half an output, the core runs at 4 uA} 40 970 0 0 0.2 0.2 {}
+T {half an output, the core runs near 6.8 uA at tt} 40 970 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1070 0 1 {name=l35 lab=vm}
 C {lab_pin.sym} -20 1040 0 0 {name=l36 lab=vq}
 C {lab_pin.sym} 20 1010 0 1 {name=l37 lab=VDD}
@@ -85,7 +85,7 @@ C {lab_pin.sym} 380 1040 0 0 {name=l40 lab=vq}
 C {lab_pin.sym} 420 1010 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 420 1040 0 1 {name=l42 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 1040 0 0 {name=MRC w=1.6u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {follower density, 0.5 V overdrive at 4 uA} 840 970 0 0 0.2 0.2 {}
+T {the followers' current density, so its overdrive is theirs} 840 970 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 1010 0 1 {name=l43 lab=vm}
 C {lab_pin.sym} 780 1040 0 0 {name=l44 lab=vm}
 C {lab_pin.sym} 820 1070 0 1 {name=l45 lab=VSS}
@@ -104,13 +104,13 @@ C {lab_pin.sym} 1620 1070 0 1 {name=l53 lab=VSS}
 C {lab_pin.sym} 1620 1040 0 1 {name=l54 lab=VSS}
 T {core outputs} -200 1430 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1560 0 0 {name=MC1 w=8u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {twice MPD, 8 uA into the source buffers} 40 1490 0 0 0.2 0.2 {}
+T {twice MPD, about 14 uA at tt into a source buffer and its level shifts} 40 1490 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1590 0 1 {name=l55 lab=IBC1}
 C {lab_pin.sym} -20 1560 0 0 {name=l56 lab=vq}
 C {lab_pin.sym} 20 1530 0 1 {name=l57 lab=VDD}
 C {lab_pin.sym} 20 1560 0 1 {name=l58 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 1560 0 0 {name=MC2 w=8u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {twice MPD, 8 uA into the source buffers} 440 1490 0 0 0.2 0.2 {}
+T {twice MPD, about 14 uA at tt into a source buffer and its level shifts} 440 1490 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 1590 0 1 {name=l59 lab=IBC2}
 C {lab_pin.sym} 380 1560 0 0 {name=l60 lab=vq}
 C {lab_pin.sym} 420 1530 0 1 {name=l61 lab=VDD}

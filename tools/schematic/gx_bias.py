@@ -27,14 +27,14 @@ GROUPS = [
         for index, output in enumerate(OUTPUTS, 1)
     ]),
     ("constant-overdrive core", [
-        pmos("MPC", "vm vq VDD VDD", "4u", "4u", 1, "half an output, the core runs at 4 uA"),
+        pmos("MPC", "vm vq VDD VDD", "4u", "4u", 1, "half an output, the core runs near 6.8 uA at tt"),
         pmos("MPD", "vq vq VDD VDD", "4u", "4u", 1, "matched to MPC"),
-        nmos("MRC", "vm vm VSS VSS", "1.6u", "4u", 1, "follower density, 0.5 V overdrive at 4 uA"),
+        nmos("MRC", "vm vm VSS VSS", "1.6u", "4u", 1, "the followers' current density, so its overdrive is theirs"),
         nmos("MKC", "vq vm nt VSS", "6.4u", "4u", 4, "four times MRC, K = 4"),
         nmos("MTC", "nt VREF VSS VSS", "1.9u", "8u", 1, "triode, W/L sets the overdrive, gate at VREF"),
     ]),
     ("core outputs", [
-        pmos(f"MC{index}", f"{output} vq VDD VDD", "8u", "4u", 1, "twice MPD, 8 uA into the source buffers")
+        pmos(f"MC{index}", f"{output} vq VDD VDD", "8u", "4u", 1, "twice MPD, about 14 uA at tt into a source buffer and its level shifts")
         for index, output in enumerate(CORE_OUTPUTS, 1)
     ]),
     ("power down", [
