@@ -3,9 +3,9 @@
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Venb enb 0 0
-* gx_bias's core outputs give 8 uA at tt
-Ib1 vdd ib1 8u
-Ib2 vdd ib2 8u
+* gx_bias's constant-overdrive outputs give 13.7 uA at tt into the source buffers
+Ib1 vdd ib1 13.7u
+Ib2 vdd ib2 13.7u
 
 * attenuator outputs at 2.0 V behind their 20 kOhm loads and 50 fF, as in the channel's core bench
 Vx1 x1s 0 {2.0 + xd/2} ac 0.5
