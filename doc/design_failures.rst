@@ -139,3 +139,25 @@ The best k moves with temperature
    gate drive falls when hot, did not move the optimum and needed a 3.6 times wider MK. The design
    takes the k that is best at tt and ff_hot. Its error against R shorted at each corner is in the
    core bench's k sweep.
+
+The core's X bandwidth was 2 MHz with offset-sized replica mirrors
+   With 8/12 um PMOS mirrors, a 1.7/17 um replica pair and 1.6/16 um followers, the core alone
+   reached about 2 MHz from X (core_drawn, schematic, tt). The replica's lift passes the P node, whose
+   pole goes as the mirror's gm over its gate area. Mirrors of 2.4/3 um, a 1.2/12 um replica pair and
+   0.6/6 um followers give 7.6 MHz at ss_hot on the same bench. A 1/4 um mirror was as fast but left
+   MR in triode at ss_hot (3.6 % FS on the core bench).
+
+The small mirror doubled the channel's offset
+   The faster 3.6/2 um mirrors gave an output offset sigma of 17.9 mV (offset, 30 samples, tt,
+   schematic). Runs with mismatch on one device group at a time gave 11.8 mV for the four mirrors
+   and 10.2 mV for the four squarers. A mirror's current error moves its squarer's lift, so it acts
+   like a threshold error on the squarer. That error falls as 1/L at a given current, while the P
+   pole falls faster with W than with L. At 2.4/3 um the mirrors gave 8.3 mV for 0.25 MHz of
+   bandwidth. Lowering k to 0.9 of its best at tt lowers the lift and gives 7.2 mV, and the wider
+   triode also lifts the MG pole.
+
+The level-shift sinks ran on a bias the benches did not use
+   The sqcell, ybuf and ybuf_loop benches fed the cells from an ideal 8 uA source, while gx_bias's
+   constant-overdrive outputs give 13.7 uA at tt. The benches now take the current from gx_bias. The
+   source buffer's rows did not change much (72.6 degrees of margin at tt), but the gate current of
+   the squaring cell at ss_cold rose from 8.5 to 16.3 nA (sqcell, schematic).
