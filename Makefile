@@ -72,6 +72,7 @@ crossings: netlists layout
 	@mkdir -p build
 	signoff sim crossings/goomix_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
 		--out build/crossings 2>&1 | tee build/crossings.log
+	python3 tools/crossings_table.py doc/crossings_table.rst
 
 clean:
 	rm -rf build
