@@ -14,22 +14,32 @@ rinp ref inp 1k
 xsub vdds 0 en enb iop ion sum gx_isub
 xamp vdda 0 en enb inp sum out ib gx_ota
 xrf fb sum 0 rppd w=1e-6 l=192e-6 b=0 m=1
-xcf fb sum cap_cmim w=10.6e-6 l=10.6e-6 m=1
+xcf fb sum cap_cmim w=10.29e-6 l=10.29e-6 m=1
 xcw_sum sum 0 cparasitic c=15f
 xcw_out fb 0 cparasitic c=30f
 rload fb ref 10k
-cload fb 0 2p
+cload fb ref 2p
 
-* Core drains at their idle current. Each pin sees two squarer drains, estimated as 300 kOhm
-* and 60 fF, and the channel's wire load.
+* Core drains at their idle current: two devices sized as gx_sqcell's main squarer on each pin,
+* their gates servoed to icore by a bench fixture whose 1 uF holds them in AC, and the wire loads
+* of the core and the channel. The AC drive is a current on top.
+* The sources sit at the buffered Y level of the channel at tt, and the devices carry no mismatch
+* of their own (mm_ok=0), so that a mismatch run counts gx_out alone.
+vsq sq 0 0.63
 vmp iop iopx 0
 vmn ion ionx 0
-ip iopx 0 dc {icore} ac {-iac/2}
-in ionx 0 dc {icore} ac {iac/2}
-rcp iopx 0 300k
-rcn ionx 0 300k
-ccp iopx 0 60f
-ccn ionx 0 60f
+xsp1 iopx gp sq 0 sg13_hv_nmos w=5.6u l=6u ng=2 mm_ok=0
+xsp2 iopx gp sq 0 sg13_hv_nmos w=5.6u l=6u ng=2 mm_ok=0
+xsn1 ionx gn sq 0 sg13_hv_nmos w=5.6u l=6u ng=2 mm_ok=0
+xsn2 ionx gn sq 0 sg13_hv_nmos w=5.6u l=6u ng=2 mm_ok=0
+bgp gps 0 v='1.4 + 1e8*(icore - i(vmp))'
+bgn gns 0 v='1.4 + 1e8*(icore - i(vmn))'
+rgp gps gp 1g
+rgn gns gn 1g
+cgp gp 0 1u
+cgn gn 0 1u
+ip iopx 0 dc 0 ac {-iac/2}
+in ionx 0 dc 0 ac {iac/2}
 xcw_iop iop 0 cparasitic c=45f
 xcw_ion ion 0 cparasitic c=45f
 

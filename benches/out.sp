@@ -16,23 +16,32 @@ renb enbs enb 1k
 bib vddo ibx i={ibias}
 vib ibx ib 0
 
-* Core drains: each pin carries icm -+ IOUT/2 through the drains' estimated 300 kOhm and 60 fF.
-* IOUT follows vd, in uA.
+* Core drains: each pin carries icm -+ IOUT/2 through two devices sized as gx_sqcell's main squarer,
+* so the pins see the core's own output resistance and capacitance. The gate servo is a bench
+* fixture whose 1 uF holds the gates in AC. IOUT follows vd, in uA.
+* The sources sit at the buffered Y level of the channel at tt, and the devices carry no mismatch
+* of their own (mm_ok=0), so that a mismatch run counts gx_out alone.
 vd d 0 0
+vsq sq 0 0.63
 vmp iop iopx 0
 vmn ion ionx 0
-bp iopx 0 i='icm - 0.5e-6*v(d)'
-bn ionx 0 i='icm + 0.5e-6*v(d)'
-rcp iopx 0 300k
-rcn ionx 0 300k
-ccp iopx 0 60f
-ccn ionx 0 60f
-xcw_iop iop 0 cparasitic c=25f
-xcw_ion ion 0 cparasitic c=25f
+xsp1 iopx gp sq 0 sg13_hv_nmos w=5.6u l=6u ng=2 mm_ok=0
+xsp2 iopx gp sq 0 sg13_hv_nmos w=5.6u l=6u ng=2 mm_ok=0
+xsn1 ionx gn sq 0 sg13_hv_nmos w=5.6u l=6u ng=2 mm_ok=0
+xsn2 ionx gn sq 0 sg13_hv_nmos w=5.6u l=6u ng=2 mm_ok=0
+bgp gps 0 v='1.4 + 1e8*(icm - 0.5e-6*v(d) - i(vmp))'
+bgn gns 0 v='1.4 + 1e8*(icm + 0.5e-6*v(d) - i(vmn))'
+rgp gps gp 1g
+rgn gns gn 1g
+cgp gp 0 1u
+cgn gn 0 1u
+xcw_iop iop 0 cparasitic c=45f
+xcw_ion ion 0 cparasitic c=45f
 
 xdut vddo 0 en enb iop ion vref out ib gx_out
-rload out vref 10k
-cload out 0 2p
+* the next stage, 10 kOhm and 2 pF to the bench reference
+rload out vrefs 10k
+cload out vrefs 2p
 
 * a second copy held disabled, for its share of the channel's off current
 vddx vdd vddx 0
@@ -42,7 +51,7 @@ ibx vddx ibxx 0
 xoff vddx 0 enx enbx iopoff ionoff vref outoff ibxx gx_out
 ccpoff iopoff 0 85f
 ccnoff ionoff 0 85f
-rloadoff outoff vref 10k
+rloadoff outoff vrefs 10k
 
 .control
 set num_threads=1

@@ -1,50 +1,117 @@
 Output stage design failures
 ============================
 
-gx_out is gx_isub, gx_ota, Rf and Cf. Each pin of gx_isub is a diode-connected PMOS with rppd
-degeneration, and a copy of the same size drives the summing node (ION) or a self-biased cascode
-NMOS mirror that turns the IOP copy round (IOP). Both PMOS copies sit under cascodes on one gate
-(vc, 0.47 VDD), so the two paths share one PMOS transfer and the NMOS mirror's lower devices see
-equal drain voltages. A single-ended difference needs one inversion, so the IOP path keeps the NMOS
-mirror, and we made that mirror linear rather than removing it. gx_ota is a two-stage Miller op-amp
-whose output is class AB, held by a floating PMOS/NMOS pair between the driver gates (A, B) and a
-translinear reference for the quiescent current.
+gx_out is gx_isub, gx_ota, Rf and Cf. Each pin of gx_isub feeds an rppd-degenerated PMOS mirror
+whose input sits on a flipped voltage follower. The follower (MCP or MCN, a common-gate PMOS with a
+sink on the mirror's gate node) holds the pin near u, about 1.2 V under VDD, so the pin no longer
+sits one Vsg under the mirror's source and the degeneration can take 0.8 V at 100 uA. A copy of the
+same size drives the summing node (ION) or a self-biased cascode NMOS mirror that turns the IOP copy
+round (IOP). Both copies sit under cascodes on vc, which is the follower's bias, so their drains sit
+near the pins' level. u comes from a string of R7, a replica of the follower and the sinks'
+reference, so it follows VDD by a ratio of rppd values. The follower's sink current flows through
+both copies and cancels in IOUT. gx_ota is a two-stage Miller op-amp whose output is class AB, held
+by a floating PMOS/NMOS pair between the driver gates (A, B) and a translinear reference for the
+quiescent current.
 
-Every figure below is from the schematic, in ngspice with the PDK's models. The bench pins are
-current sources with 300 kOhm and 60 fF each, an estimate of two squarer drains, at 45 uA.
+When EN is low every internal node of both leaves is parked: the pins, the mirrors' gates, the
+copies' drains and vc at VDD, the sinks' bias, the NMOS mirror and its cascode sources at VSS, and in
+gx_ota the tail, the load mirror and the reference stacks as well. The summing node and OUT are not
+driven.
+
+Every figure below is from the schematic, in ngspice with the PDK's models. The out and ota benches
+drive each pin through two devices sized as gx_sqcell's main squarer (their gates servoed to the pin
+current, their own mismatch off) and load OUT with 10 kOhm and 2 pF to the bench reference.
+
+Results
+-------
+
+Final figures of gx_out's own rows, schematic.
+
+============================  ========  ========  ========  ========  ==========================
+row (bench)                   tt        ss_hot    ss_cold   ff_hot    limit
+============================  ========  ========  ========  ========  ==========================
+output_offset_share (out)     4.25                                    5 mV sigma, 30 samples, tt
+output_linearity (out)        0.011     0.016     0.007     0.033     0.1 % FS
+output_pin_headroom (out)               1.959               1.857     1.8 V, 3.0 V, 100 uA
+output_quiescent (out)        324.5                                   350 uA
+transimpedance_bandwidth      14.2      11.4      12.1      15.0      10 MHz
+output_sink (ota)             15136     9258      15294     13178     150 uA
+pin_follower_stability        65.3      64.8      62.6      74.9      60 deg
+pin_follower_gain_margin      12.0      13.6      13.4      10.7      10 dB
+============================  ========  ========  ========  ========  ==========================
+
+The pin mirrors' offset was bound by headroom
+   With a diode-connected pin mirror the pin is one Vsg under the mirror's source, and the pin
+   must stay above 1.8 V at 100 uA and 3.0 V. That left 4.2 kOhm of degeneration (0.19 V at idle),
+   and 30 samples of the out bench at tt gave a sigma of 7.7 mV. The same samples with mismatch on
+   the four PMOS mirror devices alone gave 5.6 mV. A level-shifting NMOS source follower does not fit, because its Vgs with body
+   effect (0.84 to 0.94 V) is larger than the PMOS Vsg. The flipped voltage follower holds the pin
+   at u instead, and R1 to R4 are now 8 kOhm.
+
+Length spread dominated the PMOS mirrors
+   The kit spreads L by 3 nm whatever the area, and at L = 1 um that moved the current more than
+   the threshold spread did. The mirrors are at L = 2 um now. With the follower, R1 to R4 at 8 kOhm
+   and wider resistors, the out bench at tt gives an offset sigma of 4.25 mV (30 samples).
+
+Small bias devices in gx_ota unbalanced the first stage
+   The 10 uA that M9 puts into A must equal the 10 uA that M10 takes out of B, and the small
+   devices behind them (M1, M3, M4, M9, M10 at 8 to 16 um2) gave 1.2 mV of gx_ota's 2.0 mV offset
+   sigma (out, tt, 30 samples with mismatch on gx_ota's devices only). They are four times larger
+   at L = 4 um, and the input pair is 80 um2, which gives 1.35 mV in the same run.
+
+The pin follower's loop had too little phase margin
+   The loop through MCP, the mirror's gate and M1 closes at 17 to 22 MHz, and its second pole is
+   the pin itself. At 4 uA in the follower the phase margin was 56 to 58 degrees (pin_loop, tt,
+   ss_hot and ss_cold). 7 uA, MCP at L = 0.5 um and a narrower M1 give 62.6 degrees or more. M1 is 160 um
+   wide because its Cgd feeds the gate straight to the pin, which held the gain margin under 10 dB
+   at ff_hot with 240 um. A capacitor across MCP raised the phase margin further, but the loop gain's
+   phase then never crossed -180 degrees below 5 GHz, so the gain margin could not be measured.
+
+A fixed vc put M1 in triode at ss_cold
+   With vc one NMOS Vgs and an IR drop above VSS, the pin carried the temperature coefficient of
+   two thresholds and stood at 2.36 V at ss_cold, 3.0 V, which took M1 to the edge of triode at
+   full scale. The out bench's linearity was 0.94 % FS there. u is now VDD less the drop on R7, set against RB,
+   with a replica of MCP between u and vc, and the linearity at ss_cold is 0.007 % FS.
+
+Narrow sink resistors added to the offset
+   The sink current reaches IOUT through both copies, so the sinks' mismatch appears whole. By the
+   kit's mismatch model a pair of 60 kOhm rppd resistors 0.5 um wide differs by 0.3 % (one sigma),
+   which we estimate at 0.8 mV of output offset sigma at 7 uA. At 1 um wide it is about 0.4 mV.
+
+The disabled gx_out had floating nodes
+   The tail, the load mirror and the reference stacks of gx_ota and the copies' drains and cascode
+   sources of gx_isub floated with EN low, and the out bench's transient at ss_cold failed to find an
+   operating point. Every one of them is parked now. The out bench runs at all four corners, and the
+   wake bench at tt and ss_cold starts without gmin or source stepping failing.
+
+The bench's 300 kOhm pins were not the core
+   The pins used to be driven by ideal sources with 300 kOhm and 60 fF. Two squarer drains at L =
+   6 um give about 4 MOhm and 0.1 pF (offset, tt). In an early version of the follower the 300 kOhm
+   estimate alone made 0.085 % FS of nonlinearity at ss_hot (out), most of the 0.1 % allowed. The
+   benches drive the pins through squarer-sized devices now.
+
+The follower cost channel bandwidth at the core's current
+   At ss_hot the core's pins idle near 30 uA, not 45. There the follower with 400 um mirror devices
+   made the ION path 16 MHz against 30 MHz before (gx_isub alone, AC at ss_hot), and bw.x fell
+   from 5.33 to 5.02 MHz (bw, ss_hot). Narrower mirror devices (160 um) and Cf at 0.16 pF bring it to 5.38 MHz. The loop
+   bench's fixture writes gx_out's parts out and carries Cf of its own (0.2 pF), so we checked the
+   loop margins once with a copy of that deck at 0.16 pF: 62.3 degrees at ff_hot is the worst
+   (loop, ff_hot).
 
 The cascode bias rose with the pin current
    The first vc came from 1/20 copies of both pins into an NMOS diode and 120 kOhm. At 100 uA per pin
    vc rose to 2.1 to 2.3 V and pushed the PMOS copies into triode (offset 19 mV at 100 uA, ss_hot).
    A stack of two NMOS diodes moved 0.5 V over the corners with VT and left the ION cascode in triode
-   at ff_hot (7 mV of systematic offset). vc is now a 600 kOhm rppd divider at 0.47 VDD, switched
-   off when disabled, which holds every copy in saturation from 45 to 100 uA at all four corners.
-
-Short pin-mirror devices gave 13 mV of offset
-   With the pin mirrors at 400/0.5 um, 30 mismatch samples of gx_isub alone gave an output offset
-   sigma of 13 mV, and 5.3 mV at 400/1 um (same W/L roughly, twice the area). The length spread of
-   the short device moves its threshold through roll-off, which the area law does not show. The
-   mirrors are at L = 1 um now.
+   at ff_hot (7 mV of systematic offset). A 600 kOhm divider at 0.47 VDD replaced it, and the
+   follower's replica string replaced that in turn.
 
 The NMOS mirror's lower devices sat in triode
    With 3 kOhm between the self-biased cascode's gates the input device had 0.14 V of Vds against
-   0.17 V of Vdsat, and the mismatch of the two cascodes moved the copy by 0.1 % (2.3 mV of
-   systematic offset at tt). 3.5 kOhm is the most the IOP cascode allows at 100 uA, and the
-   systematic offset is now 1.5 mV at tt and 4.1 mV at ff_hot on gx_isub alone.
+   0.17 V of Vdsat. Once the cascodes were narrowed for a lighter A node, 3.5 kOhm left 0.11 V at
+   ff_hot and 5.7 mV of systematic offset (out, ff_hot, 3.0 V). R9 is 5.5 kOhm, and M9 now has
+   0.19 to 0.23 V over the four corners.
 
 The class-AB stage peaked near 90 MHz at OUT = 0.65 V
    With the Miller capacitor on A alone, the floating pair and the sink's gate B formed a resonance,
    and the loop gain rose back above unity (gain margin -8 dB at ss_cold, ota bench). A second
-   compensation branch from B (0.3 pF with 12 kOhm) damps it: 18 to 20 dB of gain margin.
-
-The transimpedance bandwidth fell below 10 MHz at ss_hot
-   The ota bench used to drive ION alone. Driven differentially, so that the IOP path's NMOS mirror
-   (its input pole is 14 to 16 MHz) counts, the bandwidth was 9.75 MHz at ss_hot with Cf = 0.2 pF.
-   Cf is 0.17 pF now, which gives 10.7 MHz there with 63 degrees or more of phase margin.
-
-Offset share still above 5 mV
-   30 samples of the out bench at tt give a sigma of 7.4 mV against 5 mV, of which gx_isub alone is
-   7.2 mV and gx_ota alone 2.0 mV. The PMOS pin mirrors are limited by headroom (0.45 V of
-   degeneration at 100 uA, so 0.2 V at idle) and by the pin pole (about 1.2 pF per device at
-   400 um2), and the NMOS mirror by the IOP cascode's headroom. Larger degeneration needs the pin
-   diodes' gates driven below their drains (a level-shifted diode), which we have not tried yet.
+   compensation branch from B (0.3 pF with 12 kOhm) damps it: 16 to 18 dB of gain margin.

@@ -7,9 +7,9 @@ Xamp VDD VSS EN ENB VREF sum OUT IB gx_ota
 
 * Rf 50 kOhm sets K with the core's beta and the attenuator gains
 XRf OUT sum VSS rppd w=1e-6 l=192e-6 b=0 m=1
-* Cf 0.17 pF puts the transimpedance pole near 19 MHz, so the stage keeps 10 MHz at ss_hot with
+* Cf 0.16 pF puts the transimpedance pole near 20 MHz, so the stage keeps 10 MHz at ss_hot with
 * the slower IOP path
-XCf OUT sum cap_cmim w=10.6e-6 l=10.6e-6 m=1
+XCf OUT sum cap_cmim w=10.29e-6 l=10.29e-6 m=1
 
 * estimated wire loads
 Xcw_sum sum VSS cparasitic c=15f

@@ -14,38 +14,38 @@ C {opin.sym} -600 -280 0 0 {name=p7 lab=OUT}
 C {iopin.sym} -600 -260 0 0 {name=p8 lab=IB}
 T {Typed out by tools/schematic/gx_ota.py; edit the script, not this file} -600 -520 0 0 0.3 0.3 {}
 T {bias} -200 -130 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 w=8u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {bias diode 10 uA} 40 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=IB}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IB}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=M2 w=16u l=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=M2 w=32u l=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {tail 40 uA, 4x bias} 440 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=tail}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=IB}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=M3 w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=M3 w=8u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {10 uA into the PMOS reference} 840 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=pr}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=IB}
 C {lab_pin.sym} 820 30 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=M4 w=8u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {PMOS reference diode} 1240 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=M4 w=16u l=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {PMOS reference diode, 64 um2 because it sets the current into A} 1240 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 30 0 1 {name=l13 lab=pr}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=pr}
 C {lab_pin.sym} 1220 -30 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=VDD}
 T {first stage} -200 390 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=M5 w=28u l=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {input pair 20 uA each, 56 um2 for 1.3 mV offset sigma} 40 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=M5 w=40u l=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {input pair 20 uA each, 80 um2 for about 1 mV of offset sigma} 40 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 490 0 1 {name=l17 lab=ld}
 C {lab_pin.sym} -20 520 0 0 {name=l18 lab=INN}
 C {lab_pin.sym} 20 550 0 1 {name=l19 lab=tail}
 C {lab_pin.sym} 20 520 0 1 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 520 0 0 {name=M6 w=28u l=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 520 0 0 {name=M6 w=40u l=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {input pair, as M5} 440 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 490 0 1 {name=l21 lab=A}
 C {lab_pin.sym} 380 520 0 0 {name=l22 lab=INP}
@@ -64,14 +64,14 @@ C {lab_pin.sym} 1180 520 0 0 {name=l30 lab=ld}
 C {lab_pin.sym} 1220 490 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} 1220 520 0 1 {name=l32 lab=VDD}
 T {class-AB control between A and B} -200 910 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1040 0 0 {name=M9 w=8u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1040 0 0 {name=M9 w=16u l=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {10 uA into A for the floating pair, as M4} 40 970 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1070 0 1 {name=l33 lab=A}
 C {lab_pin.sym} -20 1040 0 0 {name=l34 lab=pr}
 C {lab_pin.sym} 20 1010 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 20 1040 0 1 {name=l36 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1040 0 0 {name=M10 w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {10 uA out of B, as M1} 440 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1040 0 0 {name=M10 w=8u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {10 uA out of B, as M1; M1, M3, M4, M9 and M10 are long because their mismatch unbalances the first stage} 440 970 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 1010 0 1 {name=l37 lab=B}
 C {lab_pin.sym} 380 1040 0 0 {name=l38 lab=IB}
 C {lab_pin.sym} 420 1070 0 1 {name=l39 lab=VSS}
@@ -101,13 +101,13 @@ C {lab_pin.sym} 420 1590 0 1 {name=l53 lab=vp}
 C {lab_pin.sym} 380 1560 0 0 {name=l54 lab=vp}
 C {lab_pin.sym} 420 1530 0 1 {name=l55 lab=VDD}
 C {lab_pin.sym} 420 1560 0 1 {name=l56 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1560 0 0 {name=M15 w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1560 0 0 {name=M15 w=4u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {5 uA through the PMOS stack} 840 1490 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 1530 0 1 {name=l57 lab=vbp}
 C {lab_pin.sym} 780 1560 0 0 {name=l58 lab=IB}
 C {lab_pin.sym} 820 1590 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 820 1560 0 1 {name=l60 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1560 0 0 {name=M26 w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1560 0 0 {name=M26 w=8u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {5 uA into the NMOS stack} 1240 1490 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 1590 0 1 {name=l61 lab=vbn}
 C {lab_pin.sym} 1180 1560 0 0 {name=l62 lab=pr}
@@ -191,3 +191,27 @@ C {lab_pin.sym} 2020 2570 0 1 {name=l109 lab=vbn}
 C {lab_pin.sym} 1980 2600 0 0 {name=l110 lab=ENB}
 C {lab_pin.sym} 2020 2630 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 2020 2600 0 1 {name=l112 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2860 0 0 {name=M27 w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {parks the load mirror} 40 2790 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 2890 0 1 {name=l113 lab=ld}
+C {lab_pin.sym} -20 2860 0 0 {name=l114 lab=EN}
+C {lab_pin.sym} 20 2830 0 1 {name=l115 lab=VDD}
+C {lab_pin.sym} 20 2860 0 1 {name=l116 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 2860 0 0 {name=M28 w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {parks the tail high, where the input pair cannot conduct} 440 2790 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 2890 0 1 {name=l117 lab=tail}
+C {lab_pin.sym} 380 2860 0 0 {name=l118 lab=EN}
+C {lab_pin.sym} 420 2830 0 1 {name=l119 lab=VDD}
+C {lab_pin.sym} 420 2860 0 1 {name=l120 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 2860 0 0 {name=M29 w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {parks the PMOS reference stack} 840 2790 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 2890 0 1 {name=l121 lab=vp}
+C {lab_pin.sym} 780 2860 0 0 {name=l122 lab=EN}
+C {lab_pin.sym} 820 2830 0 1 {name=l123 lab=VDD}
+C {lab_pin.sym} 820 2860 0 1 {name=l124 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2860 0 0 {name=M30 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {parks the NMOS reference stack} 1240 2790 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 2830 0 1 {name=l125 lab=vn}
+C {lab_pin.sym} 1180 2860 0 0 {name=l126 lab=ENB}
+C {lab_pin.sym} 1220 2890 0 1 {name=l127 lab=VSS}
+C {lab_pin.sym} 1220 2860 0 1 {name=l128 lab=VSS}

@@ -1,54 +1,79 @@
 """Current subtraction of IOP and ION into IOUT, gx_isub."""
 
-from schgen import main, nmos, pmos, rppd
+from schgen import main, nmos, pmos, resistor
 
 PORTS = [("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "EN"), ("ipin", "ENB"),
          ("iopin", "IOP"), ("iopin", "ION"), ("iopin", "IOUT")]
 
 # The four pin-mirror devices share one size and one resistor so that IOP and ION see the same
-# transfer. L stays at 1 um because at 0.5 um the length spread alone gave 13 mV of output offset.
-PIN_MIRROR = ("400u", "1u", 40)
-CASCODE = ("200u", "0.5u", 20)
+# transfer. Each pin sits on a flipped voltage follower (MCP or MCN, with a sink on the mirror's gate
+# node), which holds it near u, about 1.2 V under VDD, rather than one Vsg under the mirror's source.
+# That leaves room for 0.8 V of degeneration at 100 uA. The sink current flows through both copies
+# and cancels in IOUT, so only the two sinks' mismatch is left of it.
+PIN_MIRROR = ("160u", "2u", 16)
+PIN_RESISTOR = (8e3, 8e-6)
+FOLLOWER = ("15u", "0.5u", 1)
+SINK = ("15u", "8u", 1)
+SINK_RESISTOR = (60e3, 1e-6)
+REFERENCE = ("10u", "8u", 1)
+REFERENCE_RESISTOR = (90e3, 0.5e-6)
+CASCODE = ("100u", "0.5u", 10)
 NMOS_MIRROR = ("100u", "2u", 10)
-NMOS_CASCODE = ("100u", "1u", 10)
-
-# rppd lengths from 260 l/w + 70e-6/w, with the kit's 6 nm width offset
-SOURCE_RESISTOR = ("4e-6", "64.44e-6")
-SINK_RESISTOR = ("4e-6", "92.20e-6")
+NMOS_CASCODE = ("40u", "1u", 4)
+NMOS_RESISTOR = (9e3, 8e-6)
+SWITCH = ("1u", "0.45u", 1)
 PIN_NOTE = "as M1, one transfer for both pins"
 RESISTOR_NOTE = "as R1"
 
 GROUPS = [
     ("pin mirrors, IOP and ION alike", [
-        rppd("R1", "VDD s1", *SOURCE_RESISTOR, "4.2k, 0.42 V at 100 uA keeps IOP above 1.8 V at ss hot"),
-        pmos("M1", "IOP IOP s1 s1", *PIN_MIRROR, "IOP diode, W/L 400 for a low Vsg, 400 um2 for matching"),
-        rppd("R2", "VDD s2", *SOURCE_RESISTOR, RESISTOR_NOTE),
-        pmos("M2", "xp IOP s2 s2", *PIN_MIRROR, PIN_NOTE),
-        rppd("R3", "VDD s3", *SOURCE_RESISTOR, RESISTOR_NOTE),
-        pmos("M3", "ION ION s3 s3", *PIN_MIRROR, PIN_NOTE),
-        rppd("R4", "VDD s4", *SOURCE_RESISTOR, RESISTOR_NOTE),
-        pmos("M4", "xn ION s4 s4", *PIN_MIRROR, PIN_NOTE),
-        pmos("M5", "A vc xp xp", *CASCODE, "cascode, holds the IOP copy's drain where the ION copy's is"),
+        resistor("R1", "VDD s1", *PIN_RESISTOR, "8k, 0.42 V at 52 uA, and M1 still saturated at 100 uA and 3.0 V"),
+        pmos("M1", "IOP dp s1 s1", *PIN_MIRROR, "IOP mirror input, L = 2 um against length spread; 320 um2, because its Cgd feeds the pin loop past M1"),
+        resistor("R2", "VDD s2", *PIN_RESISTOR, RESISTOR_NOTE),
+        pmos("M2", "xp dp s2 s2", *PIN_MIRROR, PIN_NOTE),
+        resistor("R3", "VDD s3", *PIN_RESISTOR, RESISTOR_NOTE),
+        pmos("M3", "ION dn s3 s3", *PIN_MIRROR, PIN_NOTE),
+        resistor("R4", "VDD s4", *PIN_RESISTOR, RESISTOR_NOTE),
+        pmos("M4", "xn dn s4 s4", *PIN_MIRROR, PIN_NOTE),
+        pmos("M5", "A vc xp xp", *CASCODE, "cascode on vc, holds the IOP copy's drain near the pin's level"),
         pmos("M6", "IOUT vc xn xn", *CASCODE, "cascode, as M5, ION copy into IOUT"),
     ]),
-    ("cascode bias at 0.47 VDD", [
-        pmos("M7", "vt ENB VDD VDD", "2u", "0.45u", 1, "divider switch, off when disabled"),
-        rppd("R7", "vt vc", "0.5e-6", "622.5e-6", "320k, 5 uA divider, vc near 1.4 V at 3.0 V"),
-        rppd("R8", "vc VSS", "0.5e-6", "544.6e-6", "280k, pulls vc low when disabled"),
+    ("pin followers", [
+        pmos("MCP", "dp vc IOP IOP", *FOLLOWER, "common gate on IOP, L = 0.5 um keeps the pin pole high for 62 degrees of loop margin"),
+        nmos("MSP", "dp nb tp VSS", *SINK, "7 uA sink on the IOP mirror's gate at tt, 120 um2 for matching"),
+        resistor("RSP", "tp VSS", *SINK_RESISTOR, "60k, 0.43 V of degeneration, 1 um wide because the sinks' mismatch reaches IOUT whole"),
+        pmos("MCN", "dn vc ION ION", *FOLLOWER, "as MCP, on ION"),
+        nmos("MSN", "dn nb tn VSS", *SINK, "as MSP"),
+        resistor("RSN", "tn VSS", *SINK_RESISTOR, "as RSP"),
+    ]),
+    ("bias string", [
+        resistor("R7", "VDD u", 250e3, 0.5e-6, "250k against RB, so u follows VDD and sits 1.2 V under it at tt"),
+        pmos("MR", "vc vc u u", "10u", "0.5u", 1, "replica of MCP at two thirds of its current, so the pins sit at u"),
+        nmos("M7", "vc EN nb VSS", "4u", "0.45u", 1, "string switch, open when disabled"),
+        nmos("MB", "nb nb tb VSS", *REFERENCE, "sink reference, two thirds of MSP, 4.7 uA at tt"),
+        resistor("RB", "tb VSS", *REFERENCE_RESISTOR, "90k, as RSP at two thirds of its current"),
     ]),
     ("NMOS mirror turns the IOP copy round, self-biased cascode", [
-        rppd("R9", "A B", "2e-6", "26.73e-6", "3.5k, sets the lower devices' Vds near 0.16 V"),
-        nmos("M8", "B A y1 VSS", *NMOS_CASCODE, "input cascode"),
+        resistor("R9", "A B", 5.5e3, 2e-6, "5.5k, holds the lower devices' Vds near 0.2 V"),
+        nmos("M8", "B A y1 VSS", *NMOS_CASCODE, "input cascode, 40 um wide for a light A node"),
         nmos("M9", "y1 B t1 VSS", *NMOS_MIRROR, "input device, 200 um2 for matching"),
-        rppd("R10", "t1 VSS", *SINK_RESISTOR, "6k, 0.27 V at 45 uA, as much as the cascode allows"),
+        resistor("R10", "t1 VSS", *NMOS_RESISTOR, "9k, 0.47 V at 52 uA"),
         nmos("M10", "IOUT A y2 VSS", *NMOS_CASCODE, "output cascode, as M8"),
         nmos("M11", "y2 B t2 VSS", *NMOS_MIRROR, "sinks the IOP copy from IOUT, as M9"),
-        rppd("R11", "t2 VSS", *SINK_RESISTOR, "as R10"),
+        resistor("R11", "t2 VSS", *NMOS_RESISTOR, "as R10"),
     ]),
     ("parking when disabled; IOUT is never driven", [
-        pmos("M12", "IOP EN VDD VDD", "1u", "0.45u", 1, "parks IOP and the IOP mirror at VDD"),
-        pmos("M13", "ION EN VDD VDD", "1u", "0.45u", 1, "parks ION and the ION mirror at VDD"),
-        nmos("M14", "A ENB VSS VSS", "1u", "0.45u", 1, "parks the NMOS mirror"),
+        pmos("M12", "IOP EN VDD VDD", *SWITCH, "parks IOP at VDD"),
+        pmos("M13", "ION EN VDD VDD", *SWITCH, "parks ION at VDD"),
+        pmos("M15", "dp EN VDD VDD", *SWITCH, "holds the IOP mirror off"),
+        pmos("M16", "dn EN VDD VDD", *SWITCH, "holds the ION mirror off"),
+        pmos("M17", "xp EN VDD VDD", *SWITCH, "parks the IOP copy's drain"),
+        pmos("M18", "xn EN VDD VDD", *SWITCH, "parks the ION copy's drain, so M6 stays off"),
+        pmos("M22", "vc EN VDD VDD", *SWITCH, "holds the followers and cascodes off"),
+        nmos("M19", "nb ENB VSS VSS", *SWITCH, "holds the sinks off"),
+        nmos("M14", "A ENB VSS VSS", *SWITCH, "parks the NMOS mirror"),
+        nmos("M20", "y1 ENB VSS VSS", *SWITCH, "parks the input cascode's source"),
+        nmos("M21", "y2 ENB VSS VSS", *SWITCH, "parks the output cascode's source"),
     ]),
 ]
 
