@@ -43,11 +43,11 @@ Xcw_y2 y2 0 cparasitic c=20f
 Xcw_iop iop 0 cparasitic c=25f
 Xcw_ion ion 0 cparasitic c=25f
 
-* gx_out's parts
+* gx_out's parts, as in netlist/gx_out.spice
 Xsub vdd_isub 0 en enb iop ion sum gx_isub
 Xamp vdd_ota 0 en enb vref sum outa ibo gx_ota
 XRf out sum 0 rppd w=1e-6 l=192e-6 b=0 m=1
-XCf out sum cap_cmim w=11.5e-6 l=11.5e-6 m=1
+XCf out sum cap_cmim w=10.29e-6 l=10.29e-6 m=1
 Xcw_sum sum 0 cparasitic c=15f
 Xcw_out out 0 cparasitic c=30f
 
