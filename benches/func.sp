@@ -28,10 +28,10 @@ Es21 s21 0 xdut.xcore.s1 0 1
 Xq21 d21 g21 s21 0 sg13_hv_nmos w=5.6u l=6u ng=2 m=1
 Eds1 ds1 0 xdut.xcore.s1 0 1
 Egs1 gs1 0 xdut.xcore.xbuf1_g2 0 1
-Xs1 ds1 gs1 0 0 sg13_hv_nmos w=16u l=2u ng=1 m=1
+Xs1 ds1 gs1 0 0 sg13_hv_nmos w=16u l=1u ng=1 m=1
 Eds2 ds2 0 xdut.xcore.s2 0 1
 Egs2 gs2 0 xdut.xcore.xbuf2_g2 0 1
-Xs2 ds2 gs2 0 0 sg13_hv_nmos w=16u l=2u ng=1 m=1
+Xs2 ds2 gs2 0 0 sg13_hv_nmos w=16u l=1u ng=1 m=1
 
 .control
 set num_threads=1

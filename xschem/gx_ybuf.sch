@@ -43,8 +43,8 @@ C {lab_pin.sym} 520 -30 0 1 {name=l17 lab=A}
 C {lab_pin.sym} 480 0 0 0 {name=l18 lab=IN}
 C {lab_pin.sym} 520 30 0 1 {name=l19 lab=OUT}
 C {lab_pin.sym} 520 0 0 1 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 200 0 0 {name=MS l=2u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {sink for two squarers, 130 uA at ss_hot and Y = -FS} 540 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 200 0 0 {name=MS l=1u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {sink for two squarers, 130 uA at ss_hot and Y = -FS; W/L 16 keeps 0.16 V above Vdsat there at 1.1 FS} 540 260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 170 0 1 {name=l21 lab=OUT}
 C {lab_pin.sym} 480 200 0 0 {name=l22 lab=G2}
 C {lab_pin.sym} 520 230 0 1 {name=l23 lab=VSS}
@@ -71,8 +71,8 @@ C {lab_pin.sym} 1020 -230 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 980 -200 0 0 {name=l38 lab=EN}
 C {lab_pin.sym} 1020 -170 0 1 {name=l39 lab=OUT}
 C {lab_pin.sym} 1020 -200 0 1 {name=l40 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 700 200 0 0 {name=CA model=cap_cmim w=19e-6 l=19e-6 m=1 spiceprefix=X}
-T {loop compensation, about 0.55 pF: A dominant, unity gain near 15 MHz, below the source node pole with the 40 um2 squarers} 640 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 200 0 0 {name=CA model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+T {loop compensation, about 0.6 pF: A dominant, unity gain 13 to 30 MHz over the corners, below the source node pole} 640 280 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 170 0 0 {name=l41 lab=A}
 C {lab_pin.sym} 700 230 0 0 {name=l42 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=MLS l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
