@@ -13,14 +13,14 @@ C {iopin.sym} -400 -300 0 0 {name=p6 lab=S}
 C {iopin.sym} -400 -280 0 0 {name=p7 lab=D}
 C {ipin.sym} -400 -260 0 0 {name=p8 lab=NB}
 T {replica mirror} 0 -330 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 1 {name=MPD l=3u w=2.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 1 {name=MPD l=3u w=3.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {mirror diode, small because its pole at P is in the X path (2 MHz at 8/12 um), L = 3 um for matching (each mirror error shifts its squarer's lift)} -360 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 -230 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 20 -200 0 1 {name=l2 lab=P}
 C {lab_pin.sym} -20 -170 0 0 {name=l3 lab=P}
 C {lab_pin.sym} -20 -200 0 0 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -200 0 0 {name=MPM l=3u w=2.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {matched to MPD, sources the replica current into MG; W/L 0.8 is the least that keeps MR saturated at ss, 3.0 V, 125 C} 240 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -200 0 0 {name=MPM l=3u w=3.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {matched to MPD, sources the replica current into MG; W/L 1.2 keeps MR saturated at ss, 3.0 V, 125 C (0.48 % FS on the core there at W/L 0.8)} 240 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -230 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 180 -200 0 0 {name=l6 lab=P}
 C {lab_pin.sym} 220 -170 0 1 {name=l7 lab=MG}
