@@ -34,7 +34,7 @@ output_offset_share (out)     4.25                                    5 mV sigma
 output_linearity (out)        0.011     0.016     0.007     0.033     0.1 % FS
 output_pin_headroom (out)               1.959               1.857     1.8 V, 3.0 V, 100 uA
 output_quiescent (out)        324.5                                   350 uA
-transimpedance_bandwidth      14.2      11.4      12.1      15.0      10 MHz
+transimpedance_bandwidth      13.1      10.6      10.9      14.4      10 MHz
 output_sink (ota)             15136     9258      15294     13178     150 uA
 pin_follower_stability        65.3      64.8      62.6      74.9      60 deg
 pin_follower_gain_margin      12.0      13.6      13.4      10.7      10 dB
@@ -115,3 +115,30 @@ The class-AB stage peaked near 90 MHz at OUT = 0.65 V
    With the Miller capacitor on A alone, the floating pair and the sink's gate B formed a resonance,
    and the loop gain rose back above unity (gain margin -8 dB at ss_cold, ota bench). A second
    compensation branch from B (0.3 pF with 12 kOhm) damps it: 16 to 18 dB of gain margin.
+
+The transimpedance loop had too little phase margin at the fast corners
+   The loop bench opens the whole channel's loop at OUT, with the core extracted from its layout.
+   With C2 at 0.3 pF and R2 at 12 kOhm its phase margin was 62.4 degrees at ff_hot, 61.2 at the
+   ff_hot_3v0 crossing and 61.9 at ss_cold_bcs, always worst at OUT = 0.65 V, where the sink
+   carries the load and the PMOS driver is light. At ss_cold and ss_hot it was 71 to 72 degrees.
+   Cf sets the transimpedance pole, so we left it alone and worked on gx_ota's compensation.
+   Every change that bought phase margin also cost X bandwidth at ss_hot, because the flatter
+   transimpedance response no longer makes up for the roll-off of the front of the channel. A
+   16 kOhm R1 gave 66.5 degrees at the worst corner but took bw.x at ss_hot from 4.82 to 4.72 MHz,
+   and a smaller input pair lightened the summing node and did the same. More capacitance on B with
+   less resistance in series was the cheapest trade, so C2 is 0.5 pF and R2 is 10 kOhm now. The
+   gain margin rose by about 1 dB at every corner.
+
+   ==========================  ======  =======  ======  ======  ==========  ===========
+   figure (bench, extracted)   tt      ss_cold  ss_hot  ff_hot  ff_hot_3v0  ss_cold_bcs
+   ==========================  ======  =======  ======  ======  ==========  ===========
+   loop.pm_deg, before         67.4    71.4     72.0    62.4    61.2        61.9
+   loop.pm_deg, after          69.6    72.9     74.1    65.1    63.8        64.2
+   loop.gm_db, after           19.2    18.1     19.7    20.1    20.6        18.9
+   loop.ugf_mhz, after         17.0    14.7     14.1    19.3    18.8        19.9
+   ==========================  ======  =======  ======  ======  ==========  ===========
+
+   The X bandwidth at ss_hot (bw) went from 4.82 to 4.80 MHz with the extracted core and from 5.33
+   to 5.29 MHz with the core's schematic. Note that the extracted figure is under the
+   specification's 5 MHz before and after this change. The transimpedance bandwidth in the table
+   above (ota, schematic) fell by 0.6 to 1.2 MHz and keeps 0.56 MHz over its limit at ss_hot.

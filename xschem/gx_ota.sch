@@ -146,12 +146,12 @@ C {sg13g2_pr/cap_cmim.sym} 1200 2080 0 0 {name=C1 w=20.0e-6 l=20.0e-6 model=cap_
 T {Miller cap 0.6 pF on A} 1240 2010 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 2050 0 0 {name=l83 lab=z1}
 C {lab_pin.sym} 1200 2110 0 0 {name=l84 lab=OUT}
-C {sg13g2_pr/rppd.sym} 1600 2080 0 0 {name=R2 w=2e-6 l=92.32e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {as R1} 1640 2010 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 2080 0 0 {name=R2 w=2e-6 l=76.88e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {10k, a larger R2 costs X bandwidth at ss_hot} 1640 2010 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1600 2050 0 0 {name=l85 lab=B}
 C {lab_pin.sym} 1600 2110 0 0 {name=l86 lab=z2}
-C {sg13g2_pr/cap_cmim.sym} 2000 2080 0 0 {name=C2 w=14.14e-6 l=14.14e-6 model=cap_cmim m=1 spiceprefix=X}
-T {0.3 pF on B, damps the floating pair's peak} 2040 2010 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 2080 0 0 {name=C2 w=18.26e-6 l=18.26e-6 model=cap_cmim m=1 spiceprefix=X}
+T {0.5 pF on B, damps the floating pair's peak and the loop with the sink loaded} 2040 2010 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2000 2050 0 0 {name=l87 lab=z2}
 C {lab_pin.sym} 2000 2110 0 0 {name=l88 lab=OUT}
 T {power down} -200 2470 0 0 0.3 0.3 {}

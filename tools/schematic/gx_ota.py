@@ -40,11 +40,11 @@ GROUPS = [
     ("output stage, class AB", [
         pmos("M17", "OUT A VDD VDD", "120u", "0.5u", 12, "driver, W/L 240 for 0.35 V headroom at 120 uA out"),
         nmos("M18", "OUT B VSS VSS", "48u", "0.5u", 8, "sink, several mA at OUT 0.65 V when B rises"),
-        # 12k from 260 l/w + 70e-6/w with the kit's width offset
+        # R from 260 l/w + 70e-6/w with the kit's width offset
         rppd("R1", "A z1", "2e-6", "92.32e-6", "12k, zero near the output pole"),
         cmim("C1", "z1 OUT", "20.0e-6", "20.0e-6", "Miller cap 0.6 pF on A"),
-        rppd("R2", "B z2", "2e-6", "92.32e-6", "as R1"),
-        cmim("C2", "z2 OUT", "14.14e-6", "14.14e-6", "0.3 pF on B, damps the floating pair's peak"),
+        rppd("R2", "B z2", "2e-6", "76.88e-6", "10k, a larger R2 costs X bandwidth at ss_hot"),
+        cmim("C2", "z2 OUT", "18.26e-6", "18.26e-6", "0.5 pF on B, damps the floating pair's peak and the loop with the sink loaded"),
     ]),
     ("power down", [
         nmos("M20", "IB ENB VSS VSS", *SWITCH, "holds the NMOS bias gates off"),
