@@ -24,10 +24,11 @@ iinj xdut.s1 0 dc 0 ac 0
 
 .control
 set num_threads=1
-save v(vtune) v(en) v(vdda) i(vdda) v(xdut.s1) v(xdut.s2) v(xattx.sp)
-+ @n.xdut.xmpi2.nsg13_hv_pmos[vdss] @n.xdut.xmpr2.nsg13_hv_pmos[vdss]
-+ @n.xdut.xmq11.nsg13_hv_nmos[vdss] @n.xdut.xmq22.nsg13_hv_nmos[vdss]
-+ @n.xattx.xmt.nsg13_hv_nmos[vth]
+save v(vtune) v(en) v(vdda) i(vdda) v(xdut.s1) v(xdut.s2) v(xdut.x) v(xdut.rp) v(xdut.rn)
++ v(xattx.vg) v(xattx.cs) v(xatty.vg) v(xatty.cs)
++ @n.xdut.xmpi2.nsg13_hv_pmos[vdss] @n.xdut.xmx.nsg13_hv_nmos[vdss]
++ @n.xdut.xmq12.nsg13_hv_nmos[vdss] @n.xdut.xmq21.nsg13_hv_nmos[vdss]
++ @n.xattx.xmtc.nsg13_hv_pmos[vdss] @n.xatty.xmtc.nsg13_hv_pmos[vdss]
 tran 1n 4u
 
 * settled state at the end of the transient
@@ -38,33 +39,36 @@ echo "vtune_v = $&vtfinal"
 let idd = -1e6*i(vdda)[iset]
 echo "idd_ua = $&idd"
 
-* wake-up: last time VTUNE is outside 1 % of its final value, from the enable edge at 1 us
-let outside = abs(v(vtune) - vtfinal) gt 0.01*vtfinal
-let tlast = vecmax(outside*(time lt 3.95u)*time)
+* wake-up: last time VTUNE or the replica's output difference (the gain the loop sets) is
+* outside 1 % of its final value, from the enable edge at 1 us
+let vd = v(xdut.rp) - v(xdut.rn)
+let vdfinal = vd[iset]
+echo "vd_v = $&vdfinal"
+let outside = (abs(v(vtune) - vtfinal) gt 0.01*abs(vtfinal)) + (abs(vd - vdfinal) gt 0.01*abs(vdfinal))
+let tlast = vecmax((outside gt 0)*(time lt 3.95u)*time)
 let settle = 1e6*(tlast - 1u)
 echo "settle_us = $&settle"
 
-* working range of VTUNE: below the top, the ION and reference mirrors stay saturated;
-* above the bottom, the squarers with drains on VTUNE stay saturated and the main triode
-* keeps 0.19 V of overdrive at its far end, half the gate step at 1.1 V input
-let dsat1 = @n.xdut.xmpi2.nsg13_hv_pmos[vdss]
-let dsat2 = @n.xdut.xmpr2.nsg13_hv_pmos[vdss]
-let dsat3 = @n.xdut.xmq11.nsg13_hv_nmos[vdss]
-let dsat4 = @n.xdut.xmq22.nsg13_hv_nmos[vdss]
-let vthtri = @n.xattx.xmt.nsg13_hv_nmos[vth]
-let vtop = v(vdda)[iset] - abs(dsat1[iset])
-let vtop2 = v(vdda)[iset] - abs(dsat2[iset])
-let vhigh = 0.5*(vtop + vtop2 - abs(vtop - vtop2))
-let vlow1 = v(xdut.s1)[iset] + dsat3[iset]
-let vlow2 = v(xdut.s2)[iset] + dsat4[iset]
-let vlow3 = v(xattx.sp)[iset] + vthtri[iset] + 0.19
+* working range of VTUNE: below the top, the IOP mirror stays saturated; above the bottom, the
+* ION squarers and the reference follower, whose drains are VTUNE, stay saturated. The gate
+* buffers' current sources in both attenuators must stay saturated as well, and their margin
+* counts against VTUNE's.
+let vhigh = v(vdda)[iset] - abs(@n.xdut.xmpi2.nsg13_hv_pmos[vdss][iset])
+let vlow1 = v(xdut.s2)[iset] + @n.xdut.xmq12.nsg13_hv_nmos[vdss][iset]
+let vlow2 = v(xdut.s1)[iset] + @n.xdut.xmq21.nsg13_hv_nmos[vdss][iset]
+let vlow3 = v(xdut.x)[iset] + @n.xdut.xmx.nsg13_hv_nmos[vdss][iset]
 let vlow12 = 0.5*(vlow1 + vlow2 + abs(vlow1 - vlow2))
 let vlow = 0.5*(vlow12 + vlow3 + abs(vlow12 - vlow3))
+let bufx = v(xattx.cs)[iset] - v(xattx.vg)[iset] - abs(@n.xattx.xmtc.nsg13_hv_pmos[vdss][iset])
+let bufy = v(xatty.cs)[iset] - v(xatty.vg)[iset] - abs(@n.xatty.xmtc.nsg13_hv_pmos[vdss][iset])
 let mhigh = vhigh - vtfinal
 let mlow = vtfinal - vlow
-let margin = 0.5*(mhigh + mlow - abs(mhigh - mlow))
+let mtune = 0.5*(mhigh + mlow - abs(mhigh - mlow))
+let mbuf = 0.5*(bufx + bufy - abs(bufx - bufy))
+let margin = 0.5*(mtune + mbuf - abs(mtune - mbuf))
 echo "vtune_low_v = $&vlow"
 echo "vtune_high_v = $&vhigh"
+echo "buffer_margin_v = $&mbuf"
 echo "vtune_margin_v = $&margin"
 
 * inner loops, each from a closed-loop response in which the loop gain L appears as

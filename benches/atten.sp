@@ -71,7 +71,7 @@ echo "tail_mv = $&tailmv"
 save all
 alter @vcm[acmag] = 1
 ac dec 40 10 2g
-let tcm = 0.5*(v(outp)+v(outn))/v(xdut.mp)
+let tcm = 0.5*(v(outp)+v(outn))/v(xdut.mc)
 let lcm = tcm/(tcm[0]*(1 + 1e-9) - tcm)
 let above = mag(lcm) gt 1
 let iu = vecmax(above*vector(length(lcm)))
