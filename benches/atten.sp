@@ -63,10 +63,17 @@ let headmin = vecmin(headp)
 let headmin2 = vecmin(headn)
 let tailmv = 500*(headmin + headmin2 - abs(headmin - headmin2))
 echo "gain = $&slope"
+
+* output common-mode shift from zero to either full-scale input
+let cmout = 0.5*(v(outp) + v(outn))
+let shiftlow = abs(cmout[10] - cmout[110])
+let shifthigh = abs(cmout[210] - cmout[110])
+let cmshift = 500*(shiftlow + shifthigh + abs(shiftlow - shifthigh))
+echo "cm_shift_mv = $&cmshift"
 echo "lin_pct = $&lin"
 echo "tail_mv = $&tailmv"
 
-* common-mode loop from its closed-loop response T = v(out cm)/v(input cm at the reference pin
+* common-mode loop from its closed-loop response T = v(out cm)/v(input cm at the reference node MC
 * of the amplifier): T = (1/beta) L/(1 + L) with 1/beta = T at low frequency, so L = T/(T0 - T)
 save all
 alter @vcm[acmag] = 1
