@@ -339,8 +339,8 @@ C {lab_pin.sym} 2020 3610 0 1 {name=l201 lab=VTUNE}
 C {lab_pin.sym} 1980 3640 0 0 {name=l202 lab=XG}
 C {lab_pin.sym} 2020 3670 0 1 {name=l203 lab=X}
 C {lab_pin.sym} 2020 3640 0 1 {name=l204 lab=VSS}
-C {sg13g2_pr/rppd.sym} 0 3900 0 0 {name=RX w=5e-07 l=0.0005252 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {sets the gain target, A = 0.3 at tt} 40 3830 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 3900 0 0 {name=RX w=5e-07 l=0.001306 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {sets the gain target, K = 1 at tt with the present core} 40 3830 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 3870 0 0 {name=l205 lab=X}
 C {lab_pin.sym} 0 3930 0 0 {name=l206 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 400 3900 0 0 {name=CX w=1.1e-05 l=1.1e-05 model=cap_cmim m=1 spiceprefix=X}
@@ -423,48 +423,42 @@ C {lab_pin.sym} 820 5230 0 1 {name=l253 lab=CDR}
 C {lab_pin.sym} 780 5200 0 0 {name=l254 lab=EN}
 C {lab_pin.sym} 820 5170 0 1 {name=l255 lab=VDD}
 C {lab_pin.sym} 820 5200 0 1 {name=l256 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 5200 0 0 {name=MDCR w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {parks the amplifier tail} 1240 5130 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 5170 0 1 {name=l257 lab=CTR}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 5200 0 0 {name=MDGR w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {parks the replica triode gate} 1240 5130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 5170 0 1 {name=l257 lab=VGR}
 C {lab_pin.sym} 1180 5200 0 0 {name=l258 lab=ENB}
 C {lab_pin.sym} 1220 5230 0 1 {name=l259 lab=VSS}
 C {lab_pin.sym} 1220 5200 0 1 {name=l260 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 5200 0 0 {name=MDGR w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {parks the replica triode gate} 1640 5130 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 5170 0 1 {name=l261 lab=VGR}
-C {lab_pin.sym} 1580 5200 0 0 {name=l262 lab=ENB}
-C {lab_pin.sym} 1620 5230 0 1 {name=l263 lab=VSS}
-C {lab_pin.sym} 1620 5200 0 1 {name=l264 lab=VSS}
 T {estimated wire loads} -200 5590 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 5720 0 0 {name=CWV model=cparasitic C=2e-14 spiceprefix=X}
 T {VTUNE inside the block} 40 5650 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 5690 0 0 {name=l265 lab=VTUNE}
-C {lab_pin.sym} 0 5750 0 0 {name=l266 lab=VSS}
+C {lab_pin.sym} 0 5690 0 0 {name=l261 lab=VTUNE}
+C {lab_pin.sym} 0 5750 0 0 {name=l262 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 400 5720 0 0 {name=CWRP model=cparasitic C=1e-14 spiceprefix=X}
 T {replica output to four squarers} 440 5650 0 0 0.2 0.2 {}
-C {lab_pin.sym} 400 5690 0 0 {name=l267 lab=RP}
-C {lab_pin.sym} 400 5750 0 0 {name=l268 lab=VSS}
+C {lab_pin.sym} 400 5690 0 0 {name=l263 lab=RP}
+C {lab_pin.sym} 400 5750 0 0 {name=l264 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 800 5720 0 0 {name=CWRN model=cparasitic C=1e-14 spiceprefix=X}
 T {replica output to four squarers} 840 5650 0 0 0.2 0.2 {}
-C {lab_pin.sym} 800 5690 0 0 {name=l269 lab=RN}
-C {lab_pin.sym} 800 5750 0 0 {name=l270 lab=VSS}
+C {lab_pin.sym} 800 5690 0 0 {name=l265 lab=RN}
+C {lab_pin.sym} 800 5750 0 0 {name=l266 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1200 5720 0 0 {name=CWTR model=cparasitic C=5e-15 spiceprefix=X}
 T {replica load supply} 1240 5650 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 5690 0 0 {name=l271 lab=TR}
-C {lab_pin.sym} 1200 5750 0 0 {name=l272 lab=VSS}
+C {lab_pin.sym} 1200 5690 0 0 {name=l267 lab=TR}
+C {lab_pin.sym} 1200 5750 0 0 {name=l268 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1600 5720 0 0 {name=CWGR model=cparasitic C=5e-15 spiceprefix=X}
 T {replica triode gate} 1640 5650 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1600 5690 0 0 {name=l273 lab=VGR}
-C {lab_pin.sym} 1600 5750 0 0 {name=l274 lab=VSS}
+C {lab_pin.sym} 1600 5690 0 0 {name=l269 lab=VGR}
+C {lab_pin.sym} 1600 5750 0 0 {name=l270 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2000 5720 0 0 {name=CWCG model=cparasitic C=5e-15 spiceprefix=X}
 T {feedback output} 2040 5650 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2000 5690 0 0 {name=l275 lab=CGR}
-C {lab_pin.sym} 2000 5750 0 0 {name=l276 lab=VSS}
+C {lab_pin.sym} 2000 5690 0 0 {name=l271 lab=CGR}
+C {lab_pin.sym} 2000 5750 0 0 {name=l272 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 0 5980 0 0 {name=CWXG model=cparasitic C=5e-15 spiceprefix=X}
 T {reference amplifier output} 40 5910 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 5950 0 0 {name=l277 lab=XG}
-C {lab_pin.sym} 0 6010 0 0 {name=l278 lab=VSS}
+C {lab_pin.sym} 0 5950 0 0 {name=l273 lab=XG}
+C {lab_pin.sym} 0 6010 0 0 {name=l274 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 400 5980 0 0 {name=CWIO model=cparasitic C=5e-15 spiceprefix=X}
 T {IOP mirror gate} 440 5910 0 0 0.2 0.2 {}
-C {lab_pin.sym} 400 5950 0 0 {name=l279 lab=IOPN}
-C {lab_pin.sym} 400 6010 0 0 {name=l280 lab=VSS}
+C {lab_pin.sym} 400 5950 0 0 {name=l275 lab=IOPN}
+C {lab_pin.sym} 400 6010 0 0 {name=l276 lab=VSS}

@@ -80,7 +80,7 @@ GROUPS = [
         nmos("MVL1", "XD XD VSS VSS", "2u", "2u", 1, "mirror load"),
         nmos("MVL2", "XG XD VSS VSS", "2u", "2u", 1, "mirror load"),
         nmos("MX", "VTUNE XG X VSS", "4u", "2u", 1, "follower inside the loop, sinks from VTUNE"),
-        resistor("RX", "X VSS", 270e3, 0.5e-6, "sets the gain target, A = 0.3 at tt"),
+        resistor("RX", "X VSS", 671e3, 0.5e-6, "sets the gain target, K = 1 at tt with the present core"),
         cmim("CX", "XG VSS", 11e-6, 11e-6, "dominant pole, 0.18 pF"),
     ]),
     ("integrator and parking", [
@@ -99,7 +99,6 @@ GROUPS = [
         pmos("MDTR", "CGR EN VDD VDD", "1u", "0.45u", 1, "replica load supply off"),
         pmos("MDIR", "PIR EN VDD VDD", "1u", "0.45u", 1, "replica current sources off"),
         pmos("MDDR", "CDR EN VDD VDD", "1u", "0.45u", 1, "parks the mirror"),
-        nmos("MDCR", "CTR ENB VSS VSS", "1u", "0.45u", 1, "parks the amplifier tail"),
         nmos("MDGR", "VGR ENB VSS VSS", "1u", "0.45u", 1, "parks the replica triode gate"),
     ]),
     ("estimated wire loads", [
