@@ -12,7 +12,8 @@ VIN in_src 0 pwl(0 0 12u 0 12.001u {vddd} 20u {vddd} 20.001u 0 40u 0 40.001u {vd
 RIN in_src in 1k
 
 Xls vddd vdd vss in en enb gx_lvlsh
-Xbias vdd vss en enb ibx iby ibc1 ibc2 ibo iba gx_bias
+Xbias vdd vss en enb vref ibx iby ibo iba ibc1 ibc2 gx_bias
+VREF vref 0 {vref}
 
 * enable gates of the other blocks, about 0.3 pF on each line
 XCen en vss cap_cmim w=14.1u l=14.1u m=1
@@ -28,14 +29,17 @@ XLO ibo ibo vss vss sg13_hv_nmos w=2u l=2u ng=1 m=1
 XLA iba iba vss vss sg13_hv_nmos w=2u l=2u ng=1 m=1
 
 .options method=gear
-.save all @n.xbias.xmref.nsg13_hv_nmos[ids]
+.save all @n.xbias.xmref.nsg13_hv_nmos[ids] @n.xbias.xmrc.nsg13_hv_nmos[ids]
 .tran 1n 44u 0 2n
 
 .control
 set num_threads=1
 run
 
-let iref = @n.xbias.xmref.nsg13_hv_nmos[ids]
+* the smaller of the two references
+let iref_gm = @n.xbias.xmref.nsg13_hv_nmos[ids]
+let iref_core = @n.xbias.xmrc.nsg13_hv_nmos[ids]
+let iref = (iref_gm + iref_core - abs(iref_gm - iref_core)) / 2
 let half_in = v(vddd)[length(v(vddd)) - 1] / 2
 let half_out = v(vdd)[length(v(vdd)) - 1] / 2
 
