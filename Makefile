@@ -1,6 +1,6 @@
 # goomix build and checks
 
-CELLS := gx_lvlsh gx_bias gx_atten gx_agc gx_sqcell gx_ybuf gx_isub gx_ota
+CELLS := gx_lvlsh gx_bias gx_atten gx_agc gx_sqrep gx_sqcell gx_ybuf gx_isub gx_ota
 CHANNEL_BENCHES := func lin lin_k0 thd bw wake offset supply noise loop bias_start
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)

@@ -22,12 +22,17 @@ iinj xdut.s1 0 dc 0 ac 0
 
 .include benches/vtune_load.inc
 
+* Newton often misses the loop's operating point and falls back to a transient one with the replica
+* stalled. A starting guess for VTUNE and a 1 TOhm shunt on every node let it converge at every corner.
+.nodeset v(vtune)=2.0
+.option rshunt=1e12
+
 .control
 set num_threads=1
 save v(vtune) v(en) v(vdda) i(vdda) v(xdut.s1) v(xdut.s2) v(xdut.x) v(xdut.rp) v(xdut.rn)
 + v(xattx.vg) v(xattx.cs) v(xatty.vg) v(xatty.cs)
 + @n.xdut.xmpi2.nsg13_hv_pmos[vdss] @n.xdut.xmx.nsg13_hv_nmos[vdss]
-+ @n.xdut.xmq12.nsg13_hv_nmos[vdss] @n.xdut.xmq21.nsg13_hv_nmos[vdss]
++ @n.xdut.xq12.xmm.nsg13_hv_nmos[vdss] @n.xdut.xq21.xmm.nsg13_hv_nmos[vdss]
 + @n.xattx.xmtc.nsg13_hv_pmos[vdss] @n.xatty.xmtc.nsg13_hv_pmos[vdss]
 tran 1n 4u
 
@@ -54,8 +59,8 @@ echo "settle_us = $&settle"
 * buffers' current sources in both attenuators must stay saturated as well, and their margin
 * counts against VTUNE's.
 let vhigh = v(vdda)[iset] - abs(@n.xdut.xmpi2.nsg13_hv_pmos[vdss][iset])
-let vlow1 = v(xdut.s2)[iset] + @n.xdut.xmq12.nsg13_hv_nmos[vdss][iset]
-let vlow2 = v(xdut.s1)[iset] + @n.xdut.xmq21.nsg13_hv_nmos[vdss][iset]
+let vlow1 = v(xdut.s2)[iset] + @n.xdut.xq12.xmm.nsg13_hv_nmos[vdss][iset]
+let vlow2 = v(xdut.s1)[iset] + @n.xdut.xq21.xmm.nsg13_hv_nmos[vdss][iset]
 let vlow3 = v(xdut.x)[iset] + @n.xdut.xmx.nsg13_hv_nmos[vdss][iset]
 let vlow12 = 0.5*(vlow1 + vlow2 + abs(vlow1 - vlow2))
 let vlow = 0.5*(vlow12 + vlow3 + abs(vlow12 - vlow3))
@@ -73,11 +78,11 @@ echo "vtune_margin_v = $&margin"
 
 * inner loops, each from a closed-loop response in which the loop gain L appears as
 * T = T0 L/(1 + L), so L = T/(T0 - T), as in the attenuator bench. The replica's common-mode
-* loop holds its gate midpoint MG to VREF, so T = v(mg)/v(vref). The level shift loop returns a
+* loop holds its output sense node CMR to VREF, so T = v(cmr)/v(vref). The level shift loop returns a
 * current injected at S1 through M2A, whose gate BA carries T up to the constant gm of M2A.
 save all
 ac dec 40 10 2g
-let tcm = v(xdut.mg)/v(vref)
+let tcm = v(xdut.cmr)/v(vref)
 let lcm = tcm/(tcm[0]*(1 + 1e-9) - tcm)
 let above = mag(lcm) gt 1
 let iu = vecmax(above*vector(length(lcm)))

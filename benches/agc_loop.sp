@@ -18,6 +18,11 @@ ii 0 vtunem dc 0 ac 0
 
 .include benches/vtune_load.inc
 
+* Newton often misses the loop's operating point and falls back to a transient one with the replica
+* stalled. A starting guess for VTUNE and a 1 TOhm shunt on every node let it converge at every corner.
+.nodeset v(vtune)=2.0
+.option rshunt=1e12
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -9,18 +9,15 @@ ryn cm yn 1k
 xattx vdd 0 en enb xp xn x2 x1 vtune ibx gx_atten
 xatty vdd 0 en enb yp yn y1 y2 vtune iby gx_atten
 
-* next stage on every attenuator output: two squarer gates and wiring
-vsq sq 0 1.0
-xgx1a sq x1 sq 0 sg13_hv_nmos w=1.6u l=4u ng=1 m=1
-xgx1b sq x1 sq 0 sg13_hv_nmos w=1.6u l=4u ng=1 m=1
-xgx2a sq x2 sq 0 sg13_hv_nmos w=1.6u l=4u ng=1 m=1
-xgx2b sq x2 sq 0 sg13_hv_nmos w=1.6u l=4u ng=1 m=1
-xgy1a sq y1 sq 0 sg13_hv_nmos w=1.6u l=4u ng=1 m=1
-xgy1b sq y1 sq 0 sg13_hv_nmos w=1.6u l=4u ng=1 m=1
-xgy2a sq y2 sq 0 sg13_hv_nmos w=1.6u l=4u ng=1 m=1
-xgy2b sq y2 sq 0 sg13_hv_nmos w=1.6u l=4u ng=1 m=1
-cwx1 x1 0 50f
-cwx2 x2 0 50f
-cwy1 y1 0 50f
-cwy2 y2 0 50f
+* next stage: the core with its source buffers, its drains into gx_isub at VREF
+.include netlist/gx_core.spice
+ibc1 vdd ibc1 10u
+ibc2 vdd ibc2 10u
+xcore vdd 0 en enb x1 x2 y1 y2 iop ion ibc1 ibc2 gx_core
+xsub vdd 0 en enb iop ion sum gx_isub
+vsum sum 0 {vref}
+cwx1 x1 0 20f
+cwx2 x2 0 20f
+cwy1 y1 0 20f
+cwy2 y2 0 20f
 cwvt vtune 0 40f

@@ -95,31 +95,31 @@ C {sg13g2_pr/rppd.sym} 0 1040 0 0 {name=RLN w=2e-06 l=0.0001232 model=rppd body=
 T {load} 40 970 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 1010 0 0 {name=l47 lab=T}
 C {lab_pin.sym} 0 1070 0 0 {name=l48 lab=OUTN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1040 0 0 {name=MNI w=36u l=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {feeds the source bias, 1x} 440 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1040 0 0 {name=MNI w=9u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {feeds the source bias, a quarter of IB} 440 970 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 1010 0 1 {name=l49 lab=PI}
 C {lab_pin.sym} 380 1040 0 0 {name=l50 lab=IB}
 C {lab_pin.sym} 420 1070 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 420 1040 0 1 {name=l52 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 1040 0 0 {name=MPI w=8u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 1040 0 0 {name=MPI w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {source bias diode} 840 970 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 1070 0 1 {name=l53 lab=PI}
 C {lab_pin.sym} 780 1040 0 0 {name=l54 lab=PI}
 C {lab_pin.sym} 820 1010 0 1 {name=l55 lab=VDD}
 C {lab_pin.sym} 820 1040 0 1 {name=l56 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1040 0 0 {name=MIP w=24u l=2u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {half the pair current, 3x, long for noise} 1240 970 0 0 0.2 0.2 {}
+T {half the pair current, 12x, long for noise} 1240 970 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 1070 0 1 {name=l57 lab=OUTP}
 C {lab_pin.sym} 1180 1040 0 0 {name=l58 lab=PI}
 C {lab_pin.sym} 1220 1010 0 1 {name=l59 lab=VDD}
 C {lab_pin.sym} 1220 1040 0 1 {name=l60 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1040 0 0 {name=MIN w=24u l=2u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {half the pair current, 3x} 1640 970 0 0 0.2 0.2 {}
+T {half the pair current, 12x} 1640 970 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 1070 0 1 {name=l61 lab=OUTN}
 C {lab_pin.sym} 1580 1040 0 0 {name=l62 lab=PI}
 C {lab_pin.sym} 1620 1010 0 1 {name=l63 lab=VDD}
 C {lab_pin.sym} 1620 1040 0 1 {name=l64 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1040 0 0 {name=MT w=3u l=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1040 0 0 {name=MT w=3u l=6u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {triode degeneration, small gate for a fast buffer} 2040 970 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 1010 0 1 {name=l65 lab=SP}
 C {lab_pin.sym} 1980 1040 0 0 {name=l66 lab=VG}
@@ -133,14 +133,14 @@ C {sg13g2_pr/rppd.sym} 400 1300 0 0 {name=RMN w=5e-07 l=9.704e-05 model=rppd bod
 T {source midpoint} 440 1230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 1270 0 0 {name=l71 lab=M}
 C {lab_pin.sym} 400 1330 0 0 {name=l72 lab=SN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1300 0 0 {name=MD w=6u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1300 0 0 {name=MD w=6u l=1u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {gate buffer diode, 20 MHz gate pole with RM} 840 1230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 1270 0 1 {name=l73 lab=VG}
 C {lab_pin.sym} 780 1300 0 0 {name=l74 lab=VG}
 C {lab_pin.sym} 820 1330 0 1 {name=l75 lab=M}
 C {lab_pin.sym} 820 1300 0 1 {name=l76 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1300 0 0 {name=MTC w=16u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {buffer current, 2 to 30 uA from VTUNE} 1240 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1300 0 0 {name=MTC w=32u l=4u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {buffer current, 2 to 30 uA from VTUNE, low Vdsat at ss_hot} 1240 1230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 1330 0 1 {name=l77 lab=VG}
 C {lab_pin.sym} 1180 1300 0 0 {name=l78 lab=VTUNE}
 C {lab_pin.sym} 1220 1270 0 1 {name=l79 lab=CS}

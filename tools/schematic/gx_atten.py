@@ -20,7 +20,9 @@ def gain_stage(scale, note):
     """Pair, tails, loads and the triode with its gate buffer; SCALE divides every current.
 
     gx_agc's replica calls this with scale 4, so the two share one gain law and K rests on
-    ratios of like devices. Widths divide by SCALE and resistors multiply by it.
+    ratios of like devices. Widths divide by SCALE and resistors multiply by it. The triode, its
+    buffer diode and the buffer source have four fingers here and one in the replica, so that both
+    have the same finger width and the narrow-channel shift cancels between them.
     """
     def w(microns):
         return f"{microns / scale:g}u"
@@ -35,17 +37,17 @@ def gain_stage(scale, note):
         resistor("RLN", "T OUTN", 16e3 * scale, 2e-6, "load"),
         # half of each pair current comes from a current source, so the loads drop only 0.5 V
         # while the pair's current swing stays a quarter of its bias at full scale
-        nmos("MNI", "PI IB VSS VSS", w(36), "2u", max(1, 2 // scale), "feeds the source bias, 1x"),
-        pmos("MPI", "PI PI VDD VDD", w(8), "2u", 1, "source bias diode"),
-        pmos("MIP", "OUTP PI VDD VDD", w(24), "2u", max(1, 3 // scale), "half the pair current, 3x, long for noise"),
-        pmos("MIN", "OUTN PI VDD VDD", w(24), "2u", max(1, 3 // scale), "half the pair current, 3x"),
+        nmos("MNI", "PI IB VSS VSS", w(9), "2u", 1, "feeds the source bias, a quarter of IB"),
+        pmos("MPI", "PI PI VDD VDD", w(2), "2u", 1, "source bias diode"),
+        pmos("MIP", "OUTP PI VDD VDD", w(24), "2u", max(1, 3 // scale), "half the pair current, 12x, long for noise"),
+        pmos("MIN", "OUTN PI VDD VDD", w(24), "2u", max(1, 3 // scale), "half the pair current, 12x"),
         # triode and its gate buffer: the diode MD stands on the midpoint of SP and SN, so the
         # triode's overdrive follows only its own current and never the input common mode
-        nmos("MT", "SP VG SN VSS", w(3), "6u", 1, "triode degeneration, small gate for a fast buffer"),
+        nmos("MT", "SP VG SN VSS", w(3), "6u", max(1, 4 // scale), "triode degeneration, small gate for a fast buffer"),
         resistor("RMP", "SP M", 50e3 * scale, 0.5e-6, "source midpoint, 15 % of the degeneration"),
         resistor("RMN", "M SN", 50e3 * scale, 0.5e-6, "source midpoint"),
-        nmos("MD", "VG VG M VSS", w(6), "1u", 1, "gate buffer diode, 20 MHz gate pole with RM"),
-        pmos("MTC", "VG VTUNE CS VDD", w(16), "4u", 1, "buffer current, 2 to 30 uA from VTUNE"),
+        nmos("MD", "VG VG M VSS", w(6), "1u", max(1, 4 // scale), "gate buffer diode, 20 MHz gate pole with RM"),
+        pmos("MTC", "VG VTUNE CS VDD", w(32), "4u", max(1, 8 // scale), "buffer current, 2 to 30 uA from VTUNE, low Vdsat at ss_hot"),
         pmos("MTCS", "CS ENB VDD VDD", w(8), "0.45u", 1, "buffer current switch"),
     ]
 
