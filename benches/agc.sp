@@ -30,7 +30,7 @@ iinj xdut.s1 0 dc 0 ac 0
 .control
 set num_threads=1
 save v(vtune) v(en) v(vdda) i(vdda) v(xdut.s1) v(xdut.s2) v(xdut.x) v(xdut.rp) v(xdut.rn)
-+ v(xattx.vg) v(xattx.cs) v(xatty.vg) v(xatty.cs)
++ v(xattx.vg) v(xattx.cr) v(xatty.vg) v(xatty.cr)
 + @n.xdut.xmpi2.nsg13_hv_pmos[vdss] @n.xdut.xmx.nsg13_hv_nmos[vdss]
 + @n.xdut.xq12.xmm.nsg13_hv_nmos[vdss] @n.xdut.xq21.xmm.nsg13_hv_nmos[vdss]
 + @n.xattx.xmtc.nsg13_hv_pmos[vdss] @n.xatty.xmtc.nsg13_hv_pmos[vdss]
@@ -64,8 +64,8 @@ let vlow2 = v(xdut.s1)[iset] + @n.xdut.xq21.xmm.nsg13_hv_nmos[vdss][iset]
 let vlow3 = v(xdut.x)[iset] + @n.xdut.xmx.nsg13_hv_nmos[vdss][iset]
 let vlow12 = 0.5*(vlow1 + vlow2 + abs(vlow1 - vlow2))
 let vlow = 0.5*(vlow12 + vlow3 + abs(vlow12 - vlow3))
-let bufx = v(xattx.cs)[iset] - v(xattx.vg)[iset] - abs(@n.xattx.xmtc.nsg13_hv_pmos[vdss][iset])
-let bufy = v(xatty.cs)[iset] - v(xatty.vg)[iset] - abs(@n.xatty.xmtc.nsg13_hv_pmos[vdss][iset])
+let bufx = v(xattx.cr)[iset] - v(xattx.vg)[iset] - abs(@n.xattx.xmtc.nsg13_hv_pmos[vdss][iset])
+let bufy = v(xatty.cr)[iset] - v(xatty.vg)[iset] - abs(@n.xatty.xmtc.nsg13_hv_pmos[vdss][iset])
 let mhigh = vhigh - vtfinal
 let mlow = vtfinal - vlow
 let mtune = 0.5*(mhigh + mlow - abs(mhigh - mlow))

@@ -163,455 +163,459 @@ C {sg13g2_pr/rppd.sym} 400 1820 0 0 {name=RRMN w=5e-07 l=0.000389 model=rppd bod
 T {source midpoint} 440 1750 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 1790 0 0 {name=l95 lab=MR}
 C {lab_pin.sym} 400 1850 0 0 {name=l96 lab=SRN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1820 0 0 {name=MRD w=1.5u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {gate buffer diode, 20 MHz gate pole with RM} 840 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1820 0 0 {name=MRD w=0.75u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {gate buffer diode, weak so that less buffer current leaves the tails} 840 1750 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 1790 0 1 {name=l97 lab=VGR}
 C {lab_pin.sym} 780 1820 0 0 {name=l98 lab=VGR}
 C {lab_pin.sym} 820 1850 0 1 {name=l99 lab=MR}
 C {lab_pin.sym} 820 1820 0 1 {name=l100 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1820 0 0 {name=MRT w=8u l=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {buffer current, 2 to 30 uA from VTUNE, low Vdsat at ss_hot} 1240 1750 0 0 0.2 0.2 {}
+T {buffer current from VTUNE, low Vdsat at ss_hot} 1240 1750 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 1850 0 1 {name=l101 lab=VGR}
 C {lab_pin.sym} 1180 1820 0 0 {name=l102 lab=VTUNE}
-C {lab_pin.sym} 1220 1790 0 1 {name=l103 lab=CSR}
+C {lab_pin.sym} 1220 1790 0 1 {name=l103 lab=CRR}
 C {lab_pin.sym} 1220 1820 0 1 {name=l104 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1820 0 0 {name=MRTCS w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {buffer current switch} 1640 1750 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 1850 0 1 {name=l105 lab=CSR}
-C {lab_pin.sym} 1580 1820 0 0 {name=l106 lab=ENB}
-C {lab_pin.sym} 1620 1790 0 1 {name=l107 lab=VDD}
-C {lab_pin.sym} 1620 1820 0 1 {name=l108 lab=VDD}
-C {sg13g2_pr/rppd.sym} 2000 1820 0 0 {name=RGN w=5e-07 l=0.001362 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {0.35 V, the main's full-scale gate step} 2040 1750 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2000 1790 0 0 {name=l109 lab=VREF}
-C {lab_pin.sym} 2000 1850 0 0 {name=l110 lab=GRN}
-C {sg13g2_pr/rppd.sym} 0 2080 0 0 {name=RBA w=5e-07 l=0.003114 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {string, 0.5 uA from VREF} 40 2010 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 2050 0 0 {name=l111 lab=GRN}
-C {lab_pin.sym} 0 2110 0 0 {name=l112 lab=XT}
-C {sg13g2_pr/rppd.sym} 400 2080 0 0 {name=RBB w=5e-07 l=0.001946 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {XT at 0.303 VREF} 440 2010 0 0 0.2 0.2 {}
-C {lab_pin.sym} 400 2050 0 0 {name=l113 lab=XT}
-C {lab_pin.sym} 400 2110 0 0 {name=l114 lab=XB}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 2080 0 0 {name=MXB w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {opens the string when off, 1 k against 3.3 M} 840 2010 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 2050 0 1 {name=l115 lab=XB}
-C {lab_pin.sym} 780 2080 0 0 {name=l116 lab=EN}
-C {lab_pin.sym} 820 2110 0 1 {name=l117 lab=VSS}
-C {lab_pin.sym} 820 2080 0 1 {name=l118 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1200 2080 0 0 {name=RCRP w=5e-07 l=0.001557 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {sense, 4x the main's, so both outputs see the same load} 1240 2010 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 2050 0 0 {name=l119 lab=RP}
-C {lab_pin.sym} 1200 2110 0 0 {name=l120 lab=CMR}
-C {sg13g2_pr/rppd.sym} 1600 2080 0 0 {name=RCRN w=5e-07 l=0.001557 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 1820 0 0 {name=RRTS w=1e-06 l=0.0002319 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {source degeneration, about 1.5/gm at 20 uA} 1640 1750 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1600 1790 0 0 {name=l105 lab=CSR}
+C {lab_pin.sym} 1600 1850 0 0 {name=l106 lab=CRR}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1820 0 0 {name=MRTCS w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {buffer current switch} 2040 1750 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 1850 0 1 {name=l107 lab=CSR}
+C {lab_pin.sym} 1980 1820 0 0 {name=l108 lab=ENB}
+C {lab_pin.sym} 2020 1790 0 1 {name=l109 lab=VDD}
+C {lab_pin.sym} 2020 1820 0 1 {name=l110 lab=VDD}
+C {sg13g2_pr/rppd.sym} 0 2080 0 0 {name=RGN w=5e-07 l=0.001362 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {0.35 V, the main's full-scale gate step} 40 2010 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 2050 0 0 {name=l111 lab=VREF}
+C {lab_pin.sym} 0 2110 0 0 {name=l112 lab=GRN}
+C {sg13g2_pr/rppd.sym} 400 2080 0 0 {name=RBA w=5e-07 l=0.003114 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {string, 0.5 uA from VREF} 440 2010 0 0 0.2 0.2 {}
+C {lab_pin.sym} 400 2050 0 0 {name=l113 lab=GRN}
+C {lab_pin.sym} 400 2110 0 0 {name=l114 lab=XT}
+C {sg13g2_pr/rppd.sym} 800 2080 0 0 {name=RBB w=5e-07 l=0.001946 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {XT at 0.303 VREF} 840 2010 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 2050 0 0 {name=l115 lab=XT}
+C {lab_pin.sym} 800 2110 0 0 {name=l116 lab=XB}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2080 0 0 {name=MXB w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {opens the string when off, 1 k against 3.3 M} 1240 2010 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 2050 0 1 {name=l117 lab=XB}
+C {lab_pin.sym} 1180 2080 0 0 {name=l118 lab=EN}
+C {lab_pin.sym} 1220 2110 0 1 {name=l119 lab=VSS}
+C {lab_pin.sym} 1220 2080 0 1 {name=l120 lab=VSS}
+C {sg13g2_pr/rppd.sym} 1600 2080 0 0 {name=RCRP w=5e-07 l=0.001557 model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {sense, 4x the main's, so both outputs see the same load} 1640 2010 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1600 2050 0 0 {name=l121 lab=RN}
+C {lab_pin.sym} 1600 2050 0 0 {name=l121 lab=RP}
 C {lab_pin.sym} 1600 2110 0 0 {name=l122 lab=CMR}
-C {sg13g2_pr/rppd.sym} 2000 2080 0 0 {name=RDR w=5e-07 l=0.003666 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {CMR at 0.825 of the output level, as in the main} 2040 2010 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2000 2050 0 0 {name=l123 lab=CMR}
-C {lab_pin.sym} 2000 2110 0 0 {name=l124 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 0 2340 0 0 {name=CGN w=6.8e-06 l=6.8e-06 model=cap_cmim m=1 spiceprefix=X}
-T {69 fF, 48 ns with RGN} 40 2270 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 2310 0 0 {name=l125 lab=VREF}
-C {lab_pin.sym} 0 2370 0 0 {name=l126 lab=GRN}
-C {sg13g2_pr/cap_cmim.sym} 400 2340 0 0 {name=CBA w=4.5e-06 l=4.5e-06 model=cap_cmim m=1 spiceprefix=X}
-T {30 fF, 48 ns with RBA} 440 2270 0 0 0.2 0.2 {}
-C {lab_pin.sym} 400 2310 0 0 {name=l127 lab=GRN}
-C {lab_pin.sym} 400 2370 0 0 {name=l128 lab=XT}
-C {sg13g2_pr/cap_cmim.sym} 800 2340 0 0 {name=CBB w=5.6e-06 l=5.6e-06 model=cap_cmim m=1 spiceprefix=X}
-T {48 fF, 48 ns with RBB} 840 2270 0 0 0.2 0.2 {}
-C {lab_pin.sym} 800 2310 0 0 {name=l129 lab=XT}
-C {lab_pin.sym} 800 2370 0 0 {name=l130 lab=XB}
-C {sg13g2_pr/cap_cmim.sym} 1200 2340 0 0 {name=CCRP w=6.3e-06 l=6.3e-06 model=cap_cmim m=1 spiceprefix=X}
-T {60 fF, 48 ns with RCRP} 1240 2270 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 2310 0 0 {name=l131 lab=RP}
-C {lab_pin.sym} 1200 2370 0 0 {name=l132 lab=CMR}
-C {sg13g2_pr/cap_cmim.sym} 1600 2340 0 0 {name=CCRN w=6.3e-06 l=6.3e-06 model=cap_cmim m=1 spiceprefix=X}
-T {60 fF, 48 ns with RCRN} 1640 2270 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1600 2310 0 0 {name=l133 lab=RN}
+C {sg13g2_pr/rppd.sym} 2000 2080 0 0 {name=RCRN w=5e-07 l=0.001557 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {sense, 4x the main's, so both outputs see the same load} 2040 2010 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2000 2050 0 0 {name=l123 lab=RN}
+C {lab_pin.sym} 2000 2110 0 0 {name=l124 lab=CMR}
+C {sg13g2_pr/rppd.sym} 0 2340 0 0 {name=RDR w=5e-07 l=0.003666 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {CMR at 0.825 of the output level, as in the main} 40 2270 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 2310 0 0 {name=l125 lab=CMR}
+C {lab_pin.sym} 0 2370 0 0 {name=l126 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 400 2340 0 0 {name=CGN w=6.8e-06 l=6.8e-06 model=cap_cmim m=1 spiceprefix=X}
+T {69 fF, 48 ns with RGN} 440 2270 0 0 0.2 0.2 {}
+C {lab_pin.sym} 400 2310 0 0 {name=l127 lab=VREF}
+C {lab_pin.sym} 400 2370 0 0 {name=l128 lab=GRN}
+C {sg13g2_pr/cap_cmim.sym} 800 2340 0 0 {name=CBA w=4.5e-06 l=4.5e-06 model=cap_cmim m=1 spiceprefix=X}
+T {30 fF, 48 ns with RBA} 840 2270 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 2310 0 0 {name=l129 lab=GRN}
+C {lab_pin.sym} 800 2370 0 0 {name=l130 lab=XT}
+C {sg13g2_pr/cap_cmim.sym} 1200 2340 0 0 {name=CBB w=5.6e-06 l=5.6e-06 model=cap_cmim m=1 spiceprefix=X}
+T {48 fF, 48 ns with RBB} 1240 2270 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1200 2310 0 0 {name=l131 lab=XT}
+C {lab_pin.sym} 1200 2370 0 0 {name=l132 lab=XB}
+C {sg13g2_pr/cap_cmim.sym} 1600 2340 0 0 {name=CCRP w=6.3e-06 l=6.3e-06 model=cap_cmim m=1 spiceprefix=X}
+T {60 fF, 48 ns with RCRP} 1640 2270 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1600 2310 0 0 {name=l133 lab=RP}
 C {lab_pin.sym} 1600 2370 0 0 {name=l134 lab=CMR}
-C {sg13g2_pr/cap_cmim.sym} 2000 2340 0 0 {name=CDR w=4.1e-06 l=4.1e-06 model=cap_cmim m=1 spiceprefix=X}
-T {25 fF, 48 ns with RDR} 2040 2270 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2000 2310 0 0 {name=l135 lab=CMR}
-C {lab_pin.sym} 2000 2370 0 0 {name=l136 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2600 0 0 {name=MRTS w=20u l=0.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {load supply, a quarter of the main's} 40 2530 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 2630 0 1 {name=l137 lab=TR}
-C {lab_pin.sym} -20 2600 0 0 {name=l138 lab=CGR}
-C {lab_pin.sym} 20 2570 0 1 {name=l139 lab=VDD}
-C {lab_pin.sym} 20 2600 0 1 {name=l140 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 2600 0 0 {name=MRC1 w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {output common mode sense} 440 2530 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 2570 0 1 {name=l141 lab=CDR}
-C {lab_pin.sym} 380 2600 0 0 {name=l142 lab=CMR}
-C {lab_pin.sym} 420 2630 0 1 {name=l143 lab=CE1}
-C {lab_pin.sym} 420 2600 0 1 {name=l144 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 2600 0 0 {name=MRC2 w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {reference input} 840 2530 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 2570 0 1 {name=l145 lab=CGR}
-C {lab_pin.sym} 780 2600 0 0 {name=l146 lab=VREF}
-C {lab_pin.sym} 820 2630 0 1 {name=l147 lab=CE2}
-C {lab_pin.sym} 820 2600 0 1 {name=l148 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1200 2600 0 0 {name=RE1 w=5e-07 l=0.0001457 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {degeneration, as in the main} 1240 2530 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 2570 0 0 {name=l149 lab=CE1}
-C {lab_pin.sym} 1200 2630 0 0 {name=l150 lab=CTR}
-C {sg13g2_pr/rppd.sym} 1600 2600 0 0 {name=RE2 w=5e-07 l=0.0001457 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {degeneration} 1640 2530 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1600 2570 0 0 {name=l151 lab=CE2}
+C {sg13g2_pr/cap_cmim.sym} 2000 2340 0 0 {name=CCRN w=6.3e-06 l=6.3e-06 model=cap_cmim m=1 spiceprefix=X}
+T {60 fF, 48 ns with RCRN} 2040 2270 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2000 2310 0 0 {name=l135 lab=RN}
+C {lab_pin.sym} 2000 2370 0 0 {name=l136 lab=CMR}
+C {sg13g2_pr/cap_cmim.sym} 0 2600 0 0 {name=CDR w=4.1e-06 l=4.1e-06 model=cap_cmim m=1 spiceprefix=X}
+T {25 fF, 48 ns with RDR} 40 2530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 2570 0 0 {name=l137 lab=CMR}
+C {lab_pin.sym} 0 2630 0 0 {name=l138 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 2600 0 0 {name=MRTS w=20u l=0.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {load supply, a quarter of the main's} 440 2530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 2630 0 1 {name=l139 lab=TR}
+C {lab_pin.sym} 380 2600 0 0 {name=l140 lab=CGR}
+C {lab_pin.sym} 420 2570 0 1 {name=l141 lab=VDD}
+C {lab_pin.sym} 420 2600 0 1 {name=l142 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 2600 0 0 {name=MRC1 w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {output common mode sense} 840 2530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 2570 0 1 {name=l143 lab=CDR}
+C {lab_pin.sym} 780 2600 0 0 {name=l144 lab=CMR}
+C {lab_pin.sym} 820 2630 0 1 {name=l145 lab=CE1}
+C {lab_pin.sym} 820 2600 0 1 {name=l146 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2600 0 0 {name=MRC2 w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {reference input} 1240 2530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 2570 0 1 {name=l147 lab=CGR}
+C {lab_pin.sym} 1180 2600 0 0 {name=l148 lab=VREF}
+C {lab_pin.sym} 1220 2630 0 1 {name=l149 lab=CE2}
+C {lab_pin.sym} 1220 2600 0 1 {name=l150 lab=VSS}
+C {sg13g2_pr/rppd.sym} 1600 2600 0 0 {name=RE1 w=5e-07 l=0.0001457 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {degeneration, as in the main} 1640 2530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1600 2570 0 0 {name=l151 lab=CE1}
 C {lab_pin.sym} 1600 2630 0 0 {name=l152 lab=CTR}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 2600 0 0 {name=MRCT w=18u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {amplifier tail, 5 uA} 2040 2530 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 2570 0 1 {name=l153 lab=CTR}
-C {lab_pin.sym} 1980 2600 0 0 {name=l154 lab=IB}
-C {lab_pin.sym} 2020 2630 0 1 {name=l155 lab=VSS}
-C {lab_pin.sym} 2020 2600 0 1 {name=l156 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2860 0 0 {name=MRCL1 w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {mirror load} 40 2790 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 2890 0 1 {name=l157 lab=CDR}
-C {lab_pin.sym} -20 2860 0 0 {name=l158 lab=CDR}
-C {lab_pin.sym} 20 2830 0 1 {name=l159 lab=VDD}
-C {lab_pin.sym} 20 2860 0 1 {name=l160 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 2860 0 0 {name=MRCL2 w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2000 2600 0 0 {name=RE2 w=5e-07 l=0.0001457 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {degeneration} 2040 2530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2000 2570 0 0 {name=l153 lab=CE2}
+C {lab_pin.sym} 2000 2630 0 0 {name=l154 lab=CTR}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2860 0 0 {name=MRCT w=18u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {amplifier tail, 5 uA} 40 2790 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 2830 0 1 {name=l155 lab=CTR}
+C {lab_pin.sym} -20 2860 0 0 {name=l156 lab=IB}
+C {lab_pin.sym} 20 2890 0 1 {name=l157 lab=VSS}
+C {lab_pin.sym} 20 2860 0 1 {name=l158 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 2860 0 0 {name=MRCL1 w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {mirror load} 440 2790 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 2890 0 1 {name=l161 lab=CGR}
-C {lab_pin.sym} 380 2860 0 0 {name=l162 lab=CDR}
-C {lab_pin.sym} 420 2830 0 1 {name=l163 lab=VDD}
-C {lab_pin.sym} 420 2860 0 1 {name=l164 lab=VDD}
-C {sg13g2_pr/rppd.sym} 800 2860 0 0 {name=RZ w=5e-07 l=0.0003111 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {zero for the Miller loop, well below the output pole} 840 2790 0 0 0.2 0.2 {}
-C {lab_pin.sym} 800 2830 0 0 {name=l165 lab=CGR}
-C {lab_pin.sym} 800 2890 0 0 {name=l166 lab=CZ}
-C {sg13g2_pr/cap_cmim.sym} 1200 2860 0 0 {name=CCR w=1.63e-05 l=1.63e-05 model=cap_cmim m=1 spiceprefix=X}
-T {Miller capacitor, 0.4 pF} 1240 2790 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 2830 0 0 {name=l167 lab=CZ}
-C {lab_pin.sym} 1200 2890 0 0 {name=l168 lab=TR}
+C {lab_pin.sym} 420 2890 0 1 {name=l159 lab=CDR}
+C {lab_pin.sym} 380 2860 0 0 {name=l160 lab=CDR}
+C {lab_pin.sym} 420 2830 0 1 {name=l161 lab=VDD}
+C {lab_pin.sym} 420 2860 0 1 {name=l162 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 2860 0 0 {name=MRCL2 w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {mirror load} 840 2790 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 2890 0 1 {name=l163 lab=CGR}
+C {lab_pin.sym} 780 2860 0 0 {name=l164 lab=CDR}
+C {lab_pin.sym} 820 2830 0 1 {name=l165 lab=VDD}
+C {lab_pin.sym} 820 2860 0 1 {name=l166 lab=VDD}
+C {sg13g2_pr/rppd.sym} 1200 2860 0 0 {name=RZ w=5e-07 l=0.0003111 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {zero for the Miller loop, well below the output pole} 1240 2790 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1200 2830 0 0 {name=l167 lab=CGR}
+C {lab_pin.sym} 1200 2890 0 0 {name=l168 lab=CZ}
+C {sg13g2_pr/cap_cmim.sym} 1600 2860 0 0 {name=CCR w=1.63e-05 l=1.63e-05 model=cap_cmim m=1 spiceprefix=X}
+T {Miller capacitor, 0.4 pF} 1640 2790 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1600 2830 0 0 {name=l169 lab=CZ}
+C {lab_pin.sym} 1600 2890 0 0 {name=l170 lab=TR}
 T {level shift of the replica outputs by one Vgs} -200 3250 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 3380 0 0 {name=M1A w=2.4u l=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {follower, gx_ybuf's at half width and current} 40 3310 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 3350 0 1 {name=l169 lab=AA}
-C {lab_pin.sym} -20 3380 0 0 {name=l170 lab=RP}
-C {lab_pin.sym} 20 3410 0 1 {name=l171 lab=S1}
-C {lab_pin.sym} 20 3380 0 1 {name=l172 lab=VSS}
+C {lab_pin.sym} 20 3350 0 1 {name=l171 lab=AA}
+C {lab_pin.sym} -20 3380 0 0 {name=l172 lab=RP}
+C {lab_pin.sym} 20 3410 0 1 {name=l173 lab=S1}
+C {lab_pin.sym} 20 3380 0 1 {name=l174 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 3380 0 0 {name=MIA w=4u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {follower current, half of gx_ybuf's} 440 3310 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 3410 0 1 {name=l173 lab=AA}
-C {lab_pin.sym} 380 3380 0 0 {name=l174 lab=VQ}
-C {lab_pin.sym} 420 3350 0 1 {name=l175 lab=VDD}
-C {lab_pin.sym} 420 3380 0 1 {name=l176 lab=VDD}
+C {lab_pin.sym} 420 3410 0 1 {name=l175 lab=AA}
+C {lab_pin.sym} 380 3380 0 0 {name=l176 lab=VQ}
+C {lab_pin.sym} 420 3350 0 1 {name=l177 lab=VDD}
+C {lab_pin.sym} 420 3380 0 1 {name=l178 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 3380 0 0 {name=M3A w=2u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {shifts the loop node down} 840 3310 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 3350 0 1 {name=l177 lab=VDD}
-C {lab_pin.sym} 780 3380 0 0 {name=l178 lab=AA}
-C {lab_pin.sym} 820 3410 0 1 {name=l179 lab=BA}
-C {lab_pin.sym} 820 3380 0 1 {name=l180 lab=VSS}
+C {lab_pin.sym} 820 3350 0 1 {name=l179 lab=VDD}
+C {lab_pin.sym} 780 3380 0 0 {name=l180 lab=AA}
+C {lab_pin.sym} 820 3410 0 1 {name=l181 lab=BA}
+C {lab_pin.sym} 820 3380 0 1 {name=l182 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 3380 0 0 {name=MCA w=9u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {shift current, 2.5 uA} 1240 3310 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 3350 0 1 {name=l181 lab=BA}
-C {lab_pin.sym} 1180 3380 0 0 {name=l182 lab=IB}
-C {lab_pin.sym} 1220 3410 0 1 {name=l183 lab=VSS}
-C {lab_pin.sym} 1220 3380 0 1 {name=l184 lab=VSS}
+C {lab_pin.sym} 1220 3350 0 1 {name=l183 lab=BA}
+C {lab_pin.sym} 1180 3380 0 0 {name=l184 lab=IB}
+C {lab_pin.sym} 1220 3410 0 1 {name=l185 lab=VSS}
+C {lab_pin.sym} 1220 3380 0 1 {name=l186 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 3380 0 0 {name=M2A w=4u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {sinks two replica cells} 1640 3310 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 3350 0 1 {name=l185 lab=S1}
-C {lab_pin.sym} 1580 3380 0 0 {name=l186 lab=BA}
-C {lab_pin.sym} 1620 3410 0 1 {name=l187 lab=VSS}
-C {lab_pin.sym} 1620 3380 0 1 {name=l188 lab=VSS}
+C {lab_pin.sym} 1620 3350 0 1 {name=l187 lab=S1}
+C {lab_pin.sym} 1580 3380 0 0 {name=l188 lab=BA}
+C {lab_pin.sym} 1620 3410 0 1 {name=l189 lab=VSS}
+C {lab_pin.sym} 1620 3380 0 1 {name=l190 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 2000 3380 0 0 {name=CAA w=1.83e-05 l=1.83e-05 model=cap_cmim m=1 spiceprefix=X}
 T {loop pole, 0.5 pF for the larger squarers} 2040 3310 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2000 3350 0 0 {name=l189 lab=AA}
-C {lab_pin.sym} 2000 3410 0 0 {name=l190 lab=VSS}
+C {lab_pin.sym} 2000 3350 0 0 {name=l191 lab=AA}
+C {lab_pin.sym} 2000 3410 0 0 {name=l192 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 3640 0 0 {name=M1B w=2.4u l=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {follower, gx_ybuf's at half width and current} 40 3570 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 3610 0 1 {name=l191 lab=AB}
-C {lab_pin.sym} -20 3640 0 0 {name=l192 lab=RN}
-C {lab_pin.sym} 20 3670 0 1 {name=l193 lab=S2}
-C {lab_pin.sym} 20 3640 0 1 {name=l194 lab=VSS}
+C {lab_pin.sym} 20 3610 0 1 {name=l193 lab=AB}
+C {lab_pin.sym} -20 3640 0 0 {name=l194 lab=RN}
+C {lab_pin.sym} 20 3670 0 1 {name=l195 lab=S2}
+C {lab_pin.sym} 20 3640 0 1 {name=l196 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 3640 0 0 {name=MIB w=4u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {follower current, half of gx_ybuf's} 440 3570 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 3670 0 1 {name=l195 lab=AB}
-C {lab_pin.sym} 380 3640 0 0 {name=l196 lab=VQ}
-C {lab_pin.sym} 420 3610 0 1 {name=l197 lab=VDD}
-C {lab_pin.sym} 420 3640 0 1 {name=l198 lab=VDD}
+C {lab_pin.sym} 420 3670 0 1 {name=l197 lab=AB}
+C {lab_pin.sym} 380 3640 0 0 {name=l198 lab=VQ}
+C {lab_pin.sym} 420 3610 0 1 {name=l199 lab=VDD}
+C {lab_pin.sym} 420 3640 0 1 {name=l200 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 3640 0 0 {name=M3B w=2u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {shifts the loop node down} 840 3570 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 3610 0 1 {name=l199 lab=VDD}
-C {lab_pin.sym} 780 3640 0 0 {name=l200 lab=AB}
-C {lab_pin.sym} 820 3670 0 1 {name=l201 lab=BB}
-C {lab_pin.sym} 820 3640 0 1 {name=l202 lab=VSS}
+C {lab_pin.sym} 820 3610 0 1 {name=l201 lab=VDD}
+C {lab_pin.sym} 780 3640 0 0 {name=l202 lab=AB}
+C {lab_pin.sym} 820 3670 0 1 {name=l203 lab=BB}
+C {lab_pin.sym} 820 3640 0 1 {name=l204 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 3640 0 0 {name=MCB w=9u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {shift current, 2.5 uA} 1240 3570 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 3610 0 1 {name=l203 lab=BB}
-C {lab_pin.sym} 1180 3640 0 0 {name=l204 lab=IB}
-C {lab_pin.sym} 1220 3670 0 1 {name=l205 lab=VSS}
-C {lab_pin.sym} 1220 3640 0 1 {name=l206 lab=VSS}
+C {lab_pin.sym} 1220 3610 0 1 {name=l205 lab=BB}
+C {lab_pin.sym} 1180 3640 0 0 {name=l206 lab=IB}
+C {lab_pin.sym} 1220 3670 0 1 {name=l207 lab=VSS}
+C {lab_pin.sym} 1220 3640 0 1 {name=l208 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 3640 0 0 {name=M2B w=4u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {sinks two replica cells} 1640 3570 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 3610 0 1 {name=l207 lab=S2}
-C {lab_pin.sym} 1580 3640 0 0 {name=l208 lab=BB}
-C {lab_pin.sym} 1620 3670 0 1 {name=l209 lab=VSS}
-C {lab_pin.sym} 1620 3640 0 1 {name=l210 lab=VSS}
+C {lab_pin.sym} 1620 3610 0 1 {name=l209 lab=S2}
+C {lab_pin.sym} 1580 3640 0 0 {name=l210 lab=BB}
+C {lab_pin.sym} 1620 3670 0 1 {name=l211 lab=VSS}
+C {lab_pin.sym} 1620 3640 0 1 {name=l212 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 2000 3640 0 0 {name=CAB w=1.83e-05 l=1.83e-05 model=cap_cmim m=1 spiceprefix=X}
 T {loop pole, 0.5 pF for the larger squarers} 2040 3570 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2000 3610 0 0 {name=l211 lab=AB}
-C {lab_pin.sym} 2000 3670 0 0 {name=l212 lab=VSS}
+C {lab_pin.sym} 2000 3610 0 0 {name=l213 lab=AB}
+C {lab_pin.sym} 2000 3670 0 0 {name=l214 lab=VSS}
 T {squarers, IOP - ION = beta VD^2, into VTUNE less the reference} -200 4030 0 0 0.3 0.3 {}
 C {xschem/gx_sqrep.sym} 0 4160 0 0 {name=Q11 spiceprefix=X}
 T {gx_sqcell at half width, so the loop holds its predistortion too} 40 4090 0 0 0.2 0.2 {}
-C {lab_pin.sym} -60 4120 0 0 {name=l213 lab=VDD}
-C {lab_pin.sym} -60 4140 0 0 {name=l214 lab=VSS}
-C {lab_pin.sym} -60 4160 0 0 {name=l215 lab=EN}
-C {lab_pin.sym} -60 4180 0 0 {name=l216 lab=ENB}
-C {lab_pin.sym} 60 4120 0 1 {name=l217 lab=RN}
-C {lab_pin.sym} 60 4140 0 1 {name=l218 lab=S1}
-C {lab_pin.sym} 60 4160 0 1 {name=l219 lab=IOPN}
-C {lab_pin.sym} 60 4180 0 1 {name=l220 lab=NB}
+C {lab_pin.sym} -60 4120 0 0 {name=l215 lab=VDD}
+C {lab_pin.sym} -60 4140 0 0 {name=l216 lab=VSS}
+C {lab_pin.sym} -60 4160 0 0 {name=l217 lab=EN}
+C {lab_pin.sym} -60 4180 0 0 {name=l218 lab=ENB}
+C {lab_pin.sym} 60 4120 0 1 {name=l219 lab=RN}
+C {lab_pin.sym} 60 4140 0 1 {name=l220 lab=S1}
+C {lab_pin.sym} 60 4160 0 1 {name=l221 lab=IOPN}
+C {lab_pin.sym} 60 4180 0 1 {name=l222 lab=NB}
 C {xschem/gx_sqrep.sym} 400 4160 0 0 {name=Q22 spiceprefix=X}
 T {gx_sqcell at half width, so the loop holds its predistortion too} 440 4090 0 0 0.2 0.2 {}
-C {lab_pin.sym} 340 4120 0 0 {name=l221 lab=VDD}
-C {lab_pin.sym} 340 4140 0 0 {name=l222 lab=VSS}
-C {lab_pin.sym} 340 4160 0 0 {name=l223 lab=EN}
-C {lab_pin.sym} 340 4180 0 0 {name=l224 lab=ENB}
-C {lab_pin.sym} 460 4120 0 1 {name=l225 lab=RP}
-C {lab_pin.sym} 460 4140 0 1 {name=l226 lab=S2}
-C {lab_pin.sym} 460 4160 0 1 {name=l227 lab=IOPN}
-C {lab_pin.sym} 460 4180 0 1 {name=l228 lab=NB}
+C {lab_pin.sym} 340 4120 0 0 {name=l223 lab=VDD}
+C {lab_pin.sym} 340 4140 0 0 {name=l224 lab=VSS}
+C {lab_pin.sym} 340 4160 0 0 {name=l225 lab=EN}
+C {lab_pin.sym} 340 4180 0 0 {name=l226 lab=ENB}
+C {lab_pin.sym} 460 4120 0 1 {name=l227 lab=RP}
+C {lab_pin.sym} 460 4140 0 1 {name=l228 lab=S2}
+C {lab_pin.sym} 460 4160 0 1 {name=l229 lab=IOPN}
+C {lab_pin.sym} 460 4180 0 1 {name=l230 lab=NB}
 C {xschem/gx_sqrep.sym} 800 4160 0 0 {name=Q12 spiceprefix=X}
 T {gx_sqcell at half width, so the loop holds its predistortion too} 840 4090 0 0 0.2 0.2 {}
-C {lab_pin.sym} 740 4120 0 0 {name=l229 lab=VDD}
-C {lab_pin.sym} 740 4140 0 0 {name=l230 lab=VSS}
-C {lab_pin.sym} 740 4160 0 0 {name=l231 lab=EN}
-C {lab_pin.sym} 740 4180 0 0 {name=l232 lab=ENB}
-C {lab_pin.sym} 860 4120 0 1 {name=l233 lab=RN}
-C {lab_pin.sym} 860 4140 0 1 {name=l234 lab=S2}
-C {lab_pin.sym} 860 4160 0 1 {name=l235 lab=VTUNE}
-C {lab_pin.sym} 860 4180 0 1 {name=l236 lab=NB}
+C {lab_pin.sym} 740 4120 0 0 {name=l231 lab=VDD}
+C {lab_pin.sym} 740 4140 0 0 {name=l232 lab=VSS}
+C {lab_pin.sym} 740 4160 0 0 {name=l233 lab=EN}
+C {lab_pin.sym} 740 4180 0 0 {name=l234 lab=ENB}
+C {lab_pin.sym} 860 4120 0 1 {name=l235 lab=RN}
+C {lab_pin.sym} 860 4140 0 1 {name=l236 lab=S2}
+C {lab_pin.sym} 860 4160 0 1 {name=l237 lab=VTUNE}
+C {lab_pin.sym} 860 4180 0 1 {name=l238 lab=NB}
 C {xschem/gx_sqrep.sym} 1200 4160 0 0 {name=Q21 spiceprefix=X}
 T {gx_sqcell at half width, so the loop holds its predistortion too} 1240 4090 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1140 4120 0 0 {name=l237 lab=VDD}
-C {lab_pin.sym} 1140 4140 0 0 {name=l238 lab=VSS}
-C {lab_pin.sym} 1140 4160 0 0 {name=l239 lab=EN}
-C {lab_pin.sym} 1140 4180 0 0 {name=l240 lab=ENB}
-C {lab_pin.sym} 1260 4120 0 1 {name=l241 lab=RP}
-C {lab_pin.sym} 1260 4140 0 1 {name=l242 lab=S1}
-C {lab_pin.sym} 1260 4160 0 1 {name=l243 lab=VTUNE}
-C {lab_pin.sym} 1260 4180 0 1 {name=l244 lab=NB}
+C {lab_pin.sym} 1140 4120 0 0 {name=l239 lab=VDD}
+C {lab_pin.sym} 1140 4140 0 0 {name=l240 lab=VSS}
+C {lab_pin.sym} 1140 4160 0 0 {name=l241 lab=EN}
+C {lab_pin.sym} 1140 4180 0 0 {name=l242 lab=ENB}
+C {lab_pin.sym} 1260 4120 0 1 {name=l243 lab=RP}
+C {lab_pin.sym} 1260 4140 0 1 {name=l244 lab=S1}
+C {lab_pin.sym} 1260 4160 0 1 {name=l245 lab=VTUNE}
+C {lab_pin.sym} 1260 4180 0 1 {name=l246 lab=NB}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 4160 0 0 {name=MPNB w=4u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {cell sink bias, half of gx_ybuf's} 1640 4090 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 4190 0 1 {name=l245 lab=NB}
-C {lab_pin.sym} 1580 4160 0 0 {name=l246 lab=VQ}
-C {lab_pin.sym} 1620 4130 0 1 {name=l247 lab=VDD}
-C {lab_pin.sym} 1620 4160 0 1 {name=l248 lab=VDD}
+C {lab_pin.sym} 1620 4190 0 1 {name=l247 lab=NB}
+C {lab_pin.sym} 1580 4160 0 0 {name=l248 lab=VQ}
+C {lab_pin.sym} 1620 4130 0 1 {name=l249 lab=VDD}
+C {lab_pin.sym} 1620 4160 0 1 {name=l250 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 4160 0 0 {name=MNB w=1u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {gx_ybuf's bias diode at half width and current} 2040 4090 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 4130 0 1 {name=l249 lab=NB}
-C {lab_pin.sym} 1980 4160 0 0 {name=l250 lab=NB}
-C {lab_pin.sym} 2020 4190 0 1 {name=l251 lab=VSS}
-C {lab_pin.sym} 2020 4160 0 1 {name=l252 lab=VSS}
+C {lab_pin.sym} 2020 4130 0 1 {name=l251 lab=NB}
+C {lab_pin.sym} 1980 4160 0 0 {name=l252 lab=NB}
+C {lab_pin.sym} 2020 4190 0 1 {name=l253 lab=VSS}
+C {lab_pin.sym} 2020 4160 0 1 {name=l254 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 4420 0 0 {name=MPI1 w=12u l=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {IOP mirror, 0.9 % of K per sigma, pole near 30 MHz} 40 4350 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 4450 0 1 {name=l253 lab=IOPN}
-C {lab_pin.sym} -20 4420 0 0 {name=l254 lab=IOPN}
-C {lab_pin.sym} 20 4390 0 1 {name=l255 lab=VDD}
-C {lab_pin.sym} 20 4420 0 1 {name=l256 lab=VDD}
+C {lab_pin.sym} 20 4450 0 1 {name=l255 lab=IOPN}
+C {lab_pin.sym} -20 4420 0 0 {name=l256 lab=IOPN}
+C {lab_pin.sym} 20 4390 0 1 {name=l257 lab=VDD}
+C {lab_pin.sym} 20 4420 0 1 {name=l258 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 4420 0 0 {name=MPI2 w=12u l=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {IOP mirror} 440 4350 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 4450 0 1 {name=l257 lab=VTUNE}
-C {lab_pin.sym} 380 4420 0 0 {name=l258 lab=IOPN}
-C {lab_pin.sym} 420 4390 0 1 {name=l259 lab=VDD}
-C {lab_pin.sym} 420 4420 0 1 {name=l260 lab=VDD}
+C {lab_pin.sym} 420 4450 0 1 {name=l259 lab=VTUNE}
+C {lab_pin.sym} 380 4420 0 0 {name=l260 lab=IOPN}
+C {lab_pin.sym} 420 4390 0 1 {name=l261 lab=VDD}
+C {lab_pin.sym} 420 4420 0 1 {name=l262 lab=VDD}
 T {reference sink VREF/RX} -200 4810 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 4940 0 0 {name=MVT w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {amplifier tail, 2.5 uA} 40 4870 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 4970 0 1 {name=l261 lab=VS}
-C {lab_pin.sym} -20 4940 0 0 {name=l262 lab=PB}
-C {lab_pin.sym} 20 4910 0 1 {name=l263 lab=VDD}
-C {lab_pin.sym} 20 4940 0 1 {name=l264 lab=VDD}
+C {lab_pin.sym} 20 4970 0 1 {name=l263 lab=VS}
+C {lab_pin.sym} -20 4940 0 0 {name=l264 lab=PB}
+C {lab_pin.sym} 20 4910 0 1 {name=l265 lab=VDD}
+C {lab_pin.sym} 20 4940 0 1 {name=l266 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 4940 0 0 {name=MVA w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {PMOS pair for inputs near 0.5 V} 440 4870 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 4970 0 1 {name=l265 lab=XG}
-C {lab_pin.sym} 380 4940 0 0 {name=l266 lab=X}
-C {lab_pin.sym} 420 4910 0 1 {name=l267 lab=VS}
-C {lab_pin.sym} 420 4940 0 1 {name=l268 lab=VDD}
+C {lab_pin.sym} 420 4970 0 1 {name=l267 lab=XG}
+C {lab_pin.sym} 380 4940 0 0 {name=l268 lab=X}
+C {lab_pin.sym} 420 4910 0 1 {name=l269 lab=VS}
+C {lab_pin.sym} 420 4940 0 1 {name=l270 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 4940 0 0 {name=MVB w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {PMOS pair} 840 4870 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 4970 0 1 {name=l269 lab=XD}
-C {lab_pin.sym} 780 4940 0 0 {name=l270 lab=XT}
-C {lab_pin.sym} 820 4910 0 1 {name=l271 lab=VS}
-C {lab_pin.sym} 820 4940 0 1 {name=l272 lab=VDD}
+C {lab_pin.sym} 820 4970 0 1 {name=l271 lab=XD}
+C {lab_pin.sym} 780 4940 0 0 {name=l272 lab=XT}
+C {lab_pin.sym} 820 4910 0 1 {name=l273 lab=VS}
+C {lab_pin.sym} 820 4940 0 1 {name=l274 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 4940 0 0 {name=MVL1 w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {mirror load} 1240 4870 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 4910 0 1 {name=l273 lab=XD}
-C {lab_pin.sym} 1180 4940 0 0 {name=l274 lab=XD}
-C {lab_pin.sym} 1220 4970 0 1 {name=l275 lab=VSS}
-C {lab_pin.sym} 1220 4940 0 1 {name=l276 lab=VSS}
+C {lab_pin.sym} 1220 4910 0 1 {name=l275 lab=XD}
+C {lab_pin.sym} 1180 4940 0 0 {name=l276 lab=XD}
+C {lab_pin.sym} 1220 4970 0 1 {name=l277 lab=VSS}
+C {lab_pin.sym} 1220 4940 0 1 {name=l278 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 4940 0 0 {name=MVL2 w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {mirror load} 1640 4870 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 4910 0 1 {name=l277 lab=XG}
-C {lab_pin.sym} 1580 4940 0 0 {name=l278 lab=XD}
-C {lab_pin.sym} 1620 4970 0 1 {name=l279 lab=VSS}
-C {lab_pin.sym} 1620 4940 0 1 {name=l280 lab=VSS}
+C {lab_pin.sym} 1620 4910 0 1 {name=l279 lab=XG}
+C {lab_pin.sym} 1580 4940 0 0 {name=l280 lab=XD}
+C {lab_pin.sym} 1620 4970 0 1 {name=l281 lab=VSS}
+C {lab_pin.sym} 1620 4940 0 1 {name=l282 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 4940 0 0 {name=MX w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {follower inside the loop, sinks from VTUNE} 2040 4870 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 4910 0 1 {name=l281 lab=VTUNE}
-C {lab_pin.sym} 1980 4940 0 0 {name=l282 lab=XG}
-C {lab_pin.sym} 2020 4970 0 1 {name=l283 lab=X}
-C {lab_pin.sym} 2020 4940 0 1 {name=l284 lab=VSS}
-C {sg13g2_pr/rppd.sym} 0 5200 0 0 {name=RX w=5e-07 l=9.84e-05 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2020 4910 0 1 {name=l283 lab=VTUNE}
+C {lab_pin.sym} 1980 4940 0 0 {name=l284 lab=XG}
+C {lab_pin.sym} 2020 4970 0 1 {name=l285 lab=X}
+C {lab_pin.sym} 2020 4940 0 1 {name=l286 lab=VSS}
+C {sg13g2_pr/rppd.sym} 0 5200 0 0 {name=RX w=5e-07 l=0.0001007 model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {sets the gain target, K = 1 at tt with the present core} 40 5130 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 5170 0 0 {name=l285 lab=X}
-C {lab_pin.sym} 0 5230 0 0 {name=l286 lab=VSS}
+C {lab_pin.sym} 0 5170 0 0 {name=l287 lab=X}
+C {lab_pin.sym} 0 5230 0 0 {name=l288 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 400 5200 0 0 {name=CX w=1.1e-05 l=1.1e-05 model=cap_cmim m=1 spiceprefix=X}
 T {dominant pole, 0.18 pF} 440 5130 0 0 0.2 0.2 {}
-C {lab_pin.sym} 400 5170 0 0 {name=l287 lab=XG}
-C {lab_pin.sym} 400 5230 0 0 {name=l288 lab=VSS}
+C {lab_pin.sym} 400 5170 0 0 {name=l289 lab=XG}
+C {lab_pin.sym} 400 5230 0 0 {name=l290 lab=VSS}
 T {integrator and parking} -200 5590 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 5720 0 0 {name=CT w=4.9e-05 l=4.9e-05 model=cap_cmim m=1 spiceprefix=X}
-T {integrator, 3.6 pF, crossover 0.6 to 2 MHz over the corners} 40 5650 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 5690 0 0 {name=l289 lab=VTZ}
-C {lab_pin.sym} 0 5750 0 0 {name=l290 lab=VSS}
-C {sg13g2_pr/rppd.sym} 400 5720 0 0 {name=RTZ w=2e-06 l=9.231e-05 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 0 5720 0 0 {name=CT w=6e-05 l=6e-05 model=cap_cmim m=1 spiceprefix=X}
+T {integrator, 5.4 pF, crossover 0.5 to 1.7 MHz over the corners} 40 5650 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 5690 0 0 {name=l291 lab=VTZ}
+C {lab_pin.sym} 0 5750 0 0 {name=l292 lab=VSS}
+C {sg13g2_pr/rppd.sym} 400 5720 0 0 {name=RTZ w=2e-06 l=6.145e-05 model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {zero near 3.7 MHz, phase for the cold corner's crossover} 440 5650 0 0 0.2 0.2 {}
-C {lab_pin.sym} 400 5690 0 0 {name=l291 lab=VTUNE}
-C {lab_pin.sym} 400 5750 0 0 {name=l292 lab=VTZ}
+C {lab_pin.sym} 400 5690 0 0 {name=l293 lab=VTUNE}
+C {lab_pin.sym} 400 5750 0 0 {name=l294 lab=VTZ}
 C {sg13g2_pr/rppd.sym} 800 5720 0 0 {name=RPK w=5e-07 l=0.000136 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {gentle on VREF while parking} 840 5650 0 0 0.2 0.2 {}
-C {lab_pin.sym} 800 5690 0 0 {name=l293 lab=VREF}
-C {lab_pin.sym} 800 5750 0 0 {name=l294 lab=PK}
+T {limits the park current} 840 5650 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 5690 0 0 {name=l295 lab=VDD}
+C {lab_pin.sym} 800 5750 0 0 {name=l296 lab=PK}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 5720 0 0 {name=MPKN w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {parks VTUNE at VREF when off} 1240 5650 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 5690 0 1 {name=l295 lab=VTUNE}
-C {lab_pin.sym} 1180 5720 0 0 {name=l296 lab=ENB}
-C {lab_pin.sym} 1220 5750 0 1 {name=l297 lab=PK}
-C {lab_pin.sym} 1220 5720 0 1 {name=l298 lab=VSS}
+T {parks VTUNE at VDD when off} 1240 5650 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 5690 0 1 {name=l297 lab=VTUNE}
+C {lab_pin.sym} 1180 5720 0 0 {name=l298 lab=ENB}
+C {lab_pin.sym} 1220 5750 0 1 {name=l299 lab=PK}
+C {lab_pin.sym} 1220 5720 0 1 {name=l300 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 5720 0 0 {name=MPKP w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {parks VTUNE at VREF when off} 1640 5650 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 5750 0 1 {name=l299 lab=VTUNE}
-C {lab_pin.sym} 1580 5720 0 0 {name=l300 lab=EN}
-C {lab_pin.sym} 1620 5690 0 1 {name=l301 lab=PK}
-C {lab_pin.sym} 1620 5720 0 1 {name=l302 lab=VDD}
+T {parks VTUNE at VDD when off} 1640 5650 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 5750 0 1 {name=l301 lab=VTUNE}
+C {lab_pin.sym} 1580 5720 0 0 {name=l302 lab=EN}
+C {lab_pin.sym} 1620 5690 0 1 {name=l303 lab=PK}
+C {lab_pin.sym} 1620 5720 0 1 {name=l304 lab=VDD}
 T {power down} -200 6110 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 6240 0 0 {name=MDB w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {bias gate off} 40 6170 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 6210 0 1 {name=l303 lab=IB}
-C {lab_pin.sym} -20 6240 0 0 {name=l304 lab=ENB}
-C {lab_pin.sym} 20 6270 0 1 {name=l305 lab=VSS}
-C {lab_pin.sym} 20 6240 0 1 {name=l306 lab=VSS}
+C {lab_pin.sym} 20 6210 0 1 {name=l305 lab=IB}
+C {lab_pin.sym} -20 6240 0 0 {name=l306 lab=ENB}
+C {lab_pin.sym} 20 6270 0 1 {name=l307 lab=VSS}
+C {lab_pin.sym} 20 6240 0 1 {name=l308 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 6240 0 0 {name=MDPB w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {PMOS bias off} 440 6170 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 6270 0 1 {name=l307 lab=PB}
-C {lab_pin.sym} 380 6240 0 0 {name=l308 lab=EN}
-C {lab_pin.sym} 420 6210 0 1 {name=l309 lab=VDD}
-C {lab_pin.sym} 420 6240 0 1 {name=l310 lab=VDD}
+C {lab_pin.sym} 420 6270 0 1 {name=l309 lab=PB}
+C {lab_pin.sym} 380 6240 0 0 {name=l310 lab=EN}
+C {lab_pin.sym} 420 6210 0 1 {name=l311 lab=VDD}
+C {lab_pin.sym} 420 6240 0 1 {name=l312 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 6240 0 0 {name=MDAA w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {follower loop off} 840 6170 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 6210 0 1 {name=l311 lab=AA}
-C {lab_pin.sym} 780 6240 0 0 {name=l312 lab=ENB}
-C {lab_pin.sym} 820 6270 0 1 {name=l313 lab=VSS}
-C {lab_pin.sym} 820 6240 0 1 {name=l314 lab=VSS}
+C {lab_pin.sym} 820 6210 0 1 {name=l313 lab=AA}
+C {lab_pin.sym} 780 6240 0 0 {name=l314 lab=ENB}
+C {lab_pin.sym} 820 6270 0 1 {name=l315 lab=VSS}
+C {lab_pin.sym} 820 6240 0 1 {name=l316 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 6240 0 0 {name=MDAB w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {follower loop off} 1240 6170 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 6210 0 1 {name=l315 lab=AB}
-C {lab_pin.sym} 1180 6240 0 0 {name=l316 lab=ENB}
-C {lab_pin.sym} 1220 6270 0 1 {name=l317 lab=VSS}
-C {lab_pin.sym} 1220 6240 0 1 {name=l318 lab=VSS}
+C {lab_pin.sym} 1220 6210 0 1 {name=l317 lab=AB}
+C {lab_pin.sym} 1180 6240 0 0 {name=l318 lab=ENB}
+C {lab_pin.sym} 1220 6270 0 1 {name=l319 lab=VSS}
+C {lab_pin.sym} 1220 6240 0 1 {name=l320 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 6240 0 0 {name=MDXG w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {reference off} 1640 6170 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 6210 0 1 {name=l319 lab=XG}
-C {lab_pin.sym} 1580 6240 0 0 {name=l320 lab=ENB}
-C {lab_pin.sym} 1620 6270 0 1 {name=l321 lab=VSS}
-C {lab_pin.sym} 1620 6240 0 1 {name=l322 lab=VSS}
+C {lab_pin.sym} 1620 6210 0 1 {name=l321 lab=XG}
+C {lab_pin.sym} 1580 6240 0 0 {name=l322 lab=ENB}
+C {lab_pin.sym} 1620 6270 0 1 {name=l323 lab=VSS}
+C {lab_pin.sym} 1620 6240 0 1 {name=l324 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 6240 0 0 {name=MDIO w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {IOP mirror off} 2040 6170 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 6270 0 1 {name=l323 lab=IOPN}
-C {lab_pin.sym} 1980 6240 0 0 {name=l324 lab=EN}
-C {lab_pin.sym} 2020 6210 0 1 {name=l325 lab=VDD}
-C {lab_pin.sym} 2020 6240 0 1 {name=l326 lab=VDD}
+C {lab_pin.sym} 2020 6270 0 1 {name=l325 lab=IOPN}
+C {lab_pin.sym} 1980 6240 0 0 {name=l326 lab=EN}
+C {lab_pin.sym} 2020 6210 0 1 {name=l327 lab=VDD}
+C {lab_pin.sym} 2020 6240 0 1 {name=l328 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 6500 0 0 {name=MDTR w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {replica load supply off} 40 6430 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 6530 0 1 {name=l327 lab=CGR}
-C {lab_pin.sym} -20 6500 0 0 {name=l328 lab=EN}
-C {lab_pin.sym} 20 6470 0 1 {name=l329 lab=VDD}
-C {lab_pin.sym} 20 6500 0 1 {name=l330 lab=VDD}
+C {lab_pin.sym} 20 6530 0 1 {name=l329 lab=CGR}
+C {lab_pin.sym} -20 6500 0 0 {name=l330 lab=EN}
+C {lab_pin.sym} 20 6470 0 1 {name=l331 lab=VDD}
+C {lab_pin.sym} 20 6500 0 1 {name=l332 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 6500 0 0 {name=MDIR w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {replica current sources off} 440 6430 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 6530 0 1 {name=l331 lab=PIR}
-C {lab_pin.sym} 380 6500 0 0 {name=l332 lab=EN}
-C {lab_pin.sym} 420 6470 0 1 {name=l333 lab=VDD}
-C {lab_pin.sym} 420 6500 0 1 {name=l334 lab=VDD}
+C {lab_pin.sym} 420 6530 0 1 {name=l333 lab=PIR}
+C {lab_pin.sym} 380 6500 0 0 {name=l334 lab=EN}
+C {lab_pin.sym} 420 6470 0 1 {name=l335 lab=VDD}
+C {lab_pin.sym} 420 6500 0 1 {name=l336 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 6500 0 0 {name=MDDR w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {parks the mirror} 840 6430 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 6530 0 1 {name=l335 lab=CDR}
-C {lab_pin.sym} 780 6500 0 0 {name=l336 lab=EN}
-C {lab_pin.sym} 820 6470 0 1 {name=l337 lab=VDD}
-C {lab_pin.sym} 820 6500 0 1 {name=l338 lab=VDD}
+C {lab_pin.sym} 820 6530 0 1 {name=l337 lab=CDR}
+C {lab_pin.sym} 780 6500 0 0 {name=l338 lab=EN}
+C {lab_pin.sym} 820 6470 0 1 {name=l339 lab=VDD}
+C {lab_pin.sym} 820 6500 0 1 {name=l340 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 6500 0 0 {name=MDGR w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {parks the replica triode gate} 1240 6430 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 6470 0 1 {name=l339 lab=VGR}
-C {lab_pin.sym} 1180 6500 0 0 {name=l340 lab=ENB}
-C {lab_pin.sym} 1220 6530 0 1 {name=l341 lab=VSS}
-C {lab_pin.sym} 1220 6500 0 1 {name=l342 lab=VSS}
+C {lab_pin.sym} 1220 6470 0 1 {name=l341 lab=VGR}
+C {lab_pin.sym} 1180 6500 0 0 {name=l342 lab=ENB}
+C {lab_pin.sym} 1220 6530 0 1 {name=l343 lab=VSS}
+C {lab_pin.sym} 1220 6500 0 1 {name=l344 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 6500 0 0 {name=MDRP w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {parks the replica output} 1640 6430 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 6470 0 1 {name=l343 lab=RP}
-C {lab_pin.sym} 1580 6500 0 0 {name=l344 lab=ENB}
-C {lab_pin.sym} 1620 6530 0 1 {name=l345 lab=VSS}
-C {lab_pin.sym} 1620 6500 0 1 {name=l346 lab=VSS}
+C {lab_pin.sym} 1620 6470 0 1 {name=l345 lab=RP}
+C {lab_pin.sym} 1580 6500 0 0 {name=l346 lab=ENB}
+C {lab_pin.sym} 1620 6530 0 1 {name=l347 lab=VSS}
+C {lab_pin.sym} 1620 6500 0 1 {name=l348 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 6500 0 0 {name=MDRN w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {parks the replica output} 2040 6430 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 6470 0 1 {name=l347 lab=RN}
-C {lab_pin.sym} 1980 6500 0 0 {name=l348 lab=ENB}
-C {lab_pin.sym} 2020 6530 0 1 {name=l349 lab=VSS}
-C {lab_pin.sym} 2020 6500 0 1 {name=l350 lab=VSS}
+C {lab_pin.sym} 2020 6470 0 1 {name=l349 lab=RN}
+C {lab_pin.sym} 1980 6500 0 0 {name=l350 lab=ENB}
+C {lab_pin.sym} 2020 6530 0 1 {name=l351 lab=VSS}
+C {lab_pin.sym} 2020 6500 0 1 {name=l352 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 6760 0 0 {name=MDNB w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {cell sinks off} 40 6690 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 6730 0 1 {name=l351 lab=NB}
-C {lab_pin.sym} -20 6760 0 0 {name=l352 lab=ENB}
-C {lab_pin.sym} 20 6790 0 1 {name=l353 lab=VSS}
-C {lab_pin.sym} 20 6760 0 1 {name=l354 lab=VSS}
+C {lab_pin.sym} 20 6730 0 1 {name=l353 lab=NB}
+C {lab_pin.sym} -20 6760 0 0 {name=l354 lab=ENB}
+C {lab_pin.sym} 20 6790 0 1 {name=l355 lab=VSS}
+C {lab_pin.sym} 20 6760 0 1 {name=l356 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 6760 0 0 {name=MDQ w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {constant-overdrive mirror off} 440 6690 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 6790 0 1 {name=l355 lab=VQ}
-C {lab_pin.sym} 380 6760 0 0 {name=l356 lab=EN}
-C {lab_pin.sym} 420 6730 0 1 {name=l357 lab=VDD}
-C {lab_pin.sym} 420 6760 0 1 {name=l358 lab=VDD}
+C {lab_pin.sym} 420 6790 0 1 {name=l357 lab=VQ}
+C {lab_pin.sym} 380 6760 0 0 {name=l358 lab=EN}
+C {lab_pin.sym} 420 6730 0 1 {name=l359 lab=VDD}
+C {lab_pin.sym} 420 6760 0 1 {name=l360 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 6760 0 0 {name=MDM w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {constant-overdrive diode off} 840 6690 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 6730 0 1 {name=l359 lab=VM}
-C {lab_pin.sym} 780 6760 0 0 {name=l360 lab=ENB}
-C {lab_pin.sym} 820 6790 0 1 {name=l361 lab=VSS}
-C {lab_pin.sym} 820 6760 0 1 {name=l362 lab=VSS}
+C {lab_pin.sym} 820 6730 0 1 {name=l361 lab=VM}
+C {lab_pin.sym} 780 6760 0 0 {name=l362 lab=ENB}
+C {lab_pin.sym} 820 6790 0 1 {name=l363 lab=VSS}
+C {lab_pin.sym} 820 6760 0 1 {name=l364 lab=VSS}
 T {estimated wire loads} -200 7150 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 7280 0 0 {name=CWV model=cparasitic C=2e-14 spiceprefix=X}
 T {VTUNE inside the block} 40 7210 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 7250 0 0 {name=l363 lab=VTUNE}
-C {lab_pin.sym} 0 7310 0 0 {name=l364 lab=VSS}
+C {lab_pin.sym} 0 7250 0 0 {name=l365 lab=VTUNE}
+C {lab_pin.sym} 0 7310 0 0 {name=l366 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 400 7280 0 0 {name=CWRP model=cparasitic C=1e-14 spiceprefix=X}
 T {replica output to two cells and a follower} 440 7210 0 0 0.2 0.2 {}
-C {lab_pin.sym} 400 7250 0 0 {name=l365 lab=RP}
-C {lab_pin.sym} 400 7310 0 0 {name=l366 lab=VSS}
+C {lab_pin.sym} 400 7250 0 0 {name=l367 lab=RP}
+C {lab_pin.sym} 400 7310 0 0 {name=l368 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 800 7280 0 0 {name=CWRN model=cparasitic C=1e-14 spiceprefix=X}
 T {replica output to two cells and a follower} 840 7210 0 0 0.2 0.2 {}
-C {lab_pin.sym} 800 7250 0 0 {name=l367 lab=RN}
-C {lab_pin.sym} 800 7310 0 0 {name=l368 lab=VSS}
+C {lab_pin.sym} 800 7250 0 0 {name=l369 lab=RN}
+C {lab_pin.sym} 800 7310 0 0 {name=l370 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1200 7280 0 0 {name=CWTR model=cparasitic C=5e-15 spiceprefix=X}
 T {replica load supply} 1240 7210 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 7250 0 0 {name=l369 lab=TR}
-C {lab_pin.sym} 1200 7310 0 0 {name=l370 lab=VSS}
+C {lab_pin.sym} 1200 7250 0 0 {name=l371 lab=TR}
+C {lab_pin.sym} 1200 7310 0 0 {name=l372 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1600 7280 0 0 {name=CWGR model=cparasitic C=5e-15 spiceprefix=X}
 T {replica triode gate} 1640 7210 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1600 7250 0 0 {name=l371 lab=VGR}
-C {lab_pin.sym} 1600 7310 0 0 {name=l372 lab=VSS}
+C {lab_pin.sym} 1600 7250 0 0 {name=l373 lab=VGR}
+C {lab_pin.sym} 1600 7310 0 0 {name=l374 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2000 7280 0 0 {name=CWCG model=cparasitic C=5e-15 spiceprefix=X}
 T {feedback output} 2040 7210 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2000 7250 0 0 {name=l373 lab=CGR}
-C {lab_pin.sym} 2000 7310 0 0 {name=l374 lab=VSS}
+C {lab_pin.sym} 2000 7250 0 0 {name=l375 lab=CGR}
+C {lab_pin.sym} 2000 7310 0 0 {name=l376 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 0 7540 0 0 {name=CWXG model=cparasitic C=5e-15 spiceprefix=X}
 T {reference amplifier output} 40 7470 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 7510 0 0 {name=l375 lab=XG}
-C {lab_pin.sym} 0 7570 0 0 {name=l376 lab=VSS}
+C {lab_pin.sym} 0 7510 0 0 {name=l377 lab=XG}
+C {lab_pin.sym} 0 7570 0 0 {name=l378 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 400 7540 0 0 {name=CWIO model=cparasitic C=5e-15 spiceprefix=X}
 T {IOP mirror gate} 440 7470 0 0 0.2 0.2 {}
-C {lab_pin.sym} 400 7510 0 0 {name=l377 lab=IOPN}
-C {lab_pin.sym} 400 7570 0 0 {name=l378 lab=VSS}
+C {lab_pin.sym} 400 7510 0 0 {name=l379 lab=IOPN}
+C {lab_pin.sym} 400 7570 0 0 {name=l380 lab=VSS}

@@ -133,174 +133,178 @@ C {sg13g2_pr/rppd.sym} 400 1300 0 0 {name=RMN w=5e-07 l=9.704e-05 model=rppd bod
 T {source midpoint} 440 1230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 1270 0 0 {name=l71 lab=M}
 C {lab_pin.sym} 400 1330 0 0 {name=l72 lab=SN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1300 0 0 {name=MD w=6u l=1u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {gate buffer diode, 20 MHz gate pole with RM} 840 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1300 0 0 {name=MD w=3u l=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {gate buffer diode, weak so that less buffer current leaves the tails} 840 1230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 1270 0 1 {name=l73 lab=VG}
 C {lab_pin.sym} 780 1300 0 0 {name=l74 lab=VG}
 C {lab_pin.sym} 820 1330 0 1 {name=l75 lab=M}
 C {lab_pin.sym} 820 1300 0 1 {name=l76 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1300 0 0 {name=MTC w=32u l=4u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {buffer current, 2 to 30 uA from VTUNE, low Vdsat at ss_hot} 1240 1230 0 0 0.2 0.2 {}
+T {buffer current from VTUNE, low Vdsat at ss_hot} 1240 1230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 1330 0 1 {name=l77 lab=VG}
 C {lab_pin.sym} 1180 1300 0 0 {name=l78 lab=VTUNE}
-C {lab_pin.sym} 1220 1270 0 1 {name=l79 lab=CS}
+C {lab_pin.sym} 1220 1270 0 1 {name=l79 lab=CR}
 C {lab_pin.sym} 1220 1300 0 1 {name=l80 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1300 0 0 {name=MTCS w=8u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {buffer current switch} 1640 1230 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 1330 0 1 {name=l81 lab=CS}
-C {lab_pin.sym} 1580 1300 0 0 {name=l82 lab=ENB}
-C {lab_pin.sym} 1620 1270 0 1 {name=l83 lab=VDD}
-C {lab_pin.sym} 1620 1300 0 1 {name=l84 lab=VDD}
+C {sg13g2_pr/rppd.sym} 1600 1300 0 0 {name=RTS w=1e-06 l=5.777e-05 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {source degeneration, about 1.5/gm at 20 uA} 1640 1230 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1600 1270 0 0 {name=l81 lab=CS}
+C {lab_pin.sym} 1600 1330 0 0 {name=l82 lab=CR}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1300 0 0 {name=MTCS w=8u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {buffer current switch} 2040 1230 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 1330 0 1 {name=l83 lab=CS}
+C {lab_pin.sym} 1980 1300 0 0 {name=l84 lab=ENB}
+C {lab_pin.sym} 2020 1270 0 1 {name=l85 lab=VDD}
+C {lab_pin.sym} 2020 1300 0 1 {name=l86 lab=VDD}
 T {load supply and common-mode feedback} -200 1690 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1820 0 0 {name=MTS w=80u l=0.5u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {load supply, 0.3 V drop at 3.0 V, ss_hot} 40 1750 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 1850 0 1 {name=l85 lab=T}
-C {lab_pin.sym} -20 1820 0 0 {name=l86 lab=CG}
-C {lab_pin.sym} 20 1790 0 1 {name=l87 lab=VDD}
-C {lab_pin.sym} 20 1820 0 1 {name=l88 lab=VDD}
+C {lab_pin.sym} 20 1850 0 1 {name=l87 lab=T}
+C {lab_pin.sym} -20 1820 0 0 {name=l88 lab=CG}
+C {lab_pin.sym} 20 1790 0 1 {name=l89 lab=VDD}
+C {lab_pin.sym} 20 1820 0 1 {name=l90 lab=VDD}
 C {sg13g2_pr/rppd.sym} 400 1820 0 0 {name=RCP w=5e-07 l=0.000389 model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {output common-mode sense, 5 % of the load} 440 1750 0 0 0.2 0.2 {}
-C {lab_pin.sym} 400 1790 0 0 {name=l89 lab=OUTP}
-C {lab_pin.sym} 400 1850 0 0 {name=l90 lab=CMS}
+C {lab_pin.sym} 400 1790 0 0 {name=l91 lab=OUTP}
+C {lab_pin.sym} 400 1850 0 0 {name=l92 lab=CMS}
 C {sg13g2_pr/rppd.sym} 800 1820 0 0 {name=RCN w=5e-07 l=0.000389 model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {output common-mode sense} 840 1750 0 0 0.2 0.2 {}
-C {lab_pin.sym} 800 1790 0 0 {name=l91 lab=OUTN}
-C {lab_pin.sym} 800 1850 0 0 {name=l92 lab=CMS}
+C {lab_pin.sym} 800 1790 0 0 {name=l93 lab=OUTN}
+C {lab_pin.sym} 800 1850 0 0 {name=l94 lab=CMS}
 C {sg13g2_pr/rppd.sym} 1200 1820 0 0 {name=RD w=5e-07 l=0.0009164 model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {CMS at 0.825 of the output level} 1240 1750 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 1790 0 0 {name=l93 lab=CMS}
-C {lab_pin.sym} 1200 1850 0 0 {name=l94 lab=VSS}
+C {lab_pin.sym} 1200 1790 0 0 {name=l95 lab=CMS}
+C {lab_pin.sym} 1200 1850 0 0 {name=l96 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1820 0 0 {name=MC1 w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {sense input} 1640 1750 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 1790 0 1 {name=l95 lab=CD}
-C {lab_pin.sym} 1580 1820 0 0 {name=l96 lab=CMS}
-C {lab_pin.sym} 1620 1850 0 1 {name=l97 lab=CE1}
-C {lab_pin.sym} 1620 1820 0 1 {name=l98 lab=VSS}
+C {lab_pin.sym} 1620 1790 0 1 {name=l97 lab=CD}
+C {lab_pin.sym} 1580 1820 0 0 {name=l98 lab=CMS}
+C {lab_pin.sym} 1620 1850 0 1 {name=l99 lab=CE1}
+C {lab_pin.sym} 1620 1820 0 1 {name=l100 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1820 0 0 {name=MC2 w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {input common mode as reference} 2040 1750 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 1790 0 1 {name=l99 lab=CG}
-C {lab_pin.sym} 1980 1820 0 0 {name=l100 lab=MC}
-C {lab_pin.sym} 2020 1850 0 1 {name=l101 lab=CE2}
-C {lab_pin.sym} 2020 1820 0 1 {name=l102 lab=VSS}
+C {lab_pin.sym} 2020 1790 0 1 {name=l101 lab=CG}
+C {lab_pin.sym} 1980 1820 0 0 {name=l102 lab=MC}
+C {lab_pin.sym} 2020 1850 0 1 {name=l103 lab=CE2}
+C {lab_pin.sym} 2020 1820 0 1 {name=l104 lab=VSS}
 C {sg13g2_pr/rppd.sym} 0 2080 0 0 {name=RE1 w=5e-07 l=0.0001457 model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {degeneration, widens the input range} 40 2010 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 2050 0 0 {name=l103 lab=CE1}
-C {lab_pin.sym} 0 2110 0 0 {name=l104 lab=CT}
+C {lab_pin.sym} 0 2050 0 0 {name=l105 lab=CE1}
+C {lab_pin.sym} 0 2110 0 0 {name=l106 lab=CT}
 C {sg13g2_pr/rppd.sym} 400 2080 0 0 {name=RE2 w=5e-07 l=0.0001457 model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {degeneration} 440 2010 0 0 0.2 0.2 {}
-C {lab_pin.sym} 400 2050 0 0 {name=l105 lab=CE2}
-C {lab_pin.sym} 400 2110 0 0 {name=l106 lab=CT}
+C {lab_pin.sym} 400 2050 0 0 {name=l107 lab=CE2}
+C {lab_pin.sym} 400 2110 0 0 {name=l108 lab=CT}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 2080 0 0 {name=MCT w=18u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {amplifier tail, 5 uA} 840 2010 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 2050 0 1 {name=l107 lab=CT}
-C {lab_pin.sym} 780 2080 0 0 {name=l108 lab=IB}
-C {lab_pin.sym} 820 2110 0 1 {name=l109 lab=VSS}
-C {lab_pin.sym} 820 2080 0 1 {name=l110 lab=VSS}
+C {lab_pin.sym} 820 2050 0 1 {name=l109 lab=CT}
+C {lab_pin.sym} 780 2080 0 0 {name=l110 lab=IB}
+C {lab_pin.sym} 820 2110 0 1 {name=l111 lab=VSS}
+C {lab_pin.sym} 820 2080 0 1 {name=l112 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2080 0 0 {name=MCL1 w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {mirror load} 1240 2010 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 2110 0 1 {name=l111 lab=CD}
-C {lab_pin.sym} 1180 2080 0 0 {name=l112 lab=CD}
-C {lab_pin.sym} 1220 2050 0 1 {name=l113 lab=VDD}
-C {lab_pin.sym} 1220 2080 0 1 {name=l114 lab=VDD}
+C {lab_pin.sym} 1220 2110 0 1 {name=l113 lab=CD}
+C {lab_pin.sym} 1180 2080 0 0 {name=l114 lab=CD}
+C {lab_pin.sym} 1220 2050 0 1 {name=l115 lab=VDD}
+C {lab_pin.sym} 1220 2080 0 1 {name=l116 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 2080 0 0 {name=MCL2 w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {mirror load} 1640 2010 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 2110 0 1 {name=l115 lab=CG}
-C {lab_pin.sym} 1580 2080 0 0 {name=l116 lab=CD}
-C {lab_pin.sym} 1620 2050 0 1 {name=l117 lab=VDD}
-C {lab_pin.sym} 1620 2080 0 1 {name=l118 lab=VDD}
+C {lab_pin.sym} 1620 2110 0 1 {name=l117 lab=CG}
+C {lab_pin.sym} 1580 2080 0 0 {name=l118 lab=CD}
+C {lab_pin.sym} 1620 2050 0 1 {name=l119 lab=VDD}
+C {lab_pin.sym} 1620 2080 0 1 {name=l120 lab=VDD}
 C {sg13g2_pr/rppd.sym} 2000 2080 0 0 {name=RZ w=5e-07 l=3.865e-05 model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {zero for the Miller loop} 2040 2010 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2000 2050 0 0 {name=l119 lab=CG}
-C {lab_pin.sym} 2000 2110 0 0 {name=l120 lab=CZ}
+C {lab_pin.sym} 2000 2050 0 0 {name=l121 lab=CG}
+C {lab_pin.sym} 2000 2110 0 0 {name=l122 lab=CZ}
 C {sg13g2_pr/cap_cmim.sym} 0 2340 0 0 {name=CCM w=1.63e-05 l=1.63e-05 model=cap_cmim m=1 spiceprefix=X}
 T {Miller capacitor, 0.4 pF} 40 2270 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 2310 0 0 {name=l121 lab=CZ}
-C {lab_pin.sym} 0 2370 0 0 {name=l122 lab=T}
+C {lab_pin.sym} 0 2310 0 0 {name=l123 lab=CZ}
+C {lab_pin.sym} 0 2370 0 0 {name=l124 lab=T}
 T {power down} -200 2730 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 2860 0 0 {name=MDB w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {bias gate off} 40 2790 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 2830 0 1 {name=l123 lab=IB}
-C {lab_pin.sym} -20 2860 0 0 {name=l124 lab=ENB}
-C {lab_pin.sym} 20 2890 0 1 {name=l125 lab=VSS}
-C {lab_pin.sym} 20 2860 0 1 {name=l126 lab=VSS}
+C {lab_pin.sym} 20 2830 0 1 {name=l125 lab=IB}
+C {lab_pin.sym} -20 2860 0 0 {name=l126 lab=ENB}
+C {lab_pin.sym} 20 2890 0 1 {name=l127 lab=VSS}
+C {lab_pin.sym} 20 2860 0 1 {name=l128 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 2860 0 0 {name=MDT w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {load supply off} 440 2790 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 2890 0 1 {name=l127 lab=CG}
-C {lab_pin.sym} 380 2860 0 0 {name=l128 lab=EN}
-C {lab_pin.sym} 420 2830 0 1 {name=l129 lab=VDD}
-C {lab_pin.sym} 420 2860 0 1 {name=l130 lab=VDD}
+C {lab_pin.sym} 420 2890 0 1 {name=l129 lab=CG}
+C {lab_pin.sym} 380 2860 0 0 {name=l130 lab=EN}
+C {lab_pin.sym} 420 2830 0 1 {name=l131 lab=VDD}
+C {lab_pin.sym} 420 2860 0 1 {name=l132 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 2860 0 0 {name=MDI w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {current sources off} 840 2790 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 2890 0 1 {name=l131 lab=PI}
-C {lab_pin.sym} 780 2860 0 0 {name=l132 lab=EN}
-C {lab_pin.sym} 820 2830 0 1 {name=l133 lab=VDD}
-C {lab_pin.sym} 820 2860 0 1 {name=l134 lab=VDD}
+C {lab_pin.sym} 820 2890 0 1 {name=l133 lab=PI}
+C {lab_pin.sym} 780 2860 0 0 {name=l134 lab=EN}
+C {lab_pin.sym} 820 2830 0 1 {name=l135 lab=VDD}
+C {lab_pin.sym} 820 2860 0 1 {name=l136 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2860 0 0 {name=MDD w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {parks the mirror} 1240 2790 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 2890 0 1 {name=l135 lab=CD}
-C {lab_pin.sym} 1180 2860 0 0 {name=l136 lab=EN}
-C {lab_pin.sym} 1220 2830 0 1 {name=l137 lab=VDD}
-C {lab_pin.sym} 1220 2860 0 1 {name=l138 lab=VDD}
+C {lab_pin.sym} 1220 2890 0 1 {name=l137 lab=CD}
+C {lab_pin.sym} 1180 2860 0 0 {name=l138 lab=EN}
+C {lab_pin.sym} 1220 2830 0 1 {name=l139 lab=VDD}
+C {lab_pin.sym} 1220 2860 0 1 {name=l140 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 2860 0 0 {name=MDC w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {parks the amplifier tail} 1640 2790 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 2830 0 1 {name=l139 lab=CT}
-C {lab_pin.sym} 1580 2860 0 0 {name=l140 lab=ENB}
-C {lab_pin.sym} 1620 2890 0 1 {name=l141 lab=VSS}
-C {lab_pin.sym} 1620 2860 0 1 {name=l142 lab=VSS}
+C {lab_pin.sym} 1620 2830 0 1 {name=l141 lab=CT}
+C {lab_pin.sym} 1580 2860 0 0 {name=l142 lab=ENB}
+C {lab_pin.sym} 1620 2890 0 1 {name=l143 lab=VSS}
+C {lab_pin.sym} 1620 2860 0 1 {name=l144 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 2860 0 0 {name=MDM w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {parks the reference, switch halves off} 2040 2790 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 2830 0 1 {name=l143 lab=MC}
-C {lab_pin.sym} 1980 2860 0 0 {name=l144 lab=ENB}
-C {lab_pin.sym} 2020 2890 0 1 {name=l145 lab=VSS}
-C {lab_pin.sym} 2020 2860 0 1 {name=l146 lab=VSS}
+C {lab_pin.sym} 2020 2830 0 1 {name=l145 lab=MC}
+C {lab_pin.sym} 1980 2860 0 0 {name=l146 lab=ENB}
+C {lab_pin.sym} 2020 2890 0 1 {name=l147 lab=VSS}
+C {lab_pin.sym} 2020 2860 0 1 {name=l148 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 3120 0 0 {name=MDG w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {parks the triode gate} 40 3050 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 3090 0 1 {name=l147 lab=VG}
-C {lab_pin.sym} -20 3120 0 0 {name=l148 lab=ENB}
-C {lab_pin.sym} 20 3150 0 1 {name=l149 lab=VSS}
-C {lab_pin.sym} 20 3120 0 1 {name=l150 lab=VSS}
+C {lab_pin.sym} 20 3090 0 1 {name=l149 lab=VG}
+C {lab_pin.sym} -20 3120 0 0 {name=l150 lab=ENB}
+C {lab_pin.sym} 20 3150 0 1 {name=l151 lab=VSS}
+C {lab_pin.sym} 20 3120 0 1 {name=l152 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 3120 0 0 {name=MOP w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {parks OUTP at VSS} 440 3050 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 3090 0 1 {name=l151 lab=OUTP}
-C {lab_pin.sym} 380 3120 0 0 {name=l152 lab=ENB}
-C {lab_pin.sym} 420 3150 0 1 {name=l153 lab=VSS}
-C {lab_pin.sym} 420 3120 0 1 {name=l154 lab=VSS}
+C {lab_pin.sym} 420 3090 0 1 {name=l153 lab=OUTP}
+C {lab_pin.sym} 380 3120 0 0 {name=l154 lab=ENB}
+C {lab_pin.sym} 420 3150 0 1 {name=l155 lab=VSS}
+C {lab_pin.sym} 420 3120 0 1 {name=l156 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 3120 0 0 {name=MON w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {parks OUTN at VSS} 840 3050 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 3090 0 1 {name=l155 lab=OUTN}
-C {lab_pin.sym} 780 3120 0 0 {name=l156 lab=ENB}
-C {lab_pin.sym} 820 3150 0 1 {name=l157 lab=VSS}
-C {lab_pin.sym} 820 3120 0 1 {name=l158 lab=VSS}
+C {lab_pin.sym} 820 3090 0 1 {name=l157 lab=OUTN}
+C {lab_pin.sym} 780 3120 0 0 {name=l158 lab=ENB}
+C {lab_pin.sym} 820 3150 0 1 {name=l159 lab=VSS}
+C {lab_pin.sym} 820 3120 0 1 {name=l160 lab=VSS}
 T {estimated wire loads} -200 3510 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 3640 0 0 {name=CWP model=cparasitic C=1e-14 spiceprefix=X}
 T {output routing} 40 3570 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 3610 0 0 {name=l159 lab=OUTP}
-C {lab_pin.sym} 0 3670 0 0 {name=l160 lab=VSS}
+C {lab_pin.sym} 0 3610 0 0 {name=l161 lab=OUTP}
+C {lab_pin.sym} 0 3670 0 0 {name=l162 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 400 3640 0 0 {name=CWN model=cparasitic C=1e-14 spiceprefix=X}
 T {output routing} 440 3570 0 0 0.2 0.2 {}
-C {lab_pin.sym} 400 3610 0 0 {name=l161 lab=OUTN}
-C {lab_pin.sym} 400 3670 0 0 {name=l162 lab=VSS}
+C {lab_pin.sym} 400 3610 0 0 {name=l163 lab=OUTN}
+C {lab_pin.sym} 400 3670 0 0 {name=l164 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 800 3640 0 0 {name=CWT model=cparasitic C=1e-14 spiceprefix=X}
 T {load supply rail} 840 3570 0 0 0.2 0.2 {}
-C {lab_pin.sym} 800 3610 0 0 {name=l163 lab=T}
-C {lab_pin.sym} 800 3670 0 0 {name=l164 lab=VSS}
+C {lab_pin.sym} 800 3610 0 0 {name=l165 lab=T}
+C {lab_pin.sym} 800 3670 0 0 {name=l166 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1200 3640 0 0 {name=CWG model=cparasitic C=8e-15 spiceprefix=X}
 T {triode gate} 1240 3570 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 3610 0 0 {name=l165 lab=VG}
-C {lab_pin.sym} 1200 3670 0 0 {name=l166 lab=VSS}
+C {lab_pin.sym} 1200 3610 0 0 {name=l167 lab=VG}
+C {lab_pin.sym} 1200 3670 0 0 {name=l168 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1600 3640 0 0 {name=CWGP model=cparasitic C=5e-15 spiceprefix=X}
 T {pair gate} 1640 3570 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1600 3610 0 0 {name=l167 lab=GP}
-C {lab_pin.sym} 1600 3670 0 0 {name=l168 lab=VSS}
+C {lab_pin.sym} 1600 3610 0 0 {name=l169 lab=GP}
+C {lab_pin.sym} 1600 3670 0 0 {name=l170 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2000 3640 0 0 {name=CWGN model=cparasitic C=5e-15 spiceprefix=X}
 T {pair gate} 2040 3570 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2000 3610 0 0 {name=l169 lab=GN}
-C {lab_pin.sym} 2000 3670 0 0 {name=l170 lab=VSS}
+C {lab_pin.sym} 2000 3610 0 0 {name=l171 lab=GN}
+C {lab_pin.sym} 2000 3670 0 0 {name=l172 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 0 3900 0 0 {name=CWC model=cparasitic C=5e-15 spiceprefix=X}
 T {feedback output} 40 3830 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 3870 0 0 {name=l171 lab=CG}
-C {lab_pin.sym} 0 3930 0 0 {name=l172 lab=VSS}
+C {lab_pin.sym} 0 3870 0 0 {name=l173 lab=CG}
+C {lab_pin.sym} 0 3930 0 0 {name=l174 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 400 3900 0 0 {name=CWS model=cparasitic C=5e-15 spiceprefix=X}
 T {sense node} 440 3830 0 0 0.2 0.2 {}
-C {lab_pin.sym} 400 3870 0 0 {name=l173 lab=CMS}
-C {lab_pin.sym} 400 3930 0 0 {name=l174 lab=VSS}
+C {lab_pin.sym} 400 3870 0 0 {name=l175 lab=CMS}
+C {lab_pin.sym} 400 3930 0 0 {name=l176 lab=VSS}

@@ -20,7 +20,7 @@ GATE_STEP = "0.35 V, the main's full-scale gate step"
 SQUARER = "gx_sqcell at half width, so the loop holds its predistortion too"
 
 REPLICA_NETS = {"OUTP": "RP", "OUTN": "RN", "GP": "VREF", "GN": "GRN", "SP": "SRP", "SN": "SRN", "T": "TR",
-                "PI": "PIR", "VG": "VGR", "M": "MR", "CS": "CSR"}
+                "PI": "PIR", "VG": "VGR", "M": "MR", "CS": "CSR", "CR": "CRR"}
 
 
 def replica():
@@ -117,15 +117,17 @@ GROUPS = [
         nmos("MVL1", "XD XD VSS VSS", "2u", "2u", 1, "mirror load"),
         nmos("MVL2", "XG XD VSS VSS", "2u", "2u", 1, "mirror load"),
         nmos("MX", "VTUNE XG X VSS", "4u", "2u", 1, "follower inside the loop, sinks from VTUNE"),
-        resistor("RX", "X VSS", 50.7e3, 0.5e-6, "sets the gain target, K = 1 at tt with the present core"),
+        resistor("RX", "X VSS", 51.9e3, 0.5e-6, "sets the gain target, K = 1 at tt with the present core"),
         cmim("CX", "XG VSS", 11e-6, 11e-6, "dominant pole, 0.18 pF"),
     ]),
     ("integrator and parking", [
-        cmim("CT", "VTZ VSS", 49e-6, 49e-6, "integrator, 3.6 pF, crossover 0.6 to 2 MHz over the corners"),
-        resistor("RTZ", "VTUNE VTZ", 12e3, 2e-6, "zero near 3.7 MHz, phase for the cold corner's crossover"),
-        resistor("RPK", "VREF PK", 70e3, 0.5e-6, "gentle on VREF while parking"),
-        nmos("MPKN", "VTUNE ENB PK VSS", "1u", "0.45u", 1, "parks VTUNE at VREF when off"),
-        pmos("MPKP", "VTUNE EN PK VDD", "1u", "0.45u", 1, "parks VTUNE at VREF when off"),
+        cmim("CT", "VTZ VSS", 60e-6, 60e-6, "integrator, 5.4 pF, crossover 0.5 to 1.7 MHz over the corners"),
+        resistor("RTZ", "VTUNE VTZ", 8e3, 2e-6, "zero near 3.7 MHz, phase for the cold corner's crossover"),
+        # VTUNE parks at VDD, above its working range. The loop pulls it down by about 0.8 V while the
+        # replica wakes, and it then lands near its final value instead of far below it.
+        resistor("RPK", "VDD PK", 70e3, 0.5e-6, "limits the park current"),
+        nmos("MPKN", "VTUNE ENB PK VSS", "1u", "0.45u", 1, "parks VTUNE at VDD when off"),
+        pmos("MPKP", "VTUNE EN PK VDD", "1u", "0.45u", 1, "parks VTUNE at VDD when off"),
     ]),
     ("power down", [
         nmos("MDB", "IB ENB VSS VSS", "2u", "0.45u", 1, "bias gate off"),

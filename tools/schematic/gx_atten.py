@@ -46,8 +46,11 @@ def gain_stage(scale, note):
         nmos("MT", "SP VG SN VSS", w(3), "6u", max(1, 4 // scale), "triode degeneration, small gate for a fast buffer"),
         resistor("RMP", "SP M", 50e3 * scale, 0.5e-6, "source midpoint, 15 % of the degeneration"),
         resistor("RMN", "M SN", 50e3 * scale, 0.5e-6, "source midpoint"),
-        nmos("MD", "VG VG M VSS", w(6), "1u", max(1, 4 // scale), "gate buffer diode, 20 MHz gate pole with RM"),
-        pmos("MTC", "VG VTUNE CS VDD", w(32), "4u", max(1, 8 // scale), "buffer current, 2 to 30 uA from VTUNE, low Vdsat at ss_hot"),
+        nmos("MD", "VG VG M VSS", w(3), "8u", max(1, 4 // scale), "gate buffer diode, weak so that less buffer current leaves the tails"),
+        pmos("MTC", "VG VTUNE CR VDD", w(32), "4u", max(1, 8 // scale), "buffer current from VTUNE, low Vdsat at ss_hot"),
+        # The source resistor halves MTC's transconductance, which sets the gain loop's gain, without
+        # the gate area that a longer MTC would put on VTUNE.
+        resistor("RTS", "CS CR", 15e3 * scale, 1e-6, "source degeneration, about 1.5/gm at 20 uA"),
         pmos("MTCS", "CS ENB VDD VDD", w(8), "0.45u", 1, "buffer current switch"),
     ]
 
