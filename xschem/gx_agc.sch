@@ -26,32 +26,32 @@ C {lab_pin.sym} 380 0 0 0 {name=l6 lab=PB}
 C {lab_pin.sym} 420 -30 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VDD}
 T {constant-overdrive bias, a copy of gx_bias's} -200 390 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=MOC w=4u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {as gx_bias MPC} 40 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=MOC w=4u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {gx_bias MPC at twice the length, half the current} 40 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 550 0 1 {name=l9 lab=VM}
 C {lab_pin.sym} -20 520 0 0 {name=l10 lab=VQ}
 C {lab_pin.sym} 20 490 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 20 520 0 1 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 520 0 0 {name=MOD w=4u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {as gx_bias MPD} 440 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 520 0 0 {name=MOD w=4u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {gx_bias MPD at twice the length} 440 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 550 0 1 {name=l13 lab=VQ}
 C {lab_pin.sym} 380 520 0 0 {name=l14 lab=VQ}
 C {lab_pin.sym} 420 490 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} 420 520 0 1 {name=l16 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 520 0 0 {name=MOR w=1.6u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {as gx_bias MRC, the follower's density} 840 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 520 0 0 {name=MOR w=1.6u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {gx_bias MRC at twice the length, the follower's density} 840 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 490 0 1 {name=l17 lab=VM}
 C {lab_pin.sym} 780 520 0 0 {name=l18 lab=VM}
 C {lab_pin.sym} 820 550 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 820 520 0 1 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 520 0 0 {name=MOK w=6.4u l=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {as gx_bias MKC} 1240 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 520 0 0 {name=MOK w=6.4u l=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {gx_bias MKC at twice the length} 1240 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 490 0 1 {name=l21 lab=VQ}
 C {lab_pin.sym} 1180 520 0 0 {name=l22 lab=VM}
 C {lab_pin.sym} 1220 550 0 1 {name=l23 lab=NT}
 C {lab_pin.sym} 1220 520 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 520 0 0 {name=MOT w=1.9u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {as gx_bias MTC, triode with its gate at VREF} 1640 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 520 0 0 {name=MOT w=1.9u l=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {gx_bias MTC at twice the length, triode with its gate at VREF} 1640 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 490 0 1 {name=l25 lab=NT}
 C {lab_pin.sym} 1580 520 0 0 {name=l26 lab=VREF}
 C {lab_pin.sym} 1620 550 0 1 {name=l27 lab=VSS}
@@ -299,7 +299,7 @@ C {lab_pin.sym} -20 3380 0 0 {name=l172 lab=RP}
 C {lab_pin.sym} 20 3410 0 1 {name=l173 lab=S1}
 C {lab_pin.sym} 20 3380 0 1 {name=l174 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 3380 0 0 {name=MIA w=4u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {follower current, half of gx_ybuf's} 440 3310 0 0 0.2 0.2 {}
+T {follower current, half of gx_ybuf's, twice MOD's W/L} 440 3310 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 3410 0 1 {name=l175 lab=AA}
 C {lab_pin.sym} 380 3380 0 0 {name=l176 lab=VQ}
 C {lab_pin.sym} 420 3350 0 1 {name=l177 lab=VDD}
@@ -333,7 +333,7 @@ C {lab_pin.sym} -20 3640 0 0 {name=l194 lab=RN}
 C {lab_pin.sym} 20 3670 0 1 {name=l195 lab=S2}
 C {lab_pin.sym} 20 3640 0 1 {name=l196 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 3640 0 0 {name=MIB w=4u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {follower current, half of gx_ybuf's} 440 3570 0 0 0.2 0.2 {}
+T {follower current, half of gx_ybuf's, twice MOD's W/L} 440 3570 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 3670 0 1 {name=l197 lab=AB}
 C {lab_pin.sym} 380 3640 0 0 {name=l198 lab=VQ}
 C {lab_pin.sym} 420 3610 0 1 {name=l199 lab=VDD}
@@ -462,8 +462,8 @@ C {lab_pin.sym} 2020 4910 0 1 {name=l283 lab=VTUNE}
 C {lab_pin.sym} 1980 4940 0 0 {name=l284 lab=XG}
 C {lab_pin.sym} 2020 4970 0 1 {name=l285 lab=X}
 C {lab_pin.sym} 2020 4940 0 1 {name=l286 lab=VSS}
-C {sg13g2_pr/rppd.sym} 0 5200 0 0 {name=RX w=5e-07 l=0.0001007 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {sets the gain target, K = 1 at tt with the present core} 40 5130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 5200 0 0 {name=RX w=5e-07 l=0.0001001 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {sets the gain target, K = 1 at tt} 40 5130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 5170 0 0 {name=l287 lab=X}
 C {lab_pin.sym} 0 5230 0 0 {name=l288 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 400 5200 0 0 {name=CX w=1.1e-05 l=1.1e-05 model=cap_cmim m=1 spiceprefix=X}
@@ -568,54 +568,102 @@ C {lab_pin.sym} 2020 6470 0 1 {name=l349 lab=RN}
 C {lab_pin.sym} 1980 6500 0 0 {name=l350 lab=ENB}
 C {lab_pin.sym} 2020 6530 0 1 {name=l351 lab=VSS}
 C {lab_pin.sym} 2020 6500 0 1 {name=l352 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 6760 0 0 {name=MDNB w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {cell sinks off} 40 6690 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 6730 0 1 {name=l353 lab=NB}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 6760 0 0 {name=MDMR w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {parks the replica pair's sources} 40 6690 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 6730 0 1 {name=l353 lab=MR}
 C {lab_pin.sym} -20 6760 0 0 {name=l354 lab=ENB}
 C {lab_pin.sym} 20 6790 0 1 {name=l355 lab=VSS}
 C {lab_pin.sym} 20 6760 0 1 {name=l356 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 6760 0 0 {name=MDQ w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {constant-overdrive mirror off} 440 6690 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 6790 0 1 {name=l357 lab=VQ}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 6760 0 0 {name=MDCR w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {parks the replica buffer source} 440 6690 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 6790 0 1 {name=l357 lab=CSR}
 C {lab_pin.sym} 380 6760 0 0 {name=l358 lab=EN}
 C {lab_pin.sym} 420 6730 0 1 {name=l359 lab=VDD}
 C {lab_pin.sym} 420 6760 0 1 {name=l360 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 6760 0 0 {name=MDM w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {constant-overdrive diode off} 840 6690 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 6730 0 1 {name=l361 lab=VM}
-C {lab_pin.sym} 780 6760 0 0 {name=l362 lab=ENB}
-C {lab_pin.sym} 820 6790 0 1 {name=l363 lab=VSS}
-C {lab_pin.sym} 820 6760 0 1 {name=l364 lab=VSS}
-T {estimated wire loads} -200 7150 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 7280 0 0 {name=CWV model=cparasitic C=2e-14 spiceprefix=X}
-T {VTUNE inside the block} 40 7210 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 7250 0 0 {name=l365 lab=VTUNE}
-C {lab_pin.sym} 0 7310 0 0 {name=l366 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 7280 0 0 {name=CWRP model=cparasitic C=1e-14 spiceprefix=X}
-T {replica output to two cells and a follower} 440 7210 0 0 0.2 0.2 {}
-C {lab_pin.sym} 400 7250 0 0 {name=l367 lab=RP}
-C {lab_pin.sym} 400 7310 0 0 {name=l368 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 7280 0 0 {name=CWRN model=cparasitic C=1e-14 spiceprefix=X}
-T {replica output to two cells and a follower} 840 7210 0 0 0.2 0.2 {}
-C {lab_pin.sym} 800 7250 0 0 {name=l369 lab=RN}
-C {lab_pin.sym} 800 7310 0 0 {name=l370 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1200 7280 0 0 {name=CWTR model=cparasitic C=5e-15 spiceprefix=X}
-T {replica load supply} 1240 7210 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 7250 0 0 {name=l371 lab=TR}
-C {lab_pin.sym} 1200 7310 0 0 {name=l372 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1600 7280 0 0 {name=CWGR model=cparasitic C=5e-15 spiceprefix=X}
-T {replica triode gate} 1640 7210 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1600 7250 0 0 {name=l373 lab=VGR}
-C {lab_pin.sym} 1600 7310 0 0 {name=l374 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2000 7280 0 0 {name=CWCG model=cparasitic C=5e-15 spiceprefix=X}
-T {feedback output} 2040 7210 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2000 7250 0 0 {name=l375 lab=CGR}
-C {lab_pin.sym} 2000 7310 0 0 {name=l376 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 0 7540 0 0 {name=CWXG model=cparasitic C=5e-15 spiceprefix=X}
-T {reference amplifier output} 40 7470 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 7510 0 0 {name=l377 lab=XG}
-C {lab_pin.sym} 0 7570 0 0 {name=l378 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 7540 0 0 {name=CWIO model=cparasitic C=5e-15 spiceprefix=X}
-T {IOP mirror gate} 440 7470 0 0 0.2 0.2 {}
-C {lab_pin.sym} 400 7510 0 0 {name=l379 lab=IOPN}
-C {lab_pin.sym} 400 7570 0 0 {name=l380 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 6760 0 0 {name=MDCT w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {parks the replica amplifier tail high, since MRC2 sees VREF} 840 6690 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 6790 0 1 {name=l361 lab=CTR}
+C {lab_pin.sym} 780 6760 0 0 {name=l362 lab=EN}
+C {lab_pin.sym} 820 6730 0 1 {name=l363 lab=VDD}
+C {lab_pin.sym} 820 6760 0 1 {name=l364 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 6760 0 0 {name=MDBA w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {parks the sink gate} 1240 6690 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 6730 0 1 {name=l365 lab=BA}
+C {lab_pin.sym} 1180 6760 0 0 {name=l366 lab=ENB}
+C {lab_pin.sym} 1220 6790 0 1 {name=l367 lab=VSS}
+C {lab_pin.sym} 1220 6760 0 1 {name=l368 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 6760 0 0 {name=MDBB w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {parks the sink gate} 1640 6690 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 6730 0 1 {name=l369 lab=BB}
+C {lab_pin.sym} 1580 6760 0 0 {name=l370 lab=ENB}
+C {lab_pin.sym} 1620 6790 0 1 {name=l371 lab=VSS}
+C {lab_pin.sym} 1620 6760 0 1 {name=l372 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 6760 0 0 {name=MDS1 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {parks the replica cells' sources} 2040 6690 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 6730 0 1 {name=l373 lab=S1}
+C {lab_pin.sym} 1980 6760 0 0 {name=l374 lab=ENB}
+C {lab_pin.sym} 2020 6790 0 1 {name=l375 lab=VSS}
+C {lab_pin.sym} 2020 6760 0 1 {name=l376 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 7020 0 0 {name=MDS2 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {parks the replica cells' sources} 40 6950 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 6990 0 1 {name=l377 lab=S2}
+C {lab_pin.sym} -20 7020 0 0 {name=l378 lab=ENB}
+C {lab_pin.sym} 20 7050 0 1 {name=l379 lab=VSS}
+C {lab_pin.sym} 20 7020 0 1 {name=l380 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 7020 0 0 {name=MDVS w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {parks the reference amplifier's tail} 440 6950 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 6990 0 1 {name=l381 lab=VS}
+C {lab_pin.sym} 380 7020 0 0 {name=l382 lab=ENB}
+C {lab_pin.sym} 420 7050 0 1 {name=l383 lab=VSS}
+C {lab_pin.sym} 420 7020 0 1 {name=l384 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 7020 0 0 {name=MDNB w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {cell sinks off} 840 6950 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 6990 0 1 {name=l385 lab=NB}
+C {lab_pin.sym} 780 7020 0 0 {name=l386 lab=ENB}
+C {lab_pin.sym} 820 7050 0 1 {name=l387 lab=VSS}
+C {lab_pin.sym} 820 7020 0 1 {name=l388 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 7020 0 0 {name=MDQ w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {constant-overdrive mirror off} 1240 6950 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 7050 0 1 {name=l389 lab=VQ}
+C {lab_pin.sym} 1180 7020 0 0 {name=l390 lab=EN}
+C {lab_pin.sym} 1220 6990 0 1 {name=l391 lab=VDD}
+C {lab_pin.sym} 1220 7020 0 1 {name=l392 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 7020 0 0 {name=MDM w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {constant-overdrive diode off} 1640 6950 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 6990 0 1 {name=l393 lab=VM}
+C {lab_pin.sym} 1580 7020 0 0 {name=l394 lab=ENB}
+C {lab_pin.sym} 1620 7050 0 1 {name=l395 lab=VSS}
+C {lab_pin.sym} 1620 7020 0 1 {name=l396 lab=VSS}
+T {estimated wire loads} -200 7410 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 0 7540 0 0 {name=CWV model=cparasitic C=2e-14 spiceprefix=X}
+T {VTUNE inside the block} 40 7470 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 7510 0 0 {name=l397 lab=VTUNE}
+C {lab_pin.sym} 0 7570 0 0 {name=l398 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 400 7540 0 0 {name=CWRP model=cparasitic C=1e-14 spiceprefix=X}
+T {replica output to two cells and a follower} 440 7470 0 0 0.2 0.2 {}
+C {lab_pin.sym} 400 7510 0 0 {name=l399 lab=RP}
+C {lab_pin.sym} 400 7570 0 0 {name=l400 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 800 7540 0 0 {name=CWRN model=cparasitic C=1e-14 spiceprefix=X}
+T {replica output to two cells and a follower} 840 7470 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 7510 0 0 {name=l401 lab=RN}
+C {lab_pin.sym} 800 7570 0 0 {name=l402 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1200 7540 0 0 {name=CWTR model=cparasitic C=5e-15 spiceprefix=X}
+T {replica load supply} 1240 7470 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1200 7510 0 0 {name=l403 lab=TR}
+C {lab_pin.sym} 1200 7570 0 0 {name=l404 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1600 7540 0 0 {name=CWGR model=cparasitic C=5e-15 spiceprefix=X}
+T {replica triode gate} 1640 7470 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1600 7510 0 0 {name=l405 lab=VGR}
+C {lab_pin.sym} 1600 7570 0 0 {name=l406 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2000 7540 0 0 {name=CWCG model=cparasitic C=5e-15 spiceprefix=X}
+T {feedback output} 2040 7470 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2000 7510 0 0 {name=l407 lab=CGR}
+C {lab_pin.sym} 2000 7570 0 0 {name=l408 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 0 7800 0 0 {name=CWXG model=cparasitic C=5e-15 spiceprefix=X}
+T {reference amplifier output} 40 7730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 7770 0 0 {name=l409 lab=XG}
+C {lab_pin.sym} 0 7830 0 0 {name=l410 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 400 7800 0 0 {name=CWIO model=cparasitic C=5e-15 spiceprefix=X}
+T {IOP mirror gate} 440 7730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 400 7770 0 0 {name=l411 lab=IOPN}
+C {lab_pin.sym} 400 7830 0 0 {name=l412 lab=VSS}

@@ -263,48 +263,60 @@ C {lab_pin.sym} 20 3090 0 1 {name=l149 lab=VG}
 C {lab_pin.sym} -20 3120 0 0 {name=l150 lab=ENB}
 C {lab_pin.sym} 20 3150 0 1 {name=l151 lab=VSS}
 C {lab_pin.sym} 20 3120 0 1 {name=l152 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 3120 0 0 {name=MOP w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {parks OUTP at VSS} 440 3050 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 3090 0 1 {name=l153 lab=OUTP}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 3120 0 0 {name=MDS w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {parks the pair's sources through RM} 440 3050 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 3090 0 1 {name=l153 lab=M}
 C {lab_pin.sym} 380 3120 0 0 {name=l154 lab=ENB}
 C {lab_pin.sym} 420 3150 0 1 {name=l155 lab=VSS}
 C {lab_pin.sym} 420 3120 0 1 {name=l156 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 3120 0 0 {name=MON w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {parks OUTN at VSS} 840 3050 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 3090 0 1 {name=l157 lab=OUTN}
-C {lab_pin.sym} 780 3120 0 0 {name=l158 lab=ENB}
-C {lab_pin.sym} 820 3150 0 1 {name=l159 lab=VSS}
-C {lab_pin.sym} 820 3120 0 1 {name=l160 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 3120 0 0 {name=MDCS w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {parks the buffer source} 840 3050 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 3150 0 1 {name=l157 lab=CS}
+C {lab_pin.sym} 780 3120 0 0 {name=l158 lab=EN}
+C {lab_pin.sym} 820 3090 0 1 {name=l159 lab=VDD}
+C {lab_pin.sym} 820 3120 0 1 {name=l160 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 3120 0 0 {name=MOP w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {parks OUTP at VSS} 1240 3050 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 3090 0 1 {name=l161 lab=OUTP}
+C {lab_pin.sym} 1180 3120 0 0 {name=l162 lab=ENB}
+C {lab_pin.sym} 1220 3150 0 1 {name=l163 lab=VSS}
+C {lab_pin.sym} 1220 3120 0 1 {name=l164 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 3120 0 0 {name=MON w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {parks OUTN at VSS} 1640 3050 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 3090 0 1 {name=l165 lab=OUTN}
+C {lab_pin.sym} 1580 3120 0 0 {name=l166 lab=ENB}
+C {lab_pin.sym} 1620 3150 0 1 {name=l167 lab=VSS}
+C {lab_pin.sym} 1620 3120 0 1 {name=l168 lab=VSS}
 T {estimated wire loads} -200 3510 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 3640 0 0 {name=CWP model=cparasitic C=1e-14 spiceprefix=X}
 T {output routing} 40 3570 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 3610 0 0 {name=l161 lab=OUTP}
-C {lab_pin.sym} 0 3670 0 0 {name=l162 lab=VSS}
+C {lab_pin.sym} 0 3610 0 0 {name=l169 lab=OUTP}
+C {lab_pin.sym} 0 3670 0 0 {name=l170 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 400 3640 0 0 {name=CWN model=cparasitic C=1e-14 spiceprefix=X}
 T {output routing} 440 3570 0 0 0.2 0.2 {}
-C {lab_pin.sym} 400 3610 0 0 {name=l163 lab=OUTN}
-C {lab_pin.sym} 400 3670 0 0 {name=l164 lab=VSS}
+C {lab_pin.sym} 400 3610 0 0 {name=l171 lab=OUTN}
+C {lab_pin.sym} 400 3670 0 0 {name=l172 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 800 3640 0 0 {name=CWT model=cparasitic C=1e-14 spiceprefix=X}
 T {load supply rail} 840 3570 0 0 0.2 0.2 {}
-C {lab_pin.sym} 800 3610 0 0 {name=l165 lab=T}
-C {lab_pin.sym} 800 3670 0 0 {name=l166 lab=VSS}
+C {lab_pin.sym} 800 3610 0 0 {name=l173 lab=T}
+C {lab_pin.sym} 800 3670 0 0 {name=l174 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1200 3640 0 0 {name=CWG model=cparasitic C=8e-15 spiceprefix=X}
 T {triode gate} 1240 3570 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 3610 0 0 {name=l167 lab=VG}
-C {lab_pin.sym} 1200 3670 0 0 {name=l168 lab=VSS}
+C {lab_pin.sym} 1200 3610 0 0 {name=l175 lab=VG}
+C {lab_pin.sym} 1200 3670 0 0 {name=l176 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1600 3640 0 0 {name=CWGP model=cparasitic C=5e-15 spiceprefix=X}
 T {pair gate} 1640 3570 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1600 3610 0 0 {name=l169 lab=GP}
-C {lab_pin.sym} 1600 3670 0 0 {name=l170 lab=VSS}
+C {lab_pin.sym} 1600 3610 0 0 {name=l177 lab=GP}
+C {lab_pin.sym} 1600 3670 0 0 {name=l178 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2000 3640 0 0 {name=CWGN model=cparasitic C=5e-15 spiceprefix=X}
 T {pair gate} 2040 3570 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2000 3610 0 0 {name=l171 lab=GN}
-C {lab_pin.sym} 2000 3670 0 0 {name=l172 lab=VSS}
+C {lab_pin.sym} 2000 3610 0 0 {name=l179 lab=GN}
+C {lab_pin.sym} 2000 3670 0 0 {name=l180 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 0 3900 0 0 {name=CWC model=cparasitic C=5e-15 spiceprefix=X}
 T {feedback output} 40 3830 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 3870 0 0 {name=l173 lab=CG}
-C {lab_pin.sym} 0 3930 0 0 {name=l174 lab=VSS}
+C {lab_pin.sym} 0 3870 0 0 {name=l181 lab=CG}
+C {lab_pin.sym} 0 3930 0 0 {name=l182 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 400 3900 0 0 {name=CWS model=cparasitic C=5e-15 spiceprefix=X}
 T {sense node} 440 3830 0 0 0.2 0.2 {}
-C {lab_pin.sym} 400 3870 0 0 {name=l175 lab=CMS}
-C {lab_pin.sym} 400 3930 0 0 {name=l176 lab=VSS}
+C {lab_pin.sym} 400 3870 0 0 {name=l183 lab=CMS}
+C {lab_pin.sym} 400 3930 0 0 {name=l184 lab=VSS}

@@ -93,6 +93,8 @@ GROUPS = [
         nmos("MDC", "CT ENB VSS VSS", "1u", "0.45u", 1, "parks the amplifier tail"),
         nmos("MDM", "MC ENB VSS VSS", "1u", "0.45u", 1, "parks the reference, switch halves off"),
         nmos("MDG", "VG ENB VSS VSS", "1u", "0.45u", 1, "parks the triode gate"),
+        nmos("MDS", "M ENB VSS VSS", "1u", "0.45u", 1, "parks the pair's sources through RM"),
+        pmos("MDCS", "CS EN VDD VDD", "1u", "0.45u", 1, "parks the buffer source"),
         nmos("MOP", "OUTP ENB VSS VSS", "1u", "0.45u", 1, "parks OUTP at VSS"),
         nmos("MON", "OUTN ENB VSS VSS", "1u", "0.45u", 1, "parks OUTN at VSS"),
     ]),
