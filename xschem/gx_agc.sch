@@ -87,26 +87,26 @@ C {lab_pin.sym} 1180 780 0 0 {name=l46 lab=ENB}
 C {lab_pin.sym} 1220 750 0 1 {name=l47 lab=VDD}
 C {lab_pin.sym} 1220 780 0 1 {name=l48 lab=VDD}
 T {replica attenuator, input from a divider on VREF} -200 1170 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1300 0 0 {name=MRP1 w=8u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {pair, 0.16 V overdrive at 15 uA} 40 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1300 0 0 {name=MRP1 w=16u l=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {at twice the length, pair, 0.16 V overdrive at 15 uA} 40 1230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1270 0 1 {name=l49 lab=RP}
 C {lab_pin.sym} -20 1300 0 0 {name=l50 lab=VREF}
 C {lab_pin.sym} 20 1330 0 1 {name=l51 lab=SRP}
 C {lab_pin.sym} 20 1300 0 1 {name=l52 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1300 0 0 {name=MRN1 w=8u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {pair, 0.16 V overdrive at 15 uA} 440 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1300 0 0 {name=MRN1 w=16u l=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {at twice the length, pair, 0.16 V overdrive at 15 uA} 440 1230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 1270 0 1 {name=l53 lab=RN}
 C {lab_pin.sym} 380 1300 0 0 {name=l54 lab=GRN}
 C {lab_pin.sym} 420 1330 0 1 {name=l55 lab=SRN}
 C {lab_pin.sym} 420 1300 0 1 {name=l56 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1300 0 0 {name=MRTP w=54u l=2u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {tail, 6x bias, 0.1 V Vdsat} 840 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1300 0 0 {name=MRTP w=108u l=4u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {at twice the length, tail, 6x bias, 0.1 V Vdsat} 840 1230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 1270 0 1 {name=l57 lab=SRP}
 C {lab_pin.sym} 780 1300 0 0 {name=l58 lab=IB}
 C {lab_pin.sym} 820 1330 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 820 1300 0 1 {name=l60 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1300 0 0 {name=MRTN w=54u l=2u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {tail, 6x bias, 0.1 V Vdsat} 1240 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1300 0 0 {name=MRTN w=108u l=4u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {at twice the length, tail, 6x bias, 0.1 V Vdsat} 1240 1230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 1270 0 1 {name=l61 lab=SRN}
 C {lab_pin.sym} 1180 1300 0 0 {name=l62 lab=IB}
 C {lab_pin.sym} 1220 1330 0 1 {name=l63 lab=VSS}
@@ -137,14 +137,14 @@ C {lab_pin.sym} 820 1590 0 1 {name=l77 lab=PIR}
 C {lab_pin.sym} 780 1560 0 0 {name=l78 lab=PIR}
 C {lab_pin.sym} 820 1530 0 1 {name=l79 lab=VDD}
 C {lab_pin.sym} 820 1560 0 1 {name=l80 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1560 0 0 {name=MRIP w=6u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {half the pair current, 12x, long for noise} 1240 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1560 0 0 {name=MRIP w=12u l=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {at twice the length, half the pair current, 12x, long for noise} 1240 1490 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 1590 0 1 {name=l81 lab=RP}
 C {lab_pin.sym} 1180 1560 0 0 {name=l82 lab=PIR}
 C {lab_pin.sym} 1220 1530 0 1 {name=l83 lab=VDD}
 C {lab_pin.sym} 1220 1560 0 1 {name=l84 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1560 0 0 {name=MRIN w=6u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {half the pair current, 12x} 1640 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1560 0 0 {name=MRIN w=12u l=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {at twice the length, half the pair current, 12x} 1640 1490 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 1590 0 1 {name=l85 lab=RN}
 C {lab_pin.sym} 1580 1560 0 0 {name=l86 lab=PIR}
 C {lab_pin.sym} 1620 1530 0 1 {name=l87 lab=VDD}
@@ -292,8 +292,8 @@ T {Miller capacitor, 0.4 pF} 1640 2790 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1600 2830 0 0 {name=l169 lab=CZ}
 C {lab_pin.sym} 1600 2890 0 0 {name=l170 lab=TR}
 T {level shift of the replica outputs by one Vgs} -200 3250 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 3380 0 0 {name=M1A w=2.4u l=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {follower, gx_ybuf's at half width and current} 40 3310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3380 0 0 {name=M1A w=4.8u l=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {follower, gx_ybuf's at half its W/L and current, long for matching} 40 3310 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 3350 0 1 {name=l171 lab=AA}
 C {lab_pin.sym} -20 3380 0 0 {name=l172 lab=RP}
 C {lab_pin.sym} 20 3410 0 1 {name=l173 lab=S1}
@@ -326,8 +326,8 @@ C {sg13g2_pr/cap_cmim.sym} 2000 3380 0 0 {name=CAA w=1.83e-05 l=1.83e-05 model=c
 T {loop pole, 0.5 pF for the larger squarers} 2040 3310 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2000 3350 0 0 {name=l191 lab=AA}
 C {lab_pin.sym} 2000 3410 0 0 {name=l192 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 3640 0 0 {name=M1B w=2.4u l=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {follower, gx_ybuf's at half width and current} 40 3570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3640 0 0 {name=M1B w=4.8u l=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {follower, gx_ybuf's at half its W/L and current, long for matching} 40 3570 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 3610 0 1 {name=l193 lab=AB}
 C {lab_pin.sym} -20 3640 0 0 {name=l194 lab=RN}
 C {lab_pin.sym} 20 3670 0 1 {name=l195 lab=S2}
@@ -362,7 +362,7 @@ C {lab_pin.sym} 2000 3610 0 0 {name=l213 lab=AB}
 C {lab_pin.sym} 2000 3670 0 0 {name=l214 lab=VSS}
 T {squarers, IOP - ION = beta VD^2, into VTUNE less the reference} -200 4030 0 0 0.3 0.3 {}
 C {xschem/gx_sqrep.sym} 0 4160 0 0 {name=Q11 spiceprefix=X}
-T {gx_sqcell at half width, so the loop holds its predistortion too} 40 4090 0 0 0.2 0.2 {}
+T {gx_sqcell at half its W/L, so the loop holds its predistortion too} 40 4090 0 0 0.2 0.2 {}
 C {lab_pin.sym} -60 4120 0 0 {name=l215 lab=VDD}
 C {lab_pin.sym} -60 4140 0 0 {name=l216 lab=VSS}
 C {lab_pin.sym} -60 4160 0 0 {name=l217 lab=EN}
@@ -372,7 +372,7 @@ C {lab_pin.sym} 60 4140 0 1 {name=l220 lab=S1}
 C {lab_pin.sym} 60 4160 0 1 {name=l221 lab=IOPN}
 C {lab_pin.sym} 60 4180 0 1 {name=l222 lab=NB}
 C {xschem/gx_sqrep.sym} 400 4160 0 0 {name=Q22 spiceprefix=X}
-T {gx_sqcell at half width, so the loop holds its predistortion too} 440 4090 0 0 0.2 0.2 {}
+T {gx_sqcell at half its W/L, so the loop holds its predistortion too} 440 4090 0 0 0.2 0.2 {}
 C {lab_pin.sym} 340 4120 0 0 {name=l223 lab=VDD}
 C {lab_pin.sym} 340 4140 0 0 {name=l224 lab=VSS}
 C {lab_pin.sym} 340 4160 0 0 {name=l225 lab=EN}
@@ -382,7 +382,7 @@ C {lab_pin.sym} 460 4140 0 1 {name=l228 lab=S2}
 C {lab_pin.sym} 460 4160 0 1 {name=l229 lab=IOPN}
 C {lab_pin.sym} 460 4180 0 1 {name=l230 lab=NB}
 C {xschem/gx_sqrep.sym} 800 4160 0 0 {name=Q12 spiceprefix=X}
-T {gx_sqcell at half width, so the loop holds its predistortion too} 840 4090 0 0 0.2 0.2 {}
+T {gx_sqcell at half its W/L, so the loop holds its predistortion too} 840 4090 0 0 0.2 0.2 {}
 C {lab_pin.sym} 740 4120 0 0 {name=l231 lab=VDD}
 C {lab_pin.sym} 740 4140 0 0 {name=l232 lab=VSS}
 C {lab_pin.sym} 740 4160 0 0 {name=l233 lab=EN}
@@ -392,7 +392,7 @@ C {lab_pin.sym} 860 4140 0 1 {name=l236 lab=S2}
 C {lab_pin.sym} 860 4160 0 1 {name=l237 lab=VTUNE}
 C {lab_pin.sym} 860 4180 0 1 {name=l238 lab=NB}
 C {xschem/gx_sqrep.sym} 1200 4160 0 0 {name=Q21 spiceprefix=X}
-T {gx_sqcell at half width, so the loop holds its predistortion too} 1240 4090 0 0 0.2 0.2 {}
+T {gx_sqcell at half its W/L, so the loop holds its predistortion too} 1240 4090 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1140 4120 0 0 {name=l239 lab=VDD}
 C {lab_pin.sym} 1140 4140 0 0 {name=l240 lab=VSS}
 C {lab_pin.sym} 1140 4160 0 0 {name=l241 lab=EN}
@@ -432,13 +432,13 @@ C {lab_pin.sym} 20 4970 0 1 {name=l263 lab=VS}
 C {lab_pin.sym} -20 4940 0 0 {name=l264 lab=PB}
 C {lab_pin.sym} 20 4910 0 1 {name=l265 lab=VDD}
 C {lab_pin.sym} 20 4940 0 1 {name=l266 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 4940 0 0 {name=MVA w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {PMOS pair for inputs near 0.5 V} 440 4870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 4940 0 0 {name=MVA w=8u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {PMOS pair for inputs near 0.5 V, 32 um2 for matching} 440 4870 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 4970 0 1 {name=l267 lab=XG}
 C {lab_pin.sym} 380 4940 0 0 {name=l268 lab=X}
 C {lab_pin.sym} 420 4910 0 1 {name=l269 lab=VS}
 C {lab_pin.sym} 420 4940 0 1 {name=l270 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 4940 0 0 {name=MVB w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 4940 0 0 {name=MVB w=8u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {PMOS pair} 840 4870 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 4970 0 1 {name=l271 lab=XD}
 C {lab_pin.sym} 780 4940 0 0 {name=l272 lab=XT}
@@ -471,12 +471,12 @@ T {dominant pole, 0.18 pF} 440 5130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 5170 0 0 {name=l289 lab=XG}
 C {lab_pin.sym} 400 5230 0 0 {name=l290 lab=VSS}
 T {integrator and parking} -200 5590 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 5720 0 0 {name=CT w=6e-05 l=6e-05 model=cap_cmim m=1 spiceprefix=X}
-T {integrator, 5.4 pF, crossover 0.5 to 1.7 MHz over the corners} 40 5650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 5720 0 0 {name=CT w=7.3e-05 l=7.3e-05 model=cap_cmim m=1 spiceprefix=X}
+T {integrator, 8 pF, crossover 0.3 to 1.4 MHz over the corners} 40 5650 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 5690 0 0 {name=l291 lab=VTZ}
 C {lab_pin.sym} 0 5750 0 0 {name=l292 lab=VSS}
-C {sg13g2_pr/rppd.sym} 400 5720 0 0 {name=RTZ w=2e-06 l=6.145e-05 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {zero near 3.7 MHz, phase for the cold corner's crossover} 440 5650 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 5720 0 0 {name=RTZ w=2e-06 l=0.0001016 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {zero near 1.5 MHz, phase for the cold corner's crossover} 440 5650 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 5690 0 0 {name=l293 lab=VTUNE}
 C {lab_pin.sym} 400 5750 0 0 {name=l294 lab=VTZ}
 C {sg13g2_pr/rppd.sym} 800 5720 0 0 {name=RPK w=5e-07 l=0.000136 model=rppd body=VSS spiceprefix=X b=0 m=1}

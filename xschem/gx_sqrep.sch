@@ -14,21 +14,21 @@ C {iopin.sym} -400 -300 0 0 {name=p6 lab=S}
 C {iopin.sym} -400 -280 0 0 {name=p7 lab=D}
 C {ipin.sym} -400 -260 0 0 {name=p8 lab=NB}
 T {replica mirror} 0 -330 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 1 {name=MPD l=2u w=1.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {gx_sqcell's MPD at half width} -360 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 1 {name=MPD l=4u w=3.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {gx_sqcell's MPD at twice the length} -360 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 -230 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 20 -200 0 1 {name=l2 lab=P}
 C {lab_pin.sym} -20 -170 0 0 {name=l3 lab=P}
 C {lab_pin.sym} -20 -200 0 0 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -200 0 0 {name=MPM l=2u w=1.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {gx_sqcell's MPM at half width} 240 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -200 0 0 {name=MPM l=4u w=3.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {gx_sqcell's MPM at twice the length} 240 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -230 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 180 -200 0 0 {name=l6 lab=P}
 C {lab_pin.sym} 220 -170 0 1 {name=l7 lab=MG}
 C {lab_pin.sym} 220 -200 0 1 {name=l8 lab=VDD}
 T {predistortion} 0 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MK l=4u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {gx_sqcell's MK at half width} 240 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MK l=8u w=2.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {gx_sqcell's MK at twice the length} 240 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -30 0 1 {name=l9 lab=MG}
 C {lab_pin.sym} 180 0 0 0 {name=l10 lab=KG}
 C {lab_pin.sym} 220 30 0 1 {name=l11 lab=G}
@@ -45,27 +45,27 @@ C {lab_pin.sym} 820 -230 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 780 -200 0 0 {name=l30 lab=MG}
 C {lab_pin.sym} 820 -170 0 1 {name=l31 lab=KG}
 C {lab_pin.sym} 820 -200 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MKB l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {gx_sqcell's MKB at half width} 640 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MKB l=16u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {gx_sqcell's MKB at twice the length} 640 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -30 0 1 {name=l33 lab=KG}
 C {lab_pin.sym} 580 0 0 0 {name=l34 lab=NB}
 C {lab_pin.sym} 620 30 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 620 0 0 1 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MR l=12u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {gx_sqcell's MR at half width} -360 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MR l=24u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {gx_sqcell's MR at twice the length} -360 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 170 0 1 {name=l13 lab=P}
 C {lab_pin.sym} -20 200 0 0 {name=l14 lab=G}
 C {lab_pin.sym} 20 230 0 1 {name=l15 lab=S}
 C {lab_pin.sym} 20 200 0 1 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=MT l=12u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {gx_sqcell's MT at half width} 240 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=MT l=24u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {gx_sqcell's MT at twice the length} 240 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 170 0 1 {name=l17 lab=G}
 C {lab_pin.sym} 180 200 0 0 {name=l18 lab=G}
 C {lab_pin.sym} 220 230 0 1 {name=l19 lab=S}
 C {lab_pin.sym} 220 200 0 1 {name=l20 lab=VSS}
 T {squarer} 400 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 200 0 0 {name=MM l=6u w=2.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {gx_sqcell's MM at half width} 540 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 200 0 0 {name=MM l=12u w=5.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {gx_sqcell's MM at twice the length} 540 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 170 0 1 {name=l21 lab=D}
 C {lab_pin.sym} 480 200 0 0 {name=l22 lab=MG}
 C {lab_pin.sym} 520 230 0 1 {name=l23 lab=S}

@@ -1,5 +1,7 @@
 """Gain-tracking loop that drives VTUNE, gx_agc."""
 
+import re
+
 import schgen
 from gx_atten import gain_stage, wire
 from schgen import Device, cmim, main, nmos, pmos, resistor
@@ -17,10 +19,24 @@ PORTS = [("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "EN"), ("ipin", "ENB"), ("
 
 SENSE = "sense, 4x the main's, so both outputs see the same load"
 GATE_STEP = "0.35 V, the main's full-scale gate step"
-SQUARER = "gx_sqcell at half width, so the loop holds its predistortion too"
+SQUARER = "gx_sqcell at half its W/L, so the loop holds its predistortion too"
 
 REPLICA_NETS = {"OUTP": "RP", "OUTN": "RN", "GP": "VREF", "GN": "GRN", "SP": "SRP", "SN": "SRN", "T": "TR",
                 "PI": "PIR", "VG": "VGR", "M": "MR", "CS": "CSR", "CR": "CRR"}
+
+
+# The devices that set the replica's gain run at twice the main's quarter width and twice its length,
+# so their W/L and finger width are kept at four times the area. At a quarter of the main's area they
+# set 8 % of K per sigma.
+STRETCHED = {"MP1", "MN1", "MIP", "MIN", "MTP", "MTN"}
+
+
+def stretch(attributes):
+    values = dict(re.findall(r"\b(w|l|ng)=([0-9.]+)", attributes))
+    width, length, fingers = float(values["w"]), float(values["l"]), int(values["ng"])
+    attributes = re.sub(r"\bw=[0-9.]+u", f"w={2 * width:g}u", attributes)
+    attributes = re.sub(r"\bl=[0-9.]+u", f"l={2 * length:g}u", attributes)
+    return re.sub(r"\bng=\d+", f"ng={2 * fingers}", attributes)
 
 
 def replica():
@@ -33,7 +49,10 @@ def replica():
     for device in gain_stage(4, "at 15 uA"):
         nets = " ".join(REPLICA_NETS.get(net, net) for net in device.nets.split())
         name = renamed.get(device.name, device.name[0] + "R" + device.name[1:])
-        devices.append(Device(device.kind, name, nets, device.attributes, device.note))
+        attributes, note = device.attributes, device.note
+        if device.name in STRETCHED:
+            attributes, note = stretch(attributes), "at twice the length, " + note
+        devices.append(Device(device.kind, name, nets, attributes, note))
     return devices
 
 
@@ -87,13 +106,13 @@ GROUPS = [
         cmim("CCR", "CZ TR", 16.3e-6, 16.3e-6, "Miller capacitor, 0.4 pF"),
     ]),
     ("level shift of the replica outputs by one Vgs", [
-        nmos("M1A", "AA RP S1 VSS", "2.4u", "6u", 1, "follower, gx_ybuf's at half width and current"),
+        nmos("M1A", "AA RP S1 VSS", "4.8u", "12u", 1, "follower, gx_ybuf's at half its W/L and current, long for matching"),
         pmos("MIA", "AA VQ VDD VDD", "4u", "4u", 1, "follower current, half of gx_ybuf's, twice MOD's W/L"),
         nmos("M3A", "VDD AA BA VSS", "2u", "1u", 1, "shifts the loop node down"),
         nmos("MCA", "BA IB VSS VSS", "9u", "2u", 1, "shift current, 2.5 uA"),
         nmos("M2A", "S1 BA VSS VSS", "4u", "1u", 1, "sinks two replica cells"),
         cmim("CAA", "AA VSS", 18.3e-6, 18.3e-6, "loop pole, 0.5 pF for the larger squarers"),
-        nmos("M1B", "AB RN S2 VSS", "2.4u", "6u", 1, "follower, gx_ybuf's at half width and current"),
+        nmos("M1B", "AB RN S2 VSS", "4.8u", "12u", 1, "follower, gx_ybuf's at half its W/L and current, long for matching"),
         pmos("MIB", "AB VQ VDD VDD", "4u", "4u", 1, "follower current, half of gx_ybuf's, twice MOD's W/L"),
         nmos("M3B", "VDD AB BB VSS", "2u", "1u", 1, "shifts the loop node down"),
         nmos("MCB", "BB IB VSS VSS", "9u", "2u", 1, "shift current, 2.5 uA"),
@@ -112,8 +131,8 @@ GROUPS = [
     ]),
     ("reference sink VREF/RX", [
         pmos("MVT", "VS PB VDD VDD", "4u", "2u", 1, "amplifier tail, 2.5 uA"),
-        pmos("MVA", "XG X VS VDD", "4u", "2u", 1, "PMOS pair for inputs near 0.5 V"),
-        pmos("MVB", "XD XT VS VDD", "4u", "2u", 1, "PMOS pair"),
+        pmos("MVA", "XG X VS VDD", "8u", "4u", 1, "PMOS pair for inputs near 0.5 V, 32 um2 for matching"),
+        pmos("MVB", "XD XT VS VDD", "8u", "4u", 1, "PMOS pair"),
         nmos("MVL1", "XD XD VSS VSS", "2u", "2u", 1, "mirror load"),
         nmos("MVL2", "XG XD VSS VSS", "2u", "2u", 1, "mirror load"),
         nmos("MX", "VTUNE XG X VSS", "4u", "2u", 1, "follower inside the loop, sinks from VTUNE"),
@@ -121,8 +140,8 @@ GROUPS = [
         cmim("CX", "XG VSS", 11e-6, 11e-6, "dominant pole, 0.18 pF"),
     ]),
     ("integrator and parking", [
-        cmim("CT", "VTZ VSS", 60e-6, 60e-6, "integrator, 5.4 pF, crossover 0.5 to 1.7 MHz over the corners"),
-        resistor("RTZ", "VTUNE VTZ", 8e3, 2e-6, "zero near 3.7 MHz, phase for the cold corner's crossover"),
+        cmim("CT", "VTZ VSS", 73e-6, 73e-6, "integrator, 8 pF, crossover 0.3 to 1.4 MHz over the corners"),
+        resistor("RTZ", "VTUNE VTZ", 13.2e3, 2e-6, "zero near 1.5 MHz, phase for the cold corner's crossover"),
         # VTUNE parks at VDD, above its working range. The loop pulls it down by about 0.8 V while the
         # replica wakes, and it then lands near its final value instead of far below it.
         resistor("RPK", "VDD PK", 70e3, 0.5e-6, "limits the park current"),

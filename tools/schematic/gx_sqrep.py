@@ -1,4 +1,4 @@
-"""Replica squaring cell for gx_agc, gx_sqrep: gx_sqcell at half width."""
+"""Replica squaring cell for gx_agc, gx_sqrep: gx_sqcell at half its W/L."""
 
 import os
 import re
@@ -10,27 +10,15 @@ CELL = "gx_sqrep"
 # park switches stay at the core's size, since they carry no current while enabled
 SWITCHES = {"MSP", "MSG", "MSK"}
 
-# The followers keep their width and double their length instead (same W/L, same level shift),
-# because 0.3 um followers left ngspice without an operating point.
-FOLLOWERS = {"MKF", "MKF2"}
-
+# Every device keeps the core's width at twice the length, so its W/L is halved (k = beta_r R / 2 is
+# kept) at four times the area of a half-width copy. At half width the replica cells set 11 % of K
+# per sigma through the gain loop, and 0.3 um followers stalled ngspice.
 DEVICE = re.compile(r"^C \{sg13g2_pr/sg13_hv_[np]mos\.sym\} .*\{name=(\w+) (.*)\}$")
 
 
-def halve(name, attributes):
-    """Half the width at the same length, so k = beta_r R / 2 and every current density are kept.
-
-    The kit's w is the total width. A device with an even number of fingers keeps its finger width
-    and loses half of its fingers instead.
-    """
-    width = float(re.search(r"\bw=([0-9.]+)u", attributes).group(1))
-    if name in FOLLOWERS:
-        length = float(re.search(r"\bl=([0-9.]+)u", attributes).group(1))
-        return re.sub(r"\bl=[0-9.]+u", f"l={2 * length:g}u", attributes)
-    fingers = int(re.search(r"\bng=(\d+)", attributes).group(1))
-    if fingers % 2 == 0:
-        attributes = re.sub(r"\bng=\d+", f"ng={fingers // 2}", attributes)
-    return re.sub(r"\bw=[0-9.]+u", f"w={width / 2:g}u", attributes)
+def halve(attributes):
+    length = float(re.search(r"\bl=([0-9.]+)u", attributes).group(1))
+    return re.sub(r"\bl=[0-9.]+u", f"l={2 * length:g}u", attributes)
 
 
 def replica(text):
@@ -42,17 +30,15 @@ def replica(text):
         if match:
             name, attributes = match.groups()
             if name not in SWITCHES:
-                line = line.replace(attributes, halve(name, attributes))
+                line = line.replace(attributes, halve(attributes))
             previous = name
             out.append(line)
             continue
         if previous and line.startswith("T {"):
             if previous in SWITCHES:
                 note = f"gx_sqcell's {previous}"
-            elif previous in FOLLOWERS:
-                note = f"gx_sqcell's {previous} at twice the length"
             else:
-                note = f"gx_sqcell's {previous} at half width"
+                note = f"gx_sqcell's {previous} at twice the length"
             line = re.sub(r"^T \{[^}]*\}", f"T {{{note}}}", line)
             previous = None
         out.append(line)
