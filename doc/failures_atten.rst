@@ -1,9 +1,9 @@
 Attenuator and gain loop: design failures
 ========================================
 
-These are the failures we met while redesigning gx_atten and gx_agc for a 0.3 V/V attenuator. Each
-entry gives the cause and the fix. Every figure is from a schematic simulation in ngspice. "Scratch
-runs" were the attenuator bench's circuit with VTUNE forced from a source, run at one corner.
+These are the failures we met while redesigning gx_atten and gx_agc. Each entry gives the cause and
+the fix. Every figure is from a schematic simulation in ngspice, named by its bench and corner.
+"Scratch runs" were a bench's deck run by hand with one device or value changed.
 
 Loads that hang from VDD cannot be low
    The first cut fed its rppd loads from VDD and held the outputs at 2.0 V with PMOS current
@@ -15,47 +15,97 @@ Loads that hang from VDD cannot be low
 The pair compressed when the loads carried all of its current
    With 10 kOhm loads carrying the whole 50 uA of each side, the pair's current swung by 35 % of its
    bias at full scale and the attenuator's linearity error was 0.36 % FS at A = 0.31 (scratch runs,
-   tt). A poly degeneration in place of the triode still gave 0.16 % FS, so the pair was the main
-   cause. Half of each side's 60 uA now comes from a PMOS source (MIP, MIN), so the 16 kOhm loads drop
-   only 0.5 V while the swing is a quarter of the bias. That gave 0.047 % FS at A = 0.30 (scratch
-   runs, tt, 8/8 um triode).
+   tt). Half of each side's 60 uA now comes from a PMOS source (MIP, MIN), so the 16 kOhm loads drop
+   only 0.5 V while the swing is a quarter of the bias.
 
 A triode gate at a fixed voltage doubles the error
    With the triode's gate held at a fixed voltage, the error was 0.50 % FS at A = 0.27, against
    0.21 % FS with the gate referred to the midpoint of the pair's sources (scratch runs, tt). The
-   sources' common level rises with the signal squared, and a gate that follows it partly undoes
-   the pair's compression. The gate buffer (MD on the midpoint M of RMP and RMN, fed from VTUNE
-   through MTC) keeps that, and it also makes K independent of the input common mode: ktrack at tt
-   moves K by 0.05 % for vcm at 1.55 and 1.75 V (the first cut moved it 3.5 % per 10 mV).
+   gate buffer (MD on the midpoint M of RMP and RMN, fed from VTUNE through MTC) keeps that.
 
 A wide triode pinches off at the cold corner
    Mobility is high when cold, so the loop sets a low triode overdrive there, and the far end of
-   an 8/8 um triode pinched off. The error was 0.94 % FS at A = 0.24 (scratch runs, ss_cold). A 4/8
-   um triode gave 0.08 % FS at ss_cold but 0.19 % FS at A = 0.38 at ss_hot, where the overdrive is
-   high. The triode is now 3/6 um. The attenuator bench with the loop gives 0.085 % FS at ss_cold,
-   0.13 at tt, 0.16 at ss_hot and 0.208 at ff_hot, where the row (0.2 % FS) is missed.
+   an 8/8 um triode pinched off (0.94 % FS at A = 0.24, scratch runs, ss_cold). The triode is 3/6 um.
 
-The replica's midpoint resistors made the gain loop ring
-   With 4 x 100 kOhm midpoint resistors in the quarter-scale replica, the replica triode's gate had a
-   pole near 7 MHz, mostly from the resistors' own capacitance, and the gain loop had 29 degrees of
-   phase margin at 2.4 MHz (agc_loop, tt). The midpoint resistors were halved and the triode
-   shortened to 3/6 um, which gives 60.5 degrees at 1.52 MHz at tt but 53.0 degrees at ss_cold, where
-   the crossover rises to 1.88 MHz. Not fixed yet.
+Plain replica squarers do not see the predistortion
+   With plain NMOS squarers in gx_agc, about a third of K rested on the squaring cells' k, which the
+   loop did not see. The replica quad is now four gx_sqrep cells, which are gx_sqcell with every W/L
+   halved (k = beta_r R / 2 is kept), tied as the core ties its cells. Four full gx_sqcell copies
+   took gx_agc to 169 uA (agc, tt), beyond the current budget.
 
-The replica ran beyond full scale
-   The replica's gate step was 0.5 V, 1.43 times the main pair's full-scale step. Its triode then
-   worked near pinch-off, and the main-to-replica gain ratio came out at 2.4 instead of the 1.35 set
-   by the load resistors. The string now gives 0.35 V, the main's full-scale step.
+The replica's follower ran on the wrong bias
+   The replica's level shift copied gx_ybuf on the constant-gm bias, while gx_ybuf runs from gx_bias's
+   constant-overdrive outputs. The replica squarers then idled 140 mV below the core's at ss_cold and
+   37 mV above at ff_hot, and K ran from 0.88 to 1.19 over the corners (func). gx_agc now holds a
+   copy of the constant-overdrive reference (MOC to MOT, at twice the length and half the current)
+   for its followers and the cells' NB bias. K then ran from 0.944 (ff_hot) to 1.058 (ss_cold) (func).
 
-The replica's common-mode loop had 49 degrees
-   With the load-supply feedback copied from the main at a quarter scale, a 0.2 pF Miller capacitor
-   and 20 kOhm gave 49 degrees (agc, tt). 0.4 pF and 40 kOhm give 74 degrees at tt and at least 68.5
-   at the four corners.
+The replica ran at a smaller swing than the core
+   Its sense string loaded the replica outputs, so the replica gave 0.69 of the core's full-scale
+   swing, and the cells' response, which grows faster than the square law at these swings, moved K
+   by up to 25 % between corners (scratch runs on the func decks). The replica's gates now sit on a
+   divider from VREF (0.212 VREF of step, common mode 0.175 V below the main's, which the buffered
+   triode ignores), and the outputs carry the main's load at a quarter scale (800 kOhm sense and a
+   1.88 MOhm return, as RCP, RCN and RD times four).
+
+Narrow replica triode
+   At a quarter of 3 um the replica's triode conducted 7.7 % less than a quarter of the main's
+   (scratch runs, tt). The main's triode, buffer diode and buffer source now have four fingers of the
+   replica's finger width. K now runs from 0.979 (ff_hot) to 1.010 (ss_cold) with K = 0.997 at tt (func).
+
+Resistor strings without speed-up capacitors
+   The 0.8 to 2.2 MOhm divider resistors put their own substrate capacitance into the replica's
+   common-mode loop (36 deg, agc, tt) and the loop rang with the gain loop. Every divider resistor
+   now has a cmim across it with the same time constant (48 ns), and RZ is 160 kOhm: 61 to 67 deg
+   over the corners (agc).
+
+The gain loop lost its operating point
+   ngspice often missed the loop's operating point and fell back to a transient one with the
+   replica stalled, so the ac analyses of agc and agc_loop read a dead loop. The two decks set a
+   starting guess for VTUNE and a 1 TOhm shunt on every node (rshunt). 0.3 um devices in the replica
+   cells did the same, which is one reason gx_sqrep scales by length.
+
+Buffer current taken from the tails
+   The triode's buffer current flows into the pair's sources and at ff_hot took 14.5 uA of each
+   60 uA tail, so the pair compressed and the attenuator reached 0.28 % FS (atten, ff_hot). Replacing
+   the triode, loads, divider and sources by ideal parts left 0.23 % FS, and a wider pair did not
+   help (scratch runs, ff_hot), so the pair current was the cause. The buffer diode MD is now weak
+   (3/8 um in four fingers), so the triode's gate needs less current through RM: 0.172 % FS (atten,
+   ff_hot).
+
+Gain loop too fast at the cold corner
+   With the weak buffer diode, the loop's crossover ran from 0.4 MHz at ss_hot to 3.5 MHz at ss_cold
+   (35 deg, agc_loop). A longer MTC put 1 pF of gate on VTUNE and cost more phase, so MTC keeps 4 um
+   and gets a 15 kOhm source resistor (RTS) that halves its transconductance, and VTUNE carries an
+   8 pF integrator with a 13.2 kOhm zero: 63.5 deg at ss_cold and at least 70 deg elsewhere.
+
+Replica mismatch
+   K varied by 11 % per sigma (func, tt, 30 samples) with half-width replica cells and a
+   quarter-scale replica attenuator. Mismatch applied to one group at a time (8 samples each)
+   showed the replica attenuator's tails and pair and the replica cells first. The replica's pair,
+   tails and PMOS sources now run at four times the quarter area (same W/L and finger width), and
+   gx_sqrep scales by length. That gives 7.1 % per sigma at tt and 5.3 % at ff_hot, so
+   gain_mismatch is met at ff_hot and missed at tt (0.778 against 0.8).
+
+Disabled nodes left floating
+   The pair's sources, the buffer sources, the level shift's sink gates and sources, and the
+   reference and replica amplifier tails floated when disabled (operating point with EN low,
+   agc, ff_hot). Each now has a switch. The replica amplifier's tail parks at VDD, because its
+   reference input sits at VREF and a tail at VSS would draw current.
 
 Still open
-   The gain loop settles in 0.87 us at tt and 1.35 us at ss_hot (agc, VTUNE and the replica's output
-   within 1 %), against 0.5 us. VTUNE starts from VREF, the replica's outputs start from VSS, and
-   the loop's crossover (0.74 to 1.9 MHz over the corners) is held down by the replica's output and
-   gate poles. K VREF moves by 2.9 % for VREF at 1.60 and 1.70 V (ktrack, tt), which means K hardly
-   follows 1/VREF. We suspect that the replica's plain NMOS squarers are far from square law at the
-   0.2 V replica swing, which the replica gx_sqcell copies will replace. This has not been checked.
+   The gain loop settles in 1.75 us at tt and 2.2 us at ss_hot (agc), against 0.5 us. At enable the
+   replica's output starts from zero, so the reference current pulls VTUNE down by about 0.8 V
+   before the replica answers. The loop then slews back with a small error current into 8 pF. VTUNE
+   now parks at VDD, which cut this from 2.4 to 1.9 us (scratch run of agc, ss_hot, with the 3.6 pF
+   integrator of that time).
+
+   K moves by 3.2 % at tt and 4.4 % at ss_cold when the input common mode moves by 0.1 V (ktrack),
+   because the main attenuators' outputs follow the input common mode and the replica's follow
+   VREF. Referring the main's common-mode feedback to VREF takes ktrack to 0.84 % at tt (scratch run
+   of the channel with a VREF port on gx_atten). That needs the channel netlist to bring VREF to
+   both attenuators.
+
+   The attenuator pole is 12.6 MHz at tt and 11.2 MHz at ss_hot (atten) against 30 MHz. A lower load
+   for the same gain raises the pair's swing and the ff_hot linearity error, and the current budget
+   has no room for more pair current.
