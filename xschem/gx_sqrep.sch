@@ -14,20 +14,20 @@ C {iopin.sym} -400 -300 0 0 {name=p6 lab=S}
 C {iopin.sym} -400 -280 0 0 {name=p7 lab=D}
 C {ipin.sym} -400 -260 0 0 {name=p8 lab=NB}
 T {replica mirror} 0 -330 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 1 {name=MPD l=4u w=3.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 1 {name=MPD l=6u w=3.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {gx_sqcell's MPD at twice the length} -360 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 -230 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 20 -200 0 1 {name=l2 lab=P}
 C {lab_pin.sym} -20 -170 0 0 {name=l3 lab=P}
 C {lab_pin.sym} -20 -200 0 0 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -200 0 0 {name=MPM l=4u w=3.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -200 0 0 {name=MPM l=6u w=3.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {gx_sqcell's MPM at twice the length} 240 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -230 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 180 -200 0 0 {name=l6 lab=P}
 C {lab_pin.sym} 220 -170 0 1 {name=l7 lab=MG}
 C {lab_pin.sym} 220 -200 0 1 {name=l8 lab=VDD}
 T {predistortion} 0 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MK l=8u w=2.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MK l=8u w=2.7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {gx_sqcell's MK at twice the length} 240 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -30 0 1 {name=l9 lab=MG}
 C {lab_pin.sym} 180 0 0 0 {name=l10 lab=KG}
@@ -89,3 +89,16 @@ C {lab_pin.sym} 1220 170 0 1 {name=l45 lab=KG}
 C {lab_pin.sym} 1180 200 0 0 {name=l46 lab=ENB}
 C {lab_pin.sym} 1220 230 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1220 200 0 1 {name=l48 lab=VSS}
+T {estimated wire loads} 0 370 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 0 500 0 0 {name=CWP model=cparasitic C=18f spiceprefix=X}
+T {mirror gate line, drawn 16 to 20 fF} 40 430 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 470 0 0 {name=l900 lab=P}
+C {lab_pin.sym} 0 530 0 0 {name=l901 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 400 500 0 0 {name=CWMG model=cparasitic C=21f spiceprefix=X}
+T {squarer gate line, drawn 19 to 23 fF} 440 430 0 0 0.2 0.2 {}
+C {lab_pin.sym} 400 470 0 0 {name=l902 lab=MG}
+C {lab_pin.sym} 400 530 0 0 {name=l903 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 800 500 0 0 {name=CWKG model=cparasitic C=8f spiceprefix=X}
+T {follower node} 840 430 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 470 0 0 {name=l904 lab=KG}
+C {lab_pin.sym} 800 530 0 0 {name=l905 lab=VSS}
