@@ -96,108 +96,112 @@ C {lab_pin.sym} 1220 1010 0 1 {name=l47 lab=vq}
 C {lab_pin.sym} 1180 1040 0 0 {name=l48 lab=vm}
 C {lab_pin.sym} 1220 1070 0 1 {name=l49 lab=nt}
 C {lab_pin.sym} 1220 1040 0 1 {name=l50 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1040 0 0 {name=MTC w=1.9u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {triode, W/L sets the overdrive, gate at VREF} 1640 970 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 1010 0 1 {name=l51 lab=nt}
-C {lab_pin.sym} 1580 1040 0 0 {name=l52 lab=VREF}
-C {lab_pin.sym} 1620 1070 0 1 {name=l53 lab=VSS}
-C {lab_pin.sym} 1620 1040 0 1 {name=l54 lab=VSS}
+C {sg13g2_pr/rppd.sym} 1600 1040 0 0 {name=RTC w=5e-07 l=2.308e-05 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {poly share of the resistor: the overdrive falls when cold, where the swing is smaller and the offset larger} 1640 970 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1600 1010 0 0 {name=l51 lab=nt}
+C {lab_pin.sym} 1600 1070 0 0 {name=l52 lab=ntr}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1040 0 0 {name=MTC w=2.4u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {triode with its gate at VREF, with RTC sets the followers' overdrive} 2040 970 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 1010 0 1 {name=l53 lab=ntr}
+C {lab_pin.sym} 1980 1040 0 0 {name=l54 lab=VREF}
+C {lab_pin.sym} 2020 1070 0 1 {name=l55 lab=VSS}
+C {lab_pin.sym} 2020 1040 0 1 {name=l56 lab=VSS}
 T {core outputs} -200 1430 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1560 0 0 {name=MC1 w=8u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {twice MPD, about 14 uA at tt into a source buffer and its level shifts} 40 1490 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 1590 0 1 {name=l55 lab=IBC1}
-C {lab_pin.sym} -20 1560 0 0 {name=l56 lab=vq}
-C {lab_pin.sym} 20 1530 0 1 {name=l57 lab=VDD}
-C {lab_pin.sym} 20 1560 0 1 {name=l58 lab=VDD}
+C {lab_pin.sym} 20 1590 0 1 {name=l57 lab=IBC1}
+C {lab_pin.sym} -20 1560 0 0 {name=l58 lab=vq}
+C {lab_pin.sym} 20 1530 0 1 {name=l59 lab=VDD}
+C {lab_pin.sym} 20 1560 0 1 {name=l60 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 1560 0 0 {name=MC2 w=8u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {twice MPD, about 14 uA at tt into a source buffer and its level shifts} 440 1490 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 1590 0 1 {name=l59 lab=IBC2}
-C {lab_pin.sym} 380 1560 0 0 {name=l60 lab=vq}
-C {lab_pin.sym} 420 1530 0 1 {name=l61 lab=VDD}
-C {lab_pin.sym} 420 1560 0 1 {name=l62 lab=VDD}
+C {lab_pin.sym} 420 1590 0 1 {name=l61 lab=IBC2}
+C {lab_pin.sym} 380 1560 0 0 {name=l62 lab=vq}
+C {lab_pin.sym} 420 1530 0 1 {name=l63 lab=VDD}
+C {lab_pin.sym} 420 1560 0 1 {name=l64 lab=VDD}
 T {power down} -200 1950 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2080 0 0 {name=MOFFP w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {power-down, mirror gates to VDD} 40 2010 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 2110 0 1 {name=l63 lab=vp}
-C {lab_pin.sym} -20 2080 0 0 {name=l64 lab=EN}
-C {lab_pin.sym} 20 2050 0 1 {name=l65 lab=VDD}
-C {lab_pin.sym} 20 2080 0 1 {name=l66 lab=VDD}
+C {lab_pin.sym} 20 2110 0 1 {name=l65 lab=vp}
+C {lab_pin.sym} -20 2080 0 0 {name=l66 lab=EN}
+C {lab_pin.sym} 20 2050 0 1 {name=l67 lab=VDD}
+C {lab_pin.sym} 20 2080 0 1 {name=l68 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 2080 0 0 {name=MOFFN w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {power-down, reference gate to VSS} 440 2010 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 2050 0 1 {name=l67 lab=vn}
-C {lab_pin.sym} 380 2080 0 0 {name=l68 lab=ENB}
-C {lab_pin.sym} 420 2110 0 1 {name=l69 lab=VSS}
-C {lab_pin.sym} 420 2080 0 1 {name=l70 lab=VSS}
+C {lab_pin.sym} 420 2050 0 1 {name=l69 lab=vn}
+C {lab_pin.sym} 380 2080 0 0 {name=l70 lab=ENB}
+C {lab_pin.sym} 420 2110 0 1 {name=l71 lab=VSS}
+C {lab_pin.sym} 420 2080 0 1 {name=l72 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 2080 0 0 {name=MOFFQ w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {power-down, core mirror gates to VDD} 840 2010 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 2110 0 1 {name=l71 lab=vq}
-C {lab_pin.sym} 780 2080 0 0 {name=l72 lab=EN}
-C {lab_pin.sym} 820 2050 0 1 {name=l73 lab=VDD}
-C {lab_pin.sym} 820 2080 0 1 {name=l74 lab=VDD}
+C {lab_pin.sym} 820 2110 0 1 {name=l73 lab=vq}
+C {lab_pin.sym} 780 2080 0 0 {name=l74 lab=EN}
+C {lab_pin.sym} 820 2050 0 1 {name=l75 lab=VDD}
+C {lab_pin.sym} 820 2080 0 1 {name=l76 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2080 0 0 {name=MOFFM w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {power-down, core reference gate to VSS} 1240 2010 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 2050 0 1 {name=l75 lab=vm}
-C {lab_pin.sym} 1180 2080 0 0 {name=l76 lab=ENB}
-C {lab_pin.sym} 1220 2110 0 1 {name=l77 lab=VSS}
-C {lab_pin.sym} 1220 2080 0 1 {name=l78 lab=VSS}
+C {lab_pin.sym} 1220 2050 0 1 {name=l77 lab=vm}
+C {lab_pin.sym} 1180 2080 0 0 {name=l78 lab=ENB}
+C {lab_pin.sym} 1220 2110 0 1 {name=l79 lab=VSS}
+C {lab_pin.sym} 1220 2080 0 1 {name=l80 lab=VSS}
 T {start-up} -200 2470 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2600 0 0 {name=MSUP w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {precharges kick while disabled} 40 2530 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 2630 0 1 {name=l79 lab=kick}
-C {lab_pin.sym} -20 2600 0 0 {name=l80 lab=EN}
-C {lab_pin.sym} 20 2570 0 1 {name=l81 lab=VDD}
-C {lab_pin.sym} 20 2600 0 1 {name=l82 lab=VDD}
+C {lab_pin.sym} 20 2630 0 1 {name=l81 lab=kick}
+C {lab_pin.sym} -20 2600 0 0 {name=l82 lab=EN}
+C {lab_pin.sym} 20 2570 0 1 {name=l83 lab=VDD}
+C {lab_pin.sym} 20 2600 0 1 {name=l84 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 2600 0 0 {name=MSUS w=4u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {clears kick once MREF conducts} 440 2530 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 2570 0 1 {name=l83 lab=kick}
-C {lab_pin.sym} 380 2600 0 0 {name=l84 lab=vn}
-C {lab_pin.sym} 420 2630 0 1 {name=l85 lab=VSS}
-C {lab_pin.sym} 420 2600 0 1 {name=l86 lab=VSS}
+C {lab_pin.sym} 420 2570 0 1 {name=l85 lab=kick}
+C {lab_pin.sym} 380 2600 0 0 {name=l86 lab=vn}
+C {lab_pin.sym} 420 2630 0 1 {name=l87 lab=VSS}
+C {lab_pin.sym} 420 2600 0 1 {name=l88 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 2600 0 0 {name=MSU1 w=1u l=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {weak pull, start overshoot about 30 %} 840 2530 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 2570 0 1 {name=l87 lab=vp}
-C {lab_pin.sym} 780 2600 0 0 {name=l88 lab=kick}
-C {lab_pin.sym} 820 2630 0 1 {name=l89 lab=su}
-C {lab_pin.sym} 820 2600 0 1 {name=l90 lab=VSS}
+C {lab_pin.sym} 820 2570 0 1 {name=l89 lab=vp}
+C {lab_pin.sym} 780 2600 0 0 {name=l90 lab=kick}
+C {lab_pin.sym} 820 2630 0 1 {name=l91 lab=su}
+C {lab_pin.sym} 820 2600 0 1 {name=l92 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2600 0 0 {name=MSU2 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {opens the start-up path while disabled} 1240 2530 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 2570 0 1 {name=l91 lab=su}
-C {lab_pin.sym} 1180 2600 0 0 {name=l92 lab=EN}
-C {lab_pin.sym} 1220 2630 0 1 {name=l93 lab=VSS}
-C {lab_pin.sym} 1220 2600 0 1 {name=l94 lab=VSS}
+C {lab_pin.sym} 1220 2570 0 1 {name=l93 lab=su}
+C {lab_pin.sym} 1180 2600 0 0 {name=l94 lab=EN}
+C {lab_pin.sym} 1220 2630 0 1 {name=l95 lab=VSS}
+C {lab_pin.sym} 1220 2600 0 1 {name=l96 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 2600 0 0 {name=MSUW w=0.5u l=50u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {weak keeper on kick, long L for a fraction of a uA} 1640 2530 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 2630 0 1 {name=l95 lab=kick}
-C {lab_pin.sym} 1580 2600 0 0 {name=l96 lab=ENB}
-C {lab_pin.sym} 1620 2570 0 1 {name=l97 lab=VDD}
-C {lab_pin.sym} 1620 2600 0 1 {name=l98 lab=VDD}
+C {lab_pin.sym} 1620 2630 0 1 {name=l97 lab=kick}
+C {lab_pin.sym} 1580 2600 0 0 {name=l98 lab=ENB}
+C {lab_pin.sym} 1620 2570 0 1 {name=l99 lab=VDD}
+C {lab_pin.sym} 1620 2600 0 1 {name=l100 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 2600 0 0 {name=MSUP2 w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {precharges kick2 while disabled} 2040 2530 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 2630 0 1 {name=l99 lab=kick2}
-C {lab_pin.sym} 1980 2600 0 0 {name=l100 lab=EN}
-C {lab_pin.sym} 2020 2570 0 1 {name=l101 lab=VDD}
-C {lab_pin.sym} 2020 2600 0 1 {name=l102 lab=VDD}
+C {lab_pin.sym} 2020 2630 0 1 {name=l101 lab=kick2}
+C {lab_pin.sym} 1980 2600 0 0 {name=l102 lab=EN}
+C {lab_pin.sym} 2020 2570 0 1 {name=l103 lab=VDD}
+C {lab_pin.sym} 2020 2600 0 1 {name=l104 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 2860 0 0 {name=MSUS2 w=4u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {clears kick2 once MRC conducts} 40 2790 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 2830 0 1 {name=l103 lab=kick2}
-C {lab_pin.sym} -20 2860 0 0 {name=l104 lab=vm}
-C {lab_pin.sym} 20 2890 0 1 {name=l105 lab=VSS}
-C {lab_pin.sym} 20 2860 0 1 {name=l106 lab=VSS}
+C {lab_pin.sym} 20 2830 0 1 {name=l105 lab=kick2}
+C {lab_pin.sym} -20 2860 0 0 {name=l106 lab=vm}
+C {lab_pin.sym} 20 2890 0 1 {name=l107 lab=VSS}
+C {lab_pin.sym} 20 2860 0 1 {name=l108 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 2860 0 0 {name=MSU3 w=1u l=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {weak pull on the core mirror} 440 2790 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 2830 0 1 {name=l107 lab=vq}
-C {lab_pin.sym} 380 2860 0 0 {name=l108 lab=kick2}
-C {lab_pin.sym} 420 2890 0 1 {name=l109 lab=su2}
-C {lab_pin.sym} 420 2860 0 1 {name=l110 lab=VSS}
+C {lab_pin.sym} 420 2830 0 1 {name=l109 lab=vq}
+C {lab_pin.sym} 380 2860 0 0 {name=l110 lab=kick2}
+C {lab_pin.sym} 420 2890 0 1 {name=l111 lab=su2}
+C {lab_pin.sym} 420 2860 0 1 {name=l112 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 2860 0 0 {name=MSU4 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {opens the start-up path while disabled} 840 2790 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 2830 0 1 {name=l111 lab=su2}
-C {lab_pin.sym} 780 2860 0 0 {name=l112 lab=EN}
-C {lab_pin.sym} 820 2890 0 1 {name=l113 lab=VSS}
-C {lab_pin.sym} 820 2860 0 1 {name=l114 lab=VSS}
+C {lab_pin.sym} 820 2830 0 1 {name=l113 lab=su2}
+C {lab_pin.sym} 780 2860 0 0 {name=l114 lab=EN}
+C {lab_pin.sym} 820 2890 0 1 {name=l115 lab=VSS}
+C {lab_pin.sym} 820 2860 0 1 {name=l116 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2860 0 0 {name=MSUW2 w=0.5u l=50u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {weak keeper on kick2} 1240 2790 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 2890 0 1 {name=l115 lab=kick2}
-C {lab_pin.sym} 1180 2860 0 0 {name=l116 lab=ENB}
-C {lab_pin.sym} 1220 2830 0 1 {name=l117 lab=VDD}
-C {lab_pin.sym} 1220 2860 0 1 {name=l118 lab=VDD}
+C {lab_pin.sym} 1220 2890 0 1 {name=l117 lab=kick2}
+C {lab_pin.sym} 1180 2860 0 0 {name=l118 lab=ENB}
+C {lab_pin.sym} 1220 2830 0 1 {name=l119 lab=VDD}
+C {lab_pin.sym} 1220 2860 0 1 {name=l120 lab=VDD}

@@ -1,6 +1,6 @@
 """Constant-gm bias and constant-overdrive bias for the core, gx_bias."""
 
-from schgen import main, nmos, pmos, rppd
+from schgen import main, nmos, pmos, resistor, rppd
 
 OUTPUTS = ("IBX", "IBY", "IBO", "IBA")
 CORE_OUTPUTS = ("IBC1", "IBC2")
@@ -31,7 +31,8 @@ GROUPS = [
         pmos("MPD", "vq vq VDD VDD", "4u", "4u", 1, "matched to MPC"),
         nmos("MRC", "vm vm VSS VSS", "1.6u", "4u", 1, "the followers' current density, so its overdrive is theirs"),
         nmos("MKC", "vq vm nt VSS", "6.4u", "4u", 4, "four times MRC, K = 4"),
-        nmos("MTC", "nt VREF VSS VSS", "1.9u", "8u", 1, "triode, W/L sets the overdrive, gate at VREF"),
+        resistor("RTC", "nt ntr", 12000, 0.5e-6, "poly share of the resistor: the overdrive falls when cold, where the swing is smaller and the offset larger"),
+        nmos("MTC", "ntr VREF VSS VSS", "2.4u", "8u", 1, "triode with its gate at VREF, with RTC sets the followers' overdrive"),
     ]),
     ("core outputs", [
         pmos(f"MC{index}", f"{output} vq VDD VDD", "8u", "4u", 1, "twice MPD, about 14 uA at tt into a source buffer and its level shifts")
