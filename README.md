@@ -16,28 +16,30 @@ mobility degradation cancels to first order.
 
 ```
  EN (1.2 V) --> gx_lvlsh --> en, enb at VDD --> every block
-                gx_bias (constant-gm, start-up, power-down) --> 10 uA into each block
- VREF --------> gx_agc (replica attenuator and squarer quad, error amplifier) --> VTUNE
+                gx_bias: constant-gm reference --> 10 uA into the attenuators, gx_agc and gx_ota
+                         constant-overdrive reference --> IBC1, IBC2 (about 14 uA) into gx_core
+ VREF --------> gx_agc (replica attenuator, four gx_sqrep replica squarers, integrator) --> VTUNE
 
  XP, XN --> gx_atten --> X1, X2 ------------------------> squarer gates   \
                                                                            gx_core --> IOP, ION --> gx_out --> OUT
- YP, YN --> gx_atten --> Y1, Y2 --> 2 x gx_ybuf --------> squarer sources /   (4 x gx_sqcell)
+ YP, YN --> gx_atten --> Y1, Y2 --> 2 x gx_ybuf --------> squarer sources /   (drawn: 4 x gx_sqcell, 2 x gx_ybuf)
 
  gx_out: gx_isub (IOUT = ION - IOP) into the summing node of gx_ota, Rf = 50 kOhm (rppd) and
- Cf = 0.2 pF (cmim) from OUT, non-inverting input at VREF
+ Cf = 0.16 pF (cmim) from OUT, non-inverting input at VREF
 ```
 
 | block | kind | function |
 |---|---|---|
 | gx_lvlsh | xschem leaf | 1.2 V enable to VDD level, no static current |
-| gx_bias | xschem leaf | constant-gm reference, six 10 uA outputs |
-| gx_atten | xschem leaf, 2 | rppd input divider, NMOS pair with triode degeneration on VTUNE, common-mode feedback to 2.0 V |
-| gx_agc | xschem leaf | gain tracking: quarter-scale replica attenuator and squarers hold beta A^2 to a ratio of rppd values |
-| gx_sqcell | xschem leaf, 4 | predistorted squaring cell (main squarer, replica, T2, PMOS mirror, triode R) |
+| gx_bias | xschem leaf | constant-gm reference with four 10 uA outputs, and a constant-overdrive reference (beta multiplier on a triode and a poly resistor) with two outputs for the core |
+| gx_atten | xschem leaf, 2 | rppd input divider, NMOS pair with triode degeneration whose gate is buffered on the pair's source midpoint, load-supply common-mode feedback to 2.0 V |
+| gx_agc | xschem leaf | gain tracking: replica attenuator and four gx_sqrep squarers hold K to a ratio of rppd values |
+| gx_sqcell | xschem leaf, 4 | predistorted squaring cell: main squarer, replica pair, PMOS mirror, triode R with its gate on the midpoint of G and MG |
+| gx_sqrep | xschem leaf, 4 | gx_sqcell at half W/L for gx_agc's replica, typed out from gx_sqcell by `tools/schematic/gx_sqrep.py` |
 | gx_ybuf | xschem leaf, 2 | flipped voltage follower that drives two squarer sources one Vgs below Y |
-| gx_isub | xschem leaf | rppd-degenerated mirrors, IOUT = ION - IOP |
-| gx_ota | xschem leaf | two-stage Miller op-amp, class-A sink of at least 150 uA at ss_cold |
-| gx_core | SPICE | four gx_sqcell and two gx_ybuf |
+| gx_isub | xschem leaf | flipped-voltage-follower pin mirrors with cascoded copies, IOUT = ION - IOP |
+| gx_ota | xschem leaf | two-stage Miller op-amp with a class-AB output |
+| gx_core | SPICE, drawn | four gx_sqcell and two gx_ybuf, laid out by `layout/gx_core.py` |
 | gx_out | SPICE | gx_isub, gx_ota, Rf and Cf |
 | goomix | SPICE | the channel |
 
@@ -134,6 +136,8 @@ The flow needs xschem, ngspice 45, the `signoff` command, the IHP SG13G2 PDK und
 | `make picture` | renders the drawn core into `doc/gx_core_layout.png` |
 | `make` | netlists, draws the core, then runs the channel benches at tt and prints their rows |
 | `make test` | pytest on the measurement code and the layout rules, `make rules`, `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make ksweep` | runs the core bench at the four corners and plots its predistortion sweep into `doc/core_ksweep.png` |
+| `make crossings` | runs each block's shortest bench at the four crossings of the supply, temperature and passive ranges (outside CI) and writes `doc/crossings_table.rst` |
 | `bash .ci/run` | what CI runs: installs the Python packages, builds from scratch and runs `make test` |
 | `signoff sim signoff/goomix.toml BENCH --corner tt` | one bench at one corner while designing |
 
@@ -141,10 +145,13 @@ The flow needs xschem, ngspice 45, the `signoff` command, the IHP SG13G2 PDK und
 
 | path | contents |
 |---|---|
-| `xschem/` | leaf schematics; gx_sqcell and gx_ybuf are hand-written, the other six are typed out by the scripts in `tools/schematic/` (edit the script, then rerun it) |
+| `xschem/` | leaf schematics; gx_sqcell and gx_ybuf are hand-written, the others are typed out by the scripts in `tools/schematic/` (edit the script, then rerun it) |
 | `netlist/` | hand-written SPICE levels: gx_core, gx_out, goomix |
+| `layout/` | the drawn core's KLayout script, the LU.b and wide-metal rule script and the layout picture script |
+| `crossings/` | the crossing corners for `make crossings` |
 | `benches/` | ngspice decks, one per bench, the fixtures `channel.inc` and `channel_open.inc`, and two command benches that run a deck on an edited copy of the netlist: `lin_k0.py` (predistortion shorted) and `loop_cut.py` (a loop inside a cell opened at a gate for Tian's method: gx_ybuf and gx_agc) |
 | `measure/` | measurement code the benches call: linearity fit, gain fit, THD, settling, loop margins, and the netlist edits of the command benches |
+| `tools/` | the schematic scripts, the printers of the results and crossing tables, and the k sweep plot |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest for the measurement code and the schematic scripts; inputs we wrote are in `tests/cases/` |
-| `doc/` | the design review table and the design failures met so far |
+| `doc/` | the design review, each block's design failures, the current budget, the crossing runs, the core's k sweep and the layout picture |
