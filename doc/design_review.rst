@@ -153,3 +153,226 @@ Second review
        the sink's gate by Tian's method) and ybuf (source_buffer_resistance), each the worst of Y at
        -FS, 0 and +FS at every corner, loaded by two squarers and gx_isub on the schematic; the same
        with the extracted core is next
+
+Review of the first channel
+---------------------------
+
+An outside reader took the landed first channel apart with short single-bench runs (R13 to R23),
+and a second reader checked the plan's changes by hand (R24 to R28). The figures in the last two
+columns come from the runs named there, on the schematic leaves with the drawn core extracted
+unless the entry says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - The attenuators' common-mode reference sat on one side of the enable shunt switch, so the
+       outputs' common mode moved 2.06 mV per full scale and spoiled the predistorted core.
+     - blocks linearity margin
+     - The shunt switch is split and the reference taken at its midpoint, and the common-mode
+       feedback drives the loads' supply node. @R13@
+     - atten (own row attenuator_cm_shift, at most 1 mV), lin
+   * - R14
+     - The triode's gate sat at VSS, so its resistance ran from 27.3 to 22.2 kOhm over the X range.
+     - blocks the technique
+     - Two matched followers from G and MG put the triode's gate on the midpoint of G and MG, so
+       its channel stays linear and its gate drive follows G. R with G moved differs from R with S
+       moved by 2.8 to 3.7 % over the corners (sqcell), against about 10 % for a gate at a fixed
+       level.
+     - sqcell (own row triode_gate_tracking, at most 6 %), core
+   * - R15
+     - The predistortion was never measured on the core, and lin_k0 was taken at another K in % of
+       a fixed 1 V.
+     - blocks the technique
+     - The core bench sweeps k from 0.67 to 1.43 times the design at each corner, with R shorted as
+       the reference (doc/core_ksweep.png). k sits at 0.9 of the best at tt. The core's error is
+       0.11, 0.17, 0.40 and 0.19 % FS at tt, ss_cold, ss_hot and ff_hot against 0.45, 0.40, 0.76 and
+       0.65 % FS with R shorted. lin_k0 now reports in % of its own full-scale swing.
+     - core (own row predistortion_benefit, at least 0), lin and lin_k0 at every corner
+   * - R16
+     - gx_agc's replica squarers were plain NMOS, so the loop missed the predistortion's share of K,
+       and K under mismatch reached 1.238 at ff_hot.
+     - blocks function under mismatch
+     - The replica squarers are gx_sqrep, gx_sqcell at half width with the same lengths, so they
+       carry the same k. @R16@
+     - func, gain_mismatch (30 samples, tt and ff_hot)
+   * - R17
+     - K followed the input common mode at about 3.5 % per 10 mV, and VREF four times more than
+       1/VREF.
+     - serious
+     - Each attenuator's triode gate is driven by a buffer referred to its pair's source midpoint,
+       and the replica gates sit on a VREF divider. @R17@
+     - ktrack (own row gain_reference_tracking, at most 2 %)
+   * - R18
+     - Offset was 68 mV against 50, because the core's swing was 0.19 V.
+     - blocks offset
+     - The core's swing is 0.31 V differential at tt (0.27 at ss_cold, 0.43 at ss_hot, core bench),
+       with the squarers held near 0.6 V of idle overdrive by a constant-overdrive reference.
+       The mean plus and minus 3 sigma of 30 samples spans -38.1 to 36.7 mV at tt, -43.5 to
+       41.6 mV at ss_cold, -25.0 to 29.1 mV at ss_hot and -29.0 to 30.9 mV at ff_hot (offset). The
+       aim of 40 mV is missed at ss_cold. The squarers and the replica mirrors dominate, and both
+       trade against the X bandwidth (design failures notes).
+     - offset, squarer_overdrive, lin
+   * - R19
+     - X bandwidth had about 70 fF of headroom per node, and no leaf carried wire loads.
+     - blocks bandwidth_x once extracted
+     - Every leaf carries estimated wire loads on its high-impedance nodes, and the channel benches
+       simulate the drawn core extracted. @R19@
+     - bw at every corner; gx_core's own row core_bandwidth_x on the extracted core alone
+   * - R20
+     - gx_isub and gx_ota added an even-order error of 0.12 % FS at tt and 0.32 % at ss_hot, and the
+       class-A sink took 310 uA.
+     - serious
+     - Each pin is a flipped voltage follower over a degenerated PMOS mirror, and both copies sit
+       under cascodes on one gate, so the two paths share one PMOS transfer. gx_ota's output is
+       class AB. gx_out alone is 0.007 to 0.033 % FS over the corners (out).
+     - out (own rows output_linearity, output_offset_share, output_pin_headroom, output_quiescent)
+   * - R21
+     - Disabled, the squaring cells' P nodes and IOP and ION floated, and the operating point at
+       ss_cold fell back to a transient.
+     - minor
+     - Every internal node of every block is parked on EN or ENB. @R21@
+     - wake and supply at every corner
+   * - R22
+     - The gx_ota and gx_sqcell benches drove their blocks from ideal sources in place of the next
+       stage.
+     - minor
+     - The out and ota benches drive the pins through two squarer-sized transistors and load OUT
+       with 10 kOhm and 2 pF. The sqcell, ybuf and ybuf_loop benches take their bias from gx_bias
+       (13.7 uA at tt, not the 8 uA the ideal source gave) and load the cell with its neighbours
+       and gx_isub.
+     - out, ota, sqcell, ybuf, ybuf_loop
+   * - R23
+     - The X attenuator was 81 % of the output noise.
+     - stretch row only
+     - Not addressed in this round. The noise row is a stretch row and gates nothing.
+     - noise (printed)
+   * - R24
+     - 0.4 V of core swing does not fit at ss_hot, where the squarers would leave saturation.
+     - blocks linearity, thd at ss_hot
+     - The swing is 0.31 V at tt on a constant idle overdrive. The smallest Vds - Vdsat of the four
+       squarers and both sinks is @R24@ at 1.1 FS, set by the source buffer's sink, which is now
+       16/1 um.
+     - func (own row saturation_margin, at least 0.1 V at full scale and 1.1 FS, every corner),
+       the crossing runs
+   * - R25
+     - Without the input divider the attenuator tails fall into triode at -1.1 FS.
+     - blocks attenuator_tail
+     - The divider stays. @R25@
+     - atten (own row attenuator_tail)
+   * - R26
+     - A lower triode resistance pushes VTUNE out of range or slows the gain loop past the wake-up.
+     - blocks wakeup or function at ss_hot
+     - Each attenuator's triode gates are driven by a buffer of its own, so VTUNE carries only the
+       integrator's capacitor. @R26@
+     - agc (own rows gain_loop_settling, vtune_margin), agc_loop, wake
+   * - R27
+     - A higher overdrive at equal area halves the squarer's gate pole.
+     - blocks bandwidth_x
+     - The squarer was narrowed at its length (5.6/6 um, two fingers). The replica mirror's P node
+       and the triode-to-squarer gate (MG) set the core's X pole: 7.8 MHz at ss_hot for the core
+       alone on the schematic and @R27@ extracted (core_drawn).
+     - core_drawn (gx_core's own row), bw
+   * - R28
+     - The channel drew 1.143 mA at tt against 1.2 mA with no room for the new branches.
+     - blocks supply_on
+     - The budget is redone from the measured block currents (doc/current_budget.rst). @R28@
+     - supply, blocks
+
+Review of the core changes
+--------------------------
+
+Before the core was rebuilt, an outside reader worked the planned core changes (the triode's gate on a
+follower of G, a constant idle overdrive, the matched subtraction and the replica squarers) by hand
+and with short runs. Its four cases follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A single follower from G on the triode's gate still let R follow X, because the follower's
+       gain is 0.88 from body effect and MK's source is MG, not G.
+     - risks the technique
+     - A second, matched follower from MG puts the gate on the midpoint of G and MG, and the
+       followers run at a tenth of their W/L so that MK's overdrive is large against their gain
+       error. R follows its gate level alone within 2.8 to 3.9 % over the corners (sqcell).
+     - sqcell (own row triode_gate_tracking), core
+   * - C2
+     - At 0.5 V of constant idle overdrive the smallest squarer overdrive at full scale fell to
+       0.13 V at ss_hot, where the gain loop raises the swing.
+     - blocks squarer_overdrive at ss_hot
+     - The idle overdrive rose to about 0.6 V at tt. The smallest overdrive is 0.236 V at ss_hot and
+       0.30 V at the other corners (func).
+     - func (own row squarer_overdrive)
+   * - C3
+     - A subtraction whose two paths match has no form without a second mirror in the IOP path
+       within the pins' headroom.
+     - serious
+     - The IOP path keeps its NMOS mirror but both PMOS copies share one transfer under cascodes on
+       one gate, and the NMOS mirror is a self-biased cascode. gx_out alone stays within 0.033 % FS.
+     - out (own row output_linearity)
+   * - C4
+     - Four full gx_sqcell replicas take gx_atten and gx_agc about 78 uA over their 420 uA.
+     - blocks supply_on
+     - gx_sqrep is gx_sqcell at half W/L (each width kept and each length doubled, because 0.3 um
+       followers left ngspice without an operating point). gx_agc draws 149 uA at tt.
+     - blocks, supply
+
+Review of the built channel
+---------------------------
+
+A second outside reader read the built channel with the drawn core and ran single benches at the
+corners and the crossings. Its five cases follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C5
+     - The transimpedance loop had 59.98 degrees of margin at ff_hot with OUT at 0.65 V, where the
+       class-AB sink carries the load, and 58.3 at ff, 3.0 V, 125 C.
+     - blocks stability_phase
+     - gx_ota's sink-side compensation branch rose from 0.3 to 0.5 pF with 10 kOhm. @C5@
+     - loop at the four corners, loop at the crossings
+   * - C6
+     - The offset reached 55.5 mV (mean plus 3 sigma, 30 samples) at ss_cold, because the gain loop
+       shrinks the swing where beta is high while the squarers' overdrive stays.
+     - blocks offset at ss_cold
+     - The constant-overdrive reference got a 12 kOhm poly share in its resistor, so the overdrive
+       falls when cold. The offset at ss_cold is now -43.5 to 41.6 mV, and the smallest squarer
+       overdrive at ss_hot rose from 0.230 to 0.236 V because the triode was widened with it.
+     - offset with 30 samples at the four corners
+   * - C7
+     - K moved 3.2 % at tt for 100 mV of input common mode, because the attenuators referred their
+       output common mode to the input's while the replica sat at a level set by VREF.
+     - serious
+     - @C7@
+     - ktrack (own row gain_reference_tracking)
+   * - C8
+     - The gain loop settled in 1.4 to 2.0 us, and the triode-gate buffer's source kept 0.033 V over
+       Vdsat at ff, 3.0 V, 125 C.
+     - risks wakeup at ss_hot
+     - @C8@
+     - agc (own rows gain_loop_settling, vtune_margin), wake
+   * - C9
+     - The attenuator's own error was 0.235 % FS at ff, 3.0 V, 125 C against its 0.2 % row.
+     - risks linearity at hot corners
+     - @C9@
+     - atten at the crossings (doc/crossings.rst), lin

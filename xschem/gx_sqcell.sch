@@ -26,8 +26,8 @@ C {lab_pin.sym} 180 -200 0 0 {name=l6 lab=P}
 C {lab_pin.sym} 220 -170 0 1 {name=l7 lab=MG}
 C {lab_pin.sym} 220 -200 0 1 {name=l8 lab=VDD}
 T {predistortion} 0 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MK l=4u w=2.7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {triode R, W from the core bench's k sweep: k at 0.9 of the best at tt lowers the MG pole and the lift that carries the mirror's error} 240 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MK l=4u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {triode R, W from the core bench's k sweep with MR: k at 0.9 of the best at tt lowers the MG pole and the lift that carries the mirror's error} 240 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -30 0 1 {name=l9 lab=MG}
 C {lab_pin.sym} 180 0 0 0 {name=l10 lab=KG}
 C {lab_pin.sym} 220 30 0 1 {name=l11 lab=G}
@@ -50,13 +50,13 @@ C {lab_pin.sym} 620 -30 0 1 {name=l33 lab=KG}
 C {lab_pin.sym} 580 0 0 0 {name=l34 lab=NB}
 C {lab_pin.sym} 620 30 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 620 0 0 1 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MR l=12u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {replica T1, one ninth of MM in W/L, about 2.3 uA; L = 12 um against its drain level, 14 um2 as a share of G's load} -360 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MR l=12u w=1.1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {replica T1, a tenth of MM in W/L, about 2 uA; its current sets the gate current's error, so it is kept low, L = 12 um against its drain level} -360 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 170 0 1 {name=l13 lab=P}
 C {lab_pin.sym} -20 200 0 0 {name=l14 lab=G}
 C {lab_pin.sym} 20 230 0 1 {name=l15 lab=S}
 C {lab_pin.sym} 20 200 0 1 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=MT l=12u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=MT l=12u w=1.1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {T2, equal to MR, returns the R current from G to S, so G carries under 10 nA} 240 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 170 0 1 {name=l17 lab=G}
 C {lab_pin.sym} 180 200 0 0 {name=l18 lab=G}
