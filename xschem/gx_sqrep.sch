@@ -27,7 +27,7 @@ C {lab_pin.sym} 180 -200 0 0 {name=l6 lab=P}
 C {lab_pin.sym} 220 -170 0 1 {name=l7 lab=MG}
 C {lab_pin.sym} 220 -200 0 1 {name=l8 lab=VDD}
 T {predistortion} 0 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MK l=8u w=2.7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MK l=8u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {gx_sqcell's MK at twice the length} 240 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -30 0 1 {name=l9 lab=MG}
 C {lab_pin.sym} 180 0 0 0 {name=l10 lab=KG}
@@ -51,13 +51,13 @@ C {lab_pin.sym} 620 -30 0 1 {name=l33 lab=KG}
 C {lab_pin.sym} 580 0 0 0 {name=l34 lab=NB}
 C {lab_pin.sym} 620 30 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 620 0 0 1 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MR l=24u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MR l=24u w=1.1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {gx_sqcell's MR at twice the length} -360 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 170 0 1 {name=l13 lab=P}
 C {lab_pin.sym} -20 200 0 0 {name=l14 lab=G}
 C {lab_pin.sym} 20 230 0 1 {name=l15 lab=S}
 C {lab_pin.sym} 20 200 0 1 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=MT l=24u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=MT l=24u w=1.1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {gx_sqcell's MT at twice the length} 240 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 170 0 1 {name=l17 lab=G}
 C {lab_pin.sym} 180 200 0 0 {name=l18 lab=G}
