@@ -142,3 +142,31 @@ The transimpedance loop had too little phase margin at the fast corners
    to 5.29 MHz with the core's schematic. Note that the extracted figure is under the
    specification's 5 MHz before and after this change. The transimpedance bandwidth in the table
    above (ota, schematic) fell by 0.6 to 1.2 MHz and keeps 0.56 MHz over its limit at ss_hot.
+
+The class-AB quiescent current pushed the channel over its supply limit at ff_hot
+   The channel drew 1.251 mA at ff_hot (supply, extracted core) against the specification's 1.2 mA.
+   gx_ota's share went from 193 uA at tt to 292 uA at ff_hot (blocks). Its bias input from gx_bias
+   is 10.1 uA at tt and 14.5 uA at ff_hot in the channel, so most of that rise is the bias itself,
+   and the output pair's current follows it at 24 times the reference stacks' 5 uA. The ratio also
+   drifts by about 9 % at ff_hot because the output devices see 2 V of Vds and the diodes 0.6 V.
+
+   A smaller ratio on both sides costs phase margin at OUT = 0.65 V, where the sink carries the
+   load and the PMOS driver runs light. M14 and M19 at 1/13 of the output devices gave 1.177 mA but
+   56.6 degrees (loop, ff_hot). The PMOS side alone sets that margin, so we left M14 at 1/24 and
+   widened M19 to 8 um, which makes the NMOS loop ask for 1/6 of M18 and pulls the quiescent current
+   down to about 85 uA at tt. R1 went from 12 to 14 kOhm to win back the margin. It costs 0.02 MHz
+   of X bandwidth at ss_hot (bw, 5.75 to 5.73 MHz).
+
+   ==========================  ======  =======  ======  ======  ==========  ===========
+   figure (bench, extracted)   tt      ss_cold  ss_hot  ff_hot  ff_hot_3v0  ss_cold_bcs
+   ==========================  ======  =======  ======  ======  ==========  ===========
+   supply.idd_on_ma            0.938   0.783    0.873   1.184
+   blocks.idd_ota_ua           157                      225
+   loop.pm_deg                 67.1    71.8     70.8    62.0    60.4        62.7
+   loop.gm_db                  16.5    15.2     17.4    17.9    18.6        16.5
+   ==========================  ======  =======  ======  ======  ==========  ===========
+
+   Note that 1.184 mA meets the specification but is not the 1.15 mA we wanted as a margin. With
+   R1 at 14 kOhm, M14 at 1/20 and M19 at 1/4 gave 1.159 mA and 59.9 degrees (loop, ff_hot). Going
+   further needs more phase margin at OUT = 0.65 V than the compensation gives without costing X
+   bandwidth at ss_hot.

@@ -96,7 +96,7 @@ C {lab_pin.sym} -20 1560 0 0 {name=l50 lab=vbp}
 C {lab_pin.sym} 20 1530 0 1 {name=l51 lab=vp}
 C {lab_pin.sym} 20 1560 0 1 {name=l52 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 1560 0 0 {name=M14 w=5u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {1/24 of M17, output quiescent 130 uA at tt} 440 1490 0 0 0.2 0.2 {}
+T {1/24 of M17, the PMOS side sets the loop's phase margin at OUT 0.65 V} 440 1490 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 1590 0 1 {name=l53 lab=vp}
 C {lab_pin.sym} 380 1560 0 0 {name=l54 lab=vp}
 C {lab_pin.sym} 420 1530 0 1 {name=l55 lab=VDD}
@@ -119,8 +119,8 @@ C {lab_pin.sym} 1620 1530 0 1 {name=l65 lab=vbn}
 C {lab_pin.sym} 1580 1560 0 0 {name=l66 lab=vbn}
 C {lab_pin.sym} 1620 1590 0 1 {name=l67 lab=vn}
 C {lab_pin.sym} 1620 1560 0 1 {name=l68 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1560 0 0 {name=M19 w=2u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {1/24 of M18} 2040 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1560 0 0 {name=M19 w=8u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {1/6 of M18, output quiescent about 85 uA at tt} 2040 1490 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 1530 0 1 {name=l69 lab=vn}
 C {lab_pin.sym} 1980 1560 0 0 {name=l70 lab=vn}
 C {lab_pin.sym} 2020 1590 0 1 {name=l71 lab=VSS}
@@ -138,8 +138,8 @@ C {lab_pin.sym} 420 2050 0 1 {name=l77 lab=OUT}
 C {lab_pin.sym} 380 2080 0 0 {name=l78 lab=B}
 C {lab_pin.sym} 420 2110 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 420 2080 0 1 {name=l80 lab=VSS}
-C {sg13g2_pr/rppd.sym} 800 2080 0 0 {name=R1 w=2e-6 l=92.32e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {12k, zero near the output pole} 840 2010 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 2080 0 0 {name=R1 w=2e-6 l=107.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {14k, zero near the output pole, keeps 60 deg with the lighter sink} 840 2010 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 2050 0 0 {name=l81 lab=A}
 C {lab_pin.sym} 800 2110 0 0 {name=l82 lab=z1}
 C {sg13g2_pr/cap_cmim.sym} 1200 2080 0 0 {name=C1 w=20.0e-6 l=20.0e-6 model=cap_cmim m=1 spiceprefix=X}
