@@ -21,7 +21,9 @@ en inn_src cm vd 0 -0.5
 rinp inp_src inp 1k
 rinn inn_src inn 1k
 
-xdut vddut 0 en enb inp inn outp outn vtune ib gx_atten
+* the attenuator's common-mode reference, on its own source for the loop's ac run
+vrefd vrefd 0 dc {vref} ac 0
+xdut vddut 0 en enb inp inn outp outn vtune ib vrefd gx_atten
 
 * next stage: the core, as the X attenuator sees it, with Y at its idle level and the drains into gx_isub
 .include netlist/gx_core.spice
@@ -73,12 +75,12 @@ echo "cm_shift_mv = $&cmshift"
 echo "lin_pct = $&lin"
 echo "tail_mv = $&tailmv"
 
-* common-mode loop from its closed-loop response T = v(out cm)/v(input cm at the reference node MC
-* of the amplifier): T = (1/beta) L/(1 + L) with 1/beta = T at low frequency, so L = T/(T0 - T)
+* common-mode loop from its closed-loop response T = v(out cm)/v(vrefd), the amplifier's reference
+* input: T = (1/beta) L/(1 + L) with 1/beta = T at low frequency, so L = T/(T0 - T)
 save all
-alter @vcm[acmag] = 1
+alter @vrefd[acmag] = 1
 ac dec 40 10 2g
-let tcm = 0.5*(v(outp)+v(outn))/v(xdut.mc)
+let tcm = 0.5*(v(outp)+v(outn))/v(vrefd)
 let lcm = tcm/(tcm[0]*(1 + 1e-9) - tcm)
 let above = mag(lcm) gt 1
 let iu = vecmax(above*vector(length(lcm)))
@@ -89,7 +91,7 @@ echo "cm_pm_deg = $&pm"
 echo "cm_fu_mhz = $&fu"
 
 * differential bandwidth with the core as load
-alter @vcm[acmag] = 0
+alter @vrefd[acmag] = 0
 alter @vdiff[acmag] = 1
 ac dec 40 10 2g
 let hd = mag(v(outn)-v(outp))

@@ -32,8 +32,8 @@ Ren ens enp 1k
 Xls vddd vdd_ls 0 enp en enb gx_lvlsh
 Xbias vdd_bias 0 en enb vref ibx iby ibo iba ibc1 ibc2 gx_bias
 Xagc vdd_agc 0 en enb vref vtune iba gx_agc
-Xattx vdd_attx 0 en enb xp xn x2 x1 vtune ibx gx_atten
-Xatty vdd_atty 0 en enb yp yn y1 y2 vtune iby gx_atten
+Xattx vdd_attx 0 en enb xp xn x2 x1 vtune ibx vref gx_atten
+Xatty vdd_atty 0 en enb yp yn y1 y2 vtune iby vref gx_atten
 Xcore vdd_core 0 en enb x1 x2 y1 y2 iop ion ibc1 ibc2 gx_core
 Xcw_vtune vtune 0 cparasitic c=40f
 Xcw_x1 x1 0 cparasitic c=20f

@@ -6,8 +6,8 @@ rxp cm xp 1k
 rxn cm xn 1k
 ryp cm yp 1k
 ryn cm yn 1k
-xattx vdd 0 en enb xp xn x2 x1 vtune ibx gx_atten
-xatty vdd 0 en enb yp yn y1 y2 vtune iby gx_atten
+xattx vdd 0 en enb xp xn x2 x1 vtune ibx vref gx_atten
+xatty vdd 0 en enb yp yn y1 y2 vtune iby vref gx_atten
 
 * next stage: the core with its source buffers, its drains into gx_isub at VREF
 .include netlist/gx_core.spice

@@ -2,8 +2,11 @@ Attenuator and gain loop: design failures
 ========================================
 
 These are the failures we met while redesigning gx_atten and gx_agc. Each entry gives the cause and
-the fix. Every figure is from a schematic simulation in ngspice, named by its bench and corner.
-"Scratch runs" were a bench's deck run by hand with one device or value changed.
+the fix. Every figure is from an ngspice simulation of the schematic leaves, named by its bench and
+corner. The block benches (atten, agc, agc_loop) load the attenuators with the schematic core, and
+the channel benches (func, ktrack, wake, bw, supply) reach gx_core extracted from its layout, as
+noted where the later entries quote them. "Scratch runs" were a bench's deck run by hand with one
+device or value changed.
 
 Loads that hang from VDD cannot be low
    The first cut fed its rppd loads from VDD and held the outputs at 2.0 V with PMOS current
@@ -87,25 +90,50 @@ Replica mismatch
    gx_sqrep scales by length. That gives 7.1 % per sigma at tt and 5.3 % at ff_hot, so
    gain_mismatch is met at ff_hot and missed at tt (0.778 against 0.8).
 
+Replica tails
+   To rank single devices, we stepped each gx_agc and replica-cell device's gate by 5 mV, one at a
+   time, on the operating point of the agc deck at tt, and scaled each VTUNE step by the kit's Vt
+   sigma for that device and by the VTUNE step that a 1 % change of the reference current gives
+   (scratch runs). Vt mismatch in gx_agc then makes 4.5 % of K per sigma, and the replica's two
+   tails carry two thirds of it, 2.6 % each. A tail mismatch flows through the triode and shifts
+   the replica's output at its one working point, while the main attenuators are judged by slope
+   and do not see it. The reference amplifier's mirror load came next (0.9 % each at 2/2 um). The
+   replica tails now run at four times the quarter width and length (216/8 um, twelve fingers) and
+   the mirror load at 4/4 um. gain_mismatch is then 0.882 to 1.147 at tt and 0.886 to 1.088 at ff_hot (func,
+   30 samples, extracted core). K rose by about 2 % with this change (func: 1.015 at tt, 1.038 at
+   ss_cold, 0.994 at ss_hot and 0.984 at ff_hot, extracted core).
+
 Disabled nodes left floating
    The pair's sources, the buffer sources, the level shift's sink gates and sources, and the
    reference and replica amplifier tails floated when disabled (operating point with EN low,
    agc, ff_hot). Each now has a switch. The replica amplifier's tail parks at VDD, because its
    reference input sits at VREF and a tail at VSS would draw current.
 
+Main outputs referred to the input common mode
+   The main attenuators' common-mode feedback compared its sense node with MC, the midpoint of the
+   input divider's switch, so their outputs sat at 1.21 times the input common mode and the whole
+   core moved 121 mV for each 100 mV of it. The replica sits at VREF / 0.825, so the loop never saw
+   the core's beta move with its common mode, and K moved by 3.2 % at tt and 4.35 % at ss_cold
+   (ktrack, extracted core). gx_atten now has a VREF pin, and MC2 takes its gate from it, as MRC2 does
+   in the replica. Its amplifier tail parks at VDD when disabled, because a tail at VSS would draw
+   current through MC2. ktrack is then 0.66 % at tt, 0.83 % at ss_cold, 0.65 % at ss_hot and 0.37 % at ff_hot
+   (ktrack, extracted core).
+
 Still open
-   The gain loop settles in 1.75 us at tt and 2.2 us at ss_hot (agc), against 0.5 us. At enable the
+   The gain loop settles in 1.79 us at tt, 2.62 us at ss_cold, 2.39 us at ss_hot and 2.03 us at
+   ff_hot (agc), against 0.5 us. The larger replica tails and the VREF reference together added about
+   0.25 us at ss_hot (2.14 us before them, same bench and corner). No change aimed at the settling
+   itself was simulated in this round. At enable the
    replica's output starts from zero, so the reference current pulls VTUNE down by about 0.8 V
    before the replica answers. The loop then slews back with a small error current into 8 pF. VTUNE
    now parks at VDD, which cut this from 2.4 to 1.9 us (scratch run of agc, ss_hot, with the 3.6 pF
    integrator of that time).
 
-   K moves by 3.2 % at tt and 4.4 % at ss_cold when the input common mode moves by 0.1 V (ktrack),
-   because the main attenuators' outputs follow the input common mode and the replica's follow
-   VREF. Referring the main's common-mode feedback to VREF takes ktrack to 0.84 % at tt (scratch run
-   of the channel with a VREF port on gx_atten). That needs the channel netlist to bring VREF to
-   both attenuators.
+   VTUNE's margin at ss_hot is 0.076 V against 0.1 V (agc), set by the gate buffers' current
+   sources MTC in the main attenuators. It was 0.091 V before the replica tails and the VREF
+   reference were changed (agc, ss_hot).
 
-   The attenuator pole is 12.6 MHz at tt and 11.2 MHz at ss_hot (atten) against 30 MHz. A lower load
+   The attenuator pole is 10.6 MHz at tt, 10.0 MHz at ss_cold and ss_hot and 11.9 MHz at ff_hot
+   (atten) against 30 MHz. A lower load
    for the same gain raises the pair's swing and the ff_hot linearity error, and the current budget
    has no room for more pair current.

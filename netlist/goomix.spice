@@ -11,8 +11,8 @@ Xbias VDD VSS en_hv enb_hv VREF ibx iby ibo iba ibc1 ibc2 gx_bias
 Xagc VDD VSS en_hv enb_hv VREF vtune iba gx_agc
 
 * attenuators; OUTN rises with the input, so X1 = OUTN of X and Y2 = OUTN of Y give K > 0
-Xattx VDD VSS en_hv enb_hv XP XN x2 x1 vtune ibx gx_atten
-Xatty VDD VSS en_hv enb_hv YP YN y1 y2 vtune iby gx_atten
+Xattx VDD VSS en_hv enb_hv XP XN x2 x1 vtune ibx VREF gx_atten
+Xatty VDD VSS en_hv enb_hv YP YN y1 y2 vtune iby VREF gx_atten
 
 Xcore VDD VSS en_hv enb_hv x1 x2 y1 y2 iop ion ibc1 ibc2 gx_core
 Xout VDD VSS en_hv enb_hv iop ion VREF OUT ibo gx_out

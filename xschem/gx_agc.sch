@@ -103,14 +103,14 @@ C {lab_pin.sym} 420 1270 0 1 {name=l55 lab=RN}
 C {lab_pin.sym} 380 1300 0 0 {name=l56 lab=GRN}
 C {lab_pin.sym} 420 1330 0 1 {name=l57 lab=SRN}
 C {lab_pin.sym} 420 1300 0 1 {name=l58 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1300 0 0 {name=MRTP w=108u l=4u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {at twice the length, tail, 6x bias, 0.1 V Vdsat} 840 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1300 0 0 {name=MRTP w=216u l=8u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {at 4 times the length, tail, 6x bias, 0.1 V Vdsat} 840 1230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 1270 0 1 {name=l59 lab=SRP}
 C {lab_pin.sym} 780 1300 0 0 {name=l60 lab=IB}
 C {lab_pin.sym} 820 1330 0 1 {name=l61 lab=VSS}
 C {lab_pin.sym} 820 1300 0 1 {name=l62 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1300 0 0 {name=MRTN w=108u l=4u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {at twice the length, tail, 6x bias, 0.1 V Vdsat} 1240 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1300 0 0 {name=MRTN w=216u l=8u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {at 4 times the length, tail, 6x bias, 0.1 V Vdsat} 1240 1230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 1270 0 1 {name=l63 lab=SRN}
 C {lab_pin.sym} 1180 1300 0 0 {name=l64 lab=IB}
 C {lab_pin.sym} 1220 1330 0 1 {name=l65 lab=VSS}
@@ -448,13 +448,13 @@ C {lab_pin.sym} 820 4970 0 1 {name=l273 lab=XD}
 C {lab_pin.sym} 780 4940 0 0 {name=l274 lab=XT}
 C {lab_pin.sym} 820 4910 0 1 {name=l275 lab=VS}
 C {lab_pin.sym} 820 4940 0 1 {name=l276 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 4940 0 0 {name=MVL1 w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {mirror load} 1240 4870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 4940 0 0 {name=MVL1 w=4u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {mirror load, 16 um2, 0.9 % of K per sigma at 4 um2} 1240 4870 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 4910 0 1 {name=l277 lab=XD}
 C {lab_pin.sym} 1180 4940 0 0 {name=l278 lab=XD}
 C {lab_pin.sym} 1220 4970 0 1 {name=l279 lab=VSS}
 C {lab_pin.sym} 1220 4940 0 1 {name=l280 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 4940 0 0 {name=MVL2 w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 4940 0 0 {name=MVL2 w=4u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {mirror load} 1640 4870 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 4910 0 1 {name=l281 lab=XG}
 C {lab_pin.sym} 1580 4940 0 0 {name=l282 lab=XD}

@@ -14,6 +14,7 @@ C {opin.sym} -600 -280 0 0 {name=p7 lab=OUTP}
 C {opin.sym} -600 -260 0 0 {name=p8 lab=OUTN}
 C {ipin.sym} -600 -240 0 0 {name=p9 lab=VTUNE}
 C {ipin.sym} -600 -220 0 0 {name=p10 lab=IB}
+C {ipin.sym} -600 -200 0 0 {name=p11 lab=VREF}
 T {Typed out by tools/schematic/gx_atten.py; edit the script, not this file} -600 -520 0 0 0.3 0.3 {}
 T {input divider, 0.35 of the input reaches the gates} -200 -130 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RSP w=5e-07 l=0.0002527 model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -181,9 +182,9 @@ C {lab_pin.sym} 1580 1820 0 0 {name=l98 lab=CMS}
 C {lab_pin.sym} 1620 1850 0 1 {name=l99 lab=CE1}
 C {lab_pin.sym} 1620 1820 0 1 {name=l100 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1820 0 0 {name=MC2 w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {input common mode as reference} 2040 1750 0 0 0.2 0.2 {}
+T {VREF as reference, as in the replica} 2040 1750 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 1790 0 1 {name=l101 lab=CG}
-C {lab_pin.sym} 1980 1820 0 0 {name=l102 lab=MC}
+C {lab_pin.sym} 1980 1820 0 0 {name=l102 lab=VREF}
 C {lab_pin.sym} 2020 1850 0 1 {name=l103 lab=CE2}
 C {lab_pin.sym} 2020 1820 0 1 {name=l104 lab=VSS}
 C {sg13g2_pr/rppd.sym} 0 2080 0 0 {name=RE1 w=5e-07 l=0.0001457 model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -245,12 +246,12 @@ C {lab_pin.sym} 1220 2890 0 1 {name=l137 lab=CD}
 C {lab_pin.sym} 1180 2860 0 0 {name=l138 lab=EN}
 C {lab_pin.sym} 1220 2830 0 1 {name=l139 lab=VDD}
 C {lab_pin.sym} 1220 2860 0 1 {name=l140 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 2860 0 0 {name=MDC w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {parks the amplifier tail} 1640 2790 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 2830 0 1 {name=l141 lab=CT}
-C {lab_pin.sym} 1580 2860 0 0 {name=l142 lab=ENB}
-C {lab_pin.sym} 1620 2890 0 1 {name=l143 lab=VSS}
-C {lab_pin.sym} 1620 2860 0 1 {name=l144 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 2860 0 0 {name=MDC w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {parks the amplifier tail high, since MC2 sees VREF} 1640 2790 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 2890 0 1 {name=l141 lab=CT}
+C {lab_pin.sym} 1580 2860 0 0 {name=l142 lab=EN}
+C {lab_pin.sym} 1620 2830 0 1 {name=l143 lab=VDD}
+C {lab_pin.sym} 1620 2860 0 1 {name=l144 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 2860 0 0 {name=MDM w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {parks the reference, switch halves off} 2040 2790 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 2830 0 1 {name=l145 lab=MC}

@@ -25,18 +25,20 @@ REPLICA_NETS = {"OUTP": "RP", "OUTN": "RN", "GP": "VREF", "GN": "GRN", "SP": "SR
                 "PI": "PIR", "VG": "VGR", "M": "MR", "CS": "CSR", "CR": "CRR"}
 
 
-# The devices that set the replica's gain run at twice the main's quarter width and twice its length,
-# so their W/L and finger width are kept at four times the area. At a quarter of the main's area they
-# set 8 % of K per sigma.
-STRETCHED = {"MP1", "MN1", "MIP", "MIN", "MTP", "MTN"}
+# The devices that set the replica's gain run at a multiple of the main's quarter width and the same
+# multiple of its length, so their W/L and finger width are kept. At a quarter of the main's area they
+# set 8 % of K per sigma. A tail mismatch flows through the triode and shifts the replica's output at
+# its one working point, so the tails get four times the others' stretch (2.6 % of K per sigma each
+# at twice the length, from Vt steps on the agc deck at tt).
+STRETCHED = {"MP1": 2, "MN1": 2, "MIP": 2, "MIN": 2, "MTP": 4, "MTN": 4}
 
 
-def stretch(attributes):
+def stretch(attributes, factor):
     values = dict(re.findall(r"\b(w|l|ng)=([0-9.]+)", attributes))
     width, length, fingers = float(values["w"]), float(values["l"]), int(values["ng"])
-    attributes = re.sub(r"\bw=[0-9.]+u", f"w={2 * width:g}u", attributes)
-    attributes = re.sub(r"\bl=[0-9.]+u", f"l={2 * length:g}u", attributes)
-    return re.sub(r"\bng=\d+", f"ng={2 * fingers}", attributes)
+    attributes = re.sub(r"\bw=[0-9.]+u", f"w={factor * width:g}u", attributes)
+    attributes = re.sub(r"\bl=[0-9.]+u", f"l={factor * length:g}u", attributes)
+    return re.sub(r"\bng=\d+", f"ng={factor * fingers}", attributes)
 
 
 def replica():
@@ -51,7 +53,9 @@ def replica():
         name = renamed.get(device.name, device.name[0] + "R" + device.name[1:])
         attributes, note = device.attributes, device.note
         if device.name in STRETCHED:
-            attributes, note = stretch(attributes), "at twice the length, " + note
+            factor = STRETCHED[device.name]
+            attributes = stretch(attributes, factor)
+            note = ("at twice the length, " if factor == 2 else f"at {factor} times the length, ") + note
         devices.append(Device(device.kind, name, nets, attributes, note))
     return devices
 
@@ -134,8 +138,8 @@ GROUPS = [
         pmos("MVT", "VS PB VDD VDD", "4u", "2u", 1, "amplifier tail, 2.5 uA"),
         pmos("MVA", "XG X VS VDD", "8u", "4u", 1, "PMOS pair for inputs near 0.5 V, 32 um2 for matching"),
         pmos("MVB", "XD XT VS VDD", "8u", "4u", 1, "PMOS pair"),
-        nmos("MVL1", "XD XD VSS VSS", "2u", "2u", 1, "mirror load"),
-        nmos("MVL2", "XG XD VSS VSS", "2u", "2u", 1, "mirror load"),
+        nmos("MVL1", "XD XD VSS VSS", "4u", "4u", 1, "mirror load, 16 um2, 0.9 % of K per sigma at 4 um2"),
+        nmos("MVL2", "XG XD VSS VSS", "4u", "4u", 1, "mirror load"),
         nmos("MX", "VTUNE XG X VSS", "4u", "2u", 1, "follower inside the loop, sinks from VTUNE"),
         resistor("RX", "X VSS", 51.6e3, 0.5e-6, "sets the gain target, K = 1 at tt"),
         cmim("CX", "XG VSS", 11e-6, 11e-6, "dominant pole, 0.18 pF"),

@@ -13,7 +13,7 @@ def wire(name, net, farads, note):
 
 
 PORTS = [("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "EN"), ("ipin", "ENB"), ("ipin", "INP"), ("ipin", "INN"),
-         ("opin", "OUTP"), ("opin", "OUTN"), ("ipin", "VTUNE"), ("ipin", "IB")]
+         ("opin", "OUTP"), ("opin", "OUTN"), ("ipin", "VTUNE"), ("ipin", "IB"), ("ipin", "VREF")]
 
 
 def gain_stage(scale, note):
@@ -75,8 +75,10 @@ GROUPS = [
         resistor("RCP", "OUTP CMS", 200e3, 0.5e-6, "output common-mode sense, 5 % of the load"),
         resistor("RCN", "OUTN CMS", 200e3, 0.5e-6, "output common-mode sense"),
         resistor("RD", "CMS VSS", 471e3, 0.5e-6, "CMS at 0.825 of the output level"),
+        # The outputs are held at VREF / 0.825, the replica's level, and not at the input common
+        # mode, since K moved by 3 % per 0.1 V of input common mode when the core followed it.
         nmos("MC1", "CD CMS CE1 VSS", "4u", "2u", 1, "sense input"),
-        nmos("MC2", "CG MC CE2 VSS", "4u", "2u", 1, "input common mode as reference"),
+        nmos("MC2", "CG VREF CE2 VSS", "4u", "2u", 1, "VREF as reference, as in the replica"),
         resistor("RE1", "CE1 CT", 75e3, 0.5e-6, "degeneration, widens the input range"),
         resistor("RE2", "CE2 CT", 75e3, 0.5e-6, "degeneration"),
         nmos("MCT", "CT IB VSS VSS", "18u", "2u", 1, "amplifier tail, 5 uA"),
@@ -90,7 +92,7 @@ GROUPS = [
         pmos("MDT", "CG EN VDD VDD", "2u", "0.45u", 1, "load supply off"),
         pmos("MDI", "PI EN VDD VDD", "1u", "0.45u", 1, "current sources off"),
         pmos("MDD", "CD EN VDD VDD", "1u", "0.45u", 1, "parks the mirror"),
-        nmos("MDC", "CT ENB VSS VSS", "1u", "0.45u", 1, "parks the amplifier tail"),
+        pmos("MDC", "CT EN VDD VDD", "1u", "0.45u", 1, "parks the amplifier tail high, since MC2 sees VREF"),
         nmos("MDM", "MC ENB VSS VSS", "1u", "0.45u", 1, "parks the reference, switch halves off"),
         nmos("MDG", "VG ENB VSS VSS", "1u", "0.45u", 1, "parks the triode gate"),
         nmos("MDS", "M ENB VSS VSS", "1u", "0.45u", 1, "parks the pair's sources through RM"),
