@@ -111,29 +111,27 @@ Disabled nodes left floating
 
 Main outputs referred to the input common mode
    The main attenuators' common-mode feedback compared its sense node with MC, the midpoint of the
-   input divider's switch, so their outputs sat at 1.21 times the input common mode and the whole
-   core moved 121 mV for each 100 mV of it. The replica sits at VREF / 0.825, so the loop never saw
-   the core's beta move with its common mode, and K moved by 3.2 % at tt and 4.35 % at ss_cold
-   (ktrack, extracted core). gx_atten now has a VREF pin, and MC2 takes its gate from it, as MRC2 does
-   in the replica. Its amplifier tail parks at VDD when disabled, because a tail at VSS would draw
-   current through MC2. ktrack is then 0.66 % at tt, 0.83 % at ss_cold, 0.65 % at ss_hot and 0.37 % at ff_hot
+   input divider's switch, so their outputs sat at 1.21 times the input common mode and the whole core
+   moved 121 mV for each 100 mV of it. The replica sits at VREF / 0.825, so the loop never saw the
+   core's beta move with its common mode, and K moved by 3.2 % at tt and 4.35 % at ss_cold (ktrack,
+   extracted core). gx_atten now has a VREF pin, and MC2 takes its gate from it, as MRC2 does in the
+   replica. Its amplifier tail parks at VDD when disabled, because a tail at VSS would draw current
+   through MC2. ktrack is then 0.66 % at tt, 0.83 % at ss_cold, 0.65 % at ss_hot and 0.37 % at ff_hot
    (ktrack, extracted core).
 
 Still open
-   The gain loop settles in 1.79 us at tt, 2.62 us at ss_cold, 2.39 us at ss_hot and 2.03 us at
-   ff_hot (agc), against 0.5 us. The larger replica tails and the VREF reference together added about
-   0.25 us at ss_hot (2.14 us before them, same bench and corner). No change aimed at the settling
-   itself was simulated in this round. At enable the
-   replica's output starts from zero, so the reference current pulls VTUNE down by about 0.8 V
-   before the replica answers. The loop then slews back with a small error current into 8 pF. VTUNE
-   now parks at VDD, which cut this from 2.4 to 1.9 us (scratch run of agc, ss_hot, with the 3.6 pF
-   integrator of that time).
+   The gain loop settles in 1.79 us at tt, 2.62 us at ss_cold, 2.39 us at ss_hot and 2.03 us at ff_hot
+   (agc), against 0.5 us. The larger replica tails and the VREF reference together added about 0.25 us
+   at ss_hot (2.14 us before them, same bench and corner). No change aimed at the settling itself was
+   simulated in this round. At enable the replica's output starts from zero, so the reference current
+   pulls VTUNE down by about 0.8 V before the replica answers. The loop then slews back with a small
+   error current into 8 pF. VTUNE now parks at VDD, which cut this from 2.4 to 1.9 us (scratch run of
+   agc, ss_hot, with the 3.6 pF integrator of that time).
 
-   VTUNE's margin at ss_hot is 0.076 V against 0.1 V (agc), set by the gate buffers' current
-   sources MTC in the main attenuators. It was 0.091 V before the replica tails and the VREF
-   reference were changed (agc, ss_hot).
+   VTUNE's margin at ss_hot is 0.076 V against 0.1 V (agc), set by the gate buffers' current sources
+   MTC in the main attenuators. It was 0.091 V before the replica tails and the VREF reference were
+   changed (agc, ss_hot).
 
-   The attenuator pole is 10.6 MHz at tt, 10.0 MHz at ss_cold and ss_hot and 11.9 MHz at ff_hot
-   (atten) against 30 MHz. A lower load
-   for the same gain raises the pair's swing and the ff_hot linearity error, and the current budget
-   has no room for more pair current.
+   The attenuator pole is 10.6 MHz at tt, 10.0 MHz at ss_cold and ss_hot and 11.9 MHz at ff_hot (atten)
+   against 30 MHz. A lower load for the same gain raises the pair's swing and the ff_hot linearity
+   error, and the current budget has no room for more pair current.
