@@ -153,8 +153,8 @@ C {lab_pin.sym} 1620 1590 0 1 {name=l87 lab=RN}
 C {lab_pin.sym} 1580 1560 0 0 {name=l88 lab=PIR}
 C {lab_pin.sym} 1620 1530 0 1 {name=l89 lab=VDD}
 C {lab_pin.sym} 1620 1560 0 1 {name=l90 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1560 0 0 {name=MRDG w=0.75u l=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {triode degeneration, small gate for a fast buffer} 2040 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1560 0 0 {name=MRDG w=0.9u l=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {triode degeneration, small gate for a fast buffer, wide enough that its gate leaves the buffer source room at ss_hot} 2040 1490 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 1530 0 1 {name=l91 lab=SRP}
 C {lab_pin.sym} 1980 1560 0 0 {name=l92 lab=VGR}
 C {lab_pin.sym} 2020 1590 0 1 {name=l93 lab=SRN}
@@ -179,8 +179,8 @@ C {lab_pin.sym} 1220 1850 0 1 {name=l103 lab=VGR}
 C {lab_pin.sym} 1180 1820 0 0 {name=l104 lab=VTUNE}
 C {lab_pin.sym} 1220 1790 0 1 {name=l105 lab=CRR}
 C {lab_pin.sym} 1220 1820 0 1 {name=l106 lab=VDD}
-C {sg13g2_pr/rppd.sym} 1600 1820 0 0 {name=RRTS w=1e-06 l=0.0002319 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {source degeneration, about 1.5/gm at 20 uA} 1640 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 1820 0 0 {name=RRTS w=1e-06 l=0.0003867 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {source degeneration, about 2.5/gm at 20 uA, sets the gain loop's gain at ss_cold} 1640 1750 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1600 1790 0 0 {name=l107 lab=CSR}
 C {lab_pin.sym} 1600 1850 0 0 {name=l108 lab=CRR}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1820 0 0 {name=MRTCS w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}

@@ -120,8 +120,8 @@ C {lab_pin.sym} 1620 1070 0 1 {name=l61 lab=OUTN}
 C {lab_pin.sym} 1580 1040 0 0 {name=l62 lab=PI}
 C {lab_pin.sym} 1620 1010 0 1 {name=l63 lab=VDD}
 C {lab_pin.sym} 1620 1040 0 1 {name=l64 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1040 0 0 {name=MT w=3u l=6u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {triode degeneration, small gate for a fast buffer} 2040 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1040 0 0 {name=MT w=3.6u l=6u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {triode degeneration, small gate for a fast buffer, wide enough that its gate leaves the buffer source room at ss_hot} 2040 970 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 1010 0 1 {name=l65 lab=SP}
 C {lab_pin.sym} 1980 1040 0 0 {name=l66 lab=VG}
 C {lab_pin.sym} 2020 1070 0 1 {name=l67 lab=SN}
@@ -146,8 +146,8 @@ C {lab_pin.sym} 1220 1330 0 1 {name=l77 lab=VG}
 C {lab_pin.sym} 1180 1300 0 0 {name=l78 lab=VTUNE}
 C {lab_pin.sym} 1220 1270 0 1 {name=l79 lab=CR}
 C {lab_pin.sym} 1220 1300 0 1 {name=l80 lab=VDD}
-C {sg13g2_pr/rppd.sym} 1600 1300 0 0 {name=RTS w=1e-06 l=5.777e-05 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {source degeneration, about 1.5/gm at 20 uA} 1640 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 1300 0 0 {name=RTS w=1e-06 l=9.646e-05 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {source degeneration, about 2.5/gm at 20 uA, sets the gain loop's gain at ss_cold} 1640 1230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1600 1270 0 0 {name=l81 lab=CS}
 C {lab_pin.sym} 1600 1330 0 0 {name=l82 lab=CR}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1300 0 0 {name=MTCS w=8u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}

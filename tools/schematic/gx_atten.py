@@ -43,14 +43,14 @@ def gain_stage(scale, note):
         pmos("MIN", "OUTN PI VDD VDD", w(24), "2u", max(1, 3 // scale), "half the pair current, 12x"),
         # triode and its gate buffer: the diode MD stands on the midpoint of SP and SN, so the
         # triode's overdrive follows only its own current and never the input common mode
-        nmos("MT", "SP VG SN VSS", w(3), "6u", max(1, 4 // scale), "triode degeneration, small gate for a fast buffer"),
+        nmos("MT", "SP VG SN VSS", w(3.6), "6u", max(1, 4 // scale), "triode degeneration, small gate for a fast buffer, wide enough that its gate leaves the buffer source room at ss_hot"),
         resistor("RMP", "SP M", 50e3 * scale, 0.5e-6, "source midpoint, 15 % of the degeneration"),
         resistor("RMN", "M SN", 50e3 * scale, 0.5e-6, "source midpoint"),
         nmos("MD", "VG VG M VSS", w(3), "8u", max(1, 4 // scale), "gate buffer diode, weak so that less buffer current leaves the tails"),
         pmos("MTC", "VG VTUNE CR VDD", w(32), "4u", max(1, 8 // scale), "buffer current from VTUNE, low Vdsat at ss_hot"),
         # The source resistor halves MTC's transconductance, which sets the gain loop's gain, without
         # the gate area that a longer MTC would put on VTUNE.
-        resistor("RTS", "CS CR", 15e3 * scale, 1e-6, "source degeneration, about 1.5/gm at 20 uA"),
+        resistor("RTS", "CS CR", 25e3 * scale, 1e-6, "source degeneration, about 2.5/gm at 20 uA, sets the gain loop's gain at ss_cold"),
         pmos("MTCS", "CS ENB VDD VDD", w(8), "0.45u", 1, "buffer current switch"),
     ]
 
