@@ -119,19 +119,29 @@ Main outputs referred to the input common mode
    through MC2. ktrack is then 0.66 % at tt, 0.83 % at ss_cold, 0.65 % at ss_hot and 0.37 % at ff_hot
    (ktrack, extracted core).
 
+The buffer source ran out of room at ss_hot
+   VTUNE's margin at ss_hot fell to 0.076 V against 0.1 V (agc), set by the gate buffers' current
+   sources MTC in the main attenuators, because the triode needs a high gate there. A wider MTC, a
+   smaller RTS or a weaker buffer diode each gave the room back but raised the gain loop's gain, so
+   its margin at ss_cold fell to 49 to 57 degrees (agc_loop). A larger integrator restored the
+   margin but made the wake-up 4.4 us at ss_hot (wake). The triode is now 3.6 um wide, so its gate
+   sits lower, and RTS is 25 kOhm. VTUNE keeps 0.26 V at ss_hot, the loop keeps 63.9 degrees at
+   ss_cold and the wake-up takes 2.3 us at ss_hot (agc, agc_loop, wake; channel with the extracted
+   core).
+
 Still open
-   The gain loop settles in 1.79 us at tt, 2.62 us at ss_cold, 2.39 us at ss_hot and 2.03 us at ff_hot
-   (agc), against 0.5 us. The larger replica tails and the VREF reference together added about 0.25 us
-   at ss_hot (2.14 us before them, same bench and corner). No change aimed at the settling itself was
-   simulated in this round. At enable the replica's output starts from zero, so the reference current
-   pulls VTUNE down by about 0.8 V before the replica answers. The loop then slews back with a small
-   error current into 8 pF. VTUNE now parks at VDD, which cut this from 2.4 to 1.9 us (scratch run of
-   agc, ss_hot, with the 3.6 pF integrator of that time).
+   The gain loop settles in 1.8 us at tt, 2.6 us at ss_cold, 2.4 us at ss_hot and 2.1 us at ff_hot
+   (agc), against 0.5 us. At enable the replica's output starts from zero, so the reference current
+   pulls VTUNE down by about 0.8 V before the replica answers, and the loop then slews back with a
+   small error current into 8 pF. Three rounds aimed at it are recorded. The first channel parked
+   VTUNE at its typical value (1.52 us at ss_hot). The triode-gate buffers took the triode gates off
+   VTUNE and VTUNE was parked at VDD (1.35 us at ss_hot, before the replica squarers carried the
+   predistortion). With gx_sqrep in the replica and the larger replica tails it is 2.4 us at ss_hot.
+   The loop's crossover at ss_hot is 0.29 MHz (agc_loop), and raising it costs the margin at ss_cold,
+   where the crossover is four times higher.
 
-   VTUNE's margin at ss_hot is 0.076 V against 0.1 V (agc), set by the gate buffers' current sources
-   MTC in the main attenuators. It was 0.091 V before the replica tails and the VREF reference were
-   changed (agc, ss_hot).
-
-   The attenuator pole is 10.6 MHz at tt, 10.0 MHz at ss_cold and ss_hot and 11.9 MHz at ff_hot (atten)
-   against 30 MHz. A lower load for the same gain raises the pair's swing and the ff_hot linearity
+   The attenuator pole is 11.2 MHz at tt, 10.6 MHz at ss_cold, 10.0 MHz at ss_hot and 12.6 MHz at
+   ff_hot (atten) against 30 MHz. The first channel had 6.0 MHz at ss_hot with 32 kOhm loads, 16 kOhm
+   loads with half the pair current from sources gave 11.9 MHz, and the wider triode of this round
+   gives 10.0 MHz. A lower load for the same gain raises the pair's swing and the ff_hot linearity
    error, and the current budget has no room for more pair current.
