@@ -291,8 +291,8 @@ C {sg13g2_pr/rppd.sym} 1200 2860 0 0 {name=RZ w=5e-07 l=0.0003111 model=rppd bod
 T {zero for the Miller loop, well below the output pole} 1240 2790 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 2830 0 0 {name=l169 lab=CGR}
 C {lab_pin.sym} 1200 2890 0 0 {name=l170 lab=CZ}
-C {sg13g2_pr/cap_cmim.sym} 1600 2860 0 0 {name=CCR w=1.63e-05 l=1.63e-05 model=cap_cmim m=1 spiceprefix=X}
-T {Miller capacitor, 0.4 pF} 1640 2790 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 2860 0 0 {name=CCR w=2e-05 l=2e-05 model=cap_cmim m=1 spiceprefix=X}
+T {Miller capacitor, 0.6 pF, for 60 degrees at ss, 3.0 V, -40 C with bcs capacitors} 1640 2790 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1600 2830 0 0 {name=l171 lab=CZ}
 C {lab_pin.sym} 1600 2890 0 0 {name=l172 lab=TR}
 T {level shift of the replica outputs by one Vgs} -200 3250 0 0 0.3 0.3 {}

@@ -108,7 +108,7 @@ GROUPS = [
         pmos("MRCL1", "CDR CDR VDD VDD", "4u", "2u", 1, "mirror load"),
         pmos("MRCL2", "CGR CDR VDD VDD", "4u", "2u", 1, "mirror load"),
         resistor("RZ", "CGR CZ", 160e3, 0.5e-6, "zero for the Miller loop, well below the output pole"),
-        cmim("CCR", "CZ TR", 16.3e-6, 16.3e-6, "Miller capacitor, 0.4 pF"),
+        cmim("CCR", "CZ TR", 20e-6, 20e-6, "Miller capacitor, 0.6 pF, for 60 degrees at ss, 3.0 V, -40 C with bcs capacitors"),
     ]),
     ("level shift of the replica outputs by one Vgs", [
         nmos("M1A", "AA RP S1 VSS", "4.8u", "12u", 1, "follower, gx_ybuf's at half its W/L and current, long for matching"),
