@@ -23,7 +23,7 @@ constant-gm outputs rise by about 40 %, because RREF is low there, and the chann
      - 89.0
      - 111.0
      - four 10 uA constant-gm outputs and two constant-overdrive outputs of about 14 uA, with
-       26 uA in the two references and their start-up
+       22 uA in the two references and their start-up
    * - gx_agc
      - 151.8
      - 177.5
@@ -58,6 +58,6 @@ constant-gm outputs rise by about 40 %, because RREF is low there, and the chann
 
 The first channel drew 1.143 mA at tt. The class-AB output and the reference ratios of gx_ota took
 about 150 uA out of the output stage, and that current went to gx_isub's pin followers, the
-attenuators' triode-gate buffers and gx_agc's replica squarers. gx_bias draws 89 uA for 68 uA
+attenuators' triode-gate buffers and gx_agc's replica squarers. gx_bias draws 89 uA for 67 uA
 delivered, because its second reference runs its own core and start-up. gx_agc stays at 152 uA with
 four replica squarers, because they are half-width copies of the core's cell.
