@@ -56,8 +56,8 @@ constant-gm outputs rise by about 40 %, because RREF is low there, and the chann
      - 1186.2
      - 
 
-The first channel drew 1.143 mA at tt. The class-AB output and the reference ratios of gx_ota took
-about 150 uA out of the output stage, and that current went to gx_isub's pin followers, the
-attenuators' triode-gate buffers and gx_agc's replica squarers. gx_bias draws 89 uA for 67 uA
+The first channel drew 1.143 mA at tt. With its class-AB output gx_ota fell from 310 to 157 uA, and
+that current went to gx_isub's pin followers, the attenuators' triode-gate buffers and gx_agc's
+replica squarers. gx_bias draws 89 uA for 67 uA
 delivered, because its second reference runs its own core and start-up. gx_agc stays at 152 uA with
 four replica squarers, because they are half-width copies of the core's cell.
