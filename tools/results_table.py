@@ -21,6 +21,22 @@ def pending_rows():
         return {line.split()[0].split(":")[-1] for line in handle if line.startswith("goomix:spec:")}
 
 
+def benches_with_drawn_core():
+    """Benches whose deck instantiates gx_core, which the sign-off simulates extracted from its layout."""
+    with open("signoff/goomix.toml", "rb") as handle:
+        benches = tomllib.load(handle).get("bench", [])
+    found = set()
+    for bench in benches:
+        deck = bench.get("deck")
+        if not deck:
+            continue
+        with open(deck) as handle:
+            text = handle.read()
+        if "gx_core" in text or "channel.inc" in text or "channel_open.inc" in text:
+            found.add(bench["name"])
+    return found
+
+
 def limit_text(row):
     parts = []
     if "min" in row:
@@ -49,6 +65,7 @@ def main():
             if record["value"]:
                 values.setdefault(record["row"], []).append((record["where"], float(record["value"]), record["unit"], record["netlist"]))
     pending = pending_rows()
+    drawn = benches_with_drawn_core()
     print("| row | figure | limit | at tt | worst (where) | status | from |")
     print("|---|---|---|---|---|---|---|")
     for row in specification():
@@ -67,6 +84,8 @@ def main():
         else:
             status = "met"
         label = f"{name} (own)" if row["own"] else name
+        if netlist == "schematic" and row["figure"].split(".")[0] in drawn:
+            netlist = "schematic, core extracted"
         print(f"| {label} | {row['figure']} | {limit_text(row)} {unit} | {at_tt} | {value:.4g} ({where}) | {status} | {netlist} |")
     return 0
 
