@@ -176,7 +176,7 @@ unless the entry says otherwise.
        outputs' common mode moved 2.06 mV per full scale and spoiled the predistorted core.
      - blocks linearity margin
      - The shunt switch is split and the reference taken at its midpoint, and the common-mode
-       feedback drives the loads' supply node. @R13@
+       feedback drives the loads' supply node. The outputs' common mode moves at most 0.001 mV from zero to full scale (atten, four corners).
      - atten (own row attenuator_cm_shift, at most 1 mV), lin
    * - R14
      - The triode's gate sat at VSS, so its resistance ran from 27.3 to 22.2 kOhm over the X range.
@@ -200,14 +200,14 @@ unless the entry says otherwise.
        and K under mismatch reached 1.238 at ff_hot.
      - blocks function under mismatch
      - The replica squarers are gx_sqrep, gx_sqcell at half width with the same lengths, so they
-       carry the same k. @R16@
+       carry the same k. K is 0.984 to 1.038 over the corners (func), and mean plus and minus 3 sigma of 30 samples spans 0.878 to 1.152 at tt and 0.884 to 1.092 at ff_hot (func under mismatch).
      - func, gain_mismatch (30 samples, tt and ff_hot)
    * - R17
      - K followed the input common mode at about 3.5 % per 10 mV, and VREF four times more than
        1/VREF.
      - serious
      - Each attenuator's triode gate is driven by a buffer referred to its pair's source midpoint,
-       and the replica gates sit on a VREF divider. @R17@
+       and the replica gates sit on a VREF divider. The attenuators also refer their output common mode to VREF (C7). K VREF moves at most 0.83 % for the input common mode at 1.55 and 1.75 V or VREF at 1.60 and 1.70 V (ktrack, four corners).
      - ktrack (own row gain_reference_tracking, at most 2 %)
    * - R18
      - Offset was 68 mV against 50, because the core's swing was 0.19 V.
@@ -223,7 +223,7 @@ unless the entry says otherwise.
      - X bandwidth had about 70 fF of headroom per node, and no leaf carried wire loads.
      - blocks bandwidth_x once extracted
      - Every leaf carries estimated wire loads on its high-impedance nodes, and the channel benches
-       simulate the drawn core extracted. @R19@
+       simulate the drawn core extracted. The channel's X bandwidth at ss_hot is 5.66 MHz (bw) against 5.23 MHz in the first channel, so the aim of 6.5 MHz is missed. The core alone gives 6.24 MHz at ss_hot extracted and 7.7 MHz on the schematic (core_drawn).
      - bw at every corner; gx_core's own row core_bandwidth_x on the extracted core alone
    * - R20
      - gx_isub and gx_ota added an even-order error of 0.12 % FS at tt and 0.32 % at ss_hot, and the
@@ -237,7 +237,7 @@ unless the entry says otherwise.
      - Disabled, the squaring cells' P nodes and IOP and ION floated, and the operating point at
        ss_cold fell back to a transient.
      - minor
-     - Every internal node of every block is parked on EN or ENB. @R21@
+     - Every internal node of every block is parked on EN or ENB. The wake bench starts from a converged operating point at every corner, with no transient fallback in its logs, and the disabled channel draws 0.062 uA at ff_hot (supply).
      - wake and supply at every corner
    * - R22
      - The gx_ota and gx_sqcell benches drove their blocks from ideal sources in place of the next
@@ -257,32 +257,32 @@ unless the entry says otherwise.
      - 0.4 V of core swing does not fit at ss_hot, where the squarers would leave saturation.
      - blocks linearity, thd at ss_hot
      - The swing is 0.31 V at tt on a constant idle overdrive. The smallest Vds - Vdsat of the four
-       squarers and both sinks is @R24@ at 1.1 FS, set by the source buffer's sink, which is now
+       squarers and both sinks is 0.166 V at ss_hot and 0.183 V at ff, 3.0 V, 125 C (func) at 1.1 FS, set by the source buffer's sink, which is now
        16/1 um.
      - func (own row saturation_margin, at least 0.1 V at full scale and 1.1 FS, every corner),
        the crossing runs
    * - R25
      - Without the input divider the attenuator tails fall into triode at -1.1 FS.
      - blocks attenuator_tail
-     - The divider stays. @R25@
+     - The divider stays. The tail keeps 355 mV or more at -1.1 FS at the four corners (atten).
      - atten (own row attenuator_tail)
    * - R26
      - A lower triode resistance pushes VTUNE out of range or slows the gain loop past the wake-up.
      - blocks wakeup or function at ss_hot
      - Each attenuator's triode gates are driven by a buffer of its own, so VTUNE carries only the
-       integrator's capacitor. @R26@
+       integrator's capacitor. VTUNE keeps 0.26 V of margin at ss_hot (agc) and the wake-up takes at most 2.28 us (wake). The gain loop itself settles in 1.9 to 2.5 us against 0.5 us (agc), so gain_loop_settling stays pending with its records in the attenuator notes.
      - agc (own rows gain_loop_settling, vtune_margin), agc_loop, wake
    * - R27
      - A higher overdrive at equal area halves the squarer's gate pole.
      - blocks bandwidth_x
      - The squarer was narrowed at its length (5.6/6 um, two fingers). The replica mirror's P node
        and the triode-to-squarer gate (MG) set the core's X pole: 7.8 MHz at ss_hot for the core
-       alone on the schematic and @R27@ extracted (core_drawn).
+       alone on the schematic and 6.24 MHz extracted (core_drawn).
      - core_drawn (gx_core's own row), bw
    * - R28
      - The channel drew 1.143 mA at tt against 1.2 mA with no room for the new branches.
      - blocks supply_on
-     - The budget is redone from the measured block currents (doc/current_budget.rst). @R28@
+     - The budget is redone from the measured block currents (doc/current_budget.rst). The channel draws 0.939 mA at tt and 1.186 mA at ff_hot (supply).
      - supply, blocks
 
 Review of the core changes
@@ -349,7 +349,7 @@ corners and the crossings. Its five cases follow.
      - The transimpedance loop had 59.98 degrees of margin at ff_hot with OUT at 0.65 V, where the
        class-AB sink carries the load, and 58.3 at ff, 3.0 V, 125 C.
      - blocks stability_phase
-     - gx_ota's sink-side compensation branch rose from 0.3 to 0.5 pF with 10 kOhm. @C5@
+     - gx_ota's sink-side compensation branch rose from 0.3 to 0.5 pF with 10 kOhm. The worst margin is now 62.0 degrees at ff_hot (loop), and 60.4 degrees at ff, 3.0 V, 125 C.
      - loop at the four corners, loop at the crossings
    * - C6
      - The offset reached 55.5 mV (mean plus 3 sigma, 30 samples) at ss_cold, because the gain loop
@@ -363,16 +363,16 @@ corners and the crossings. Its five cases follow.
      - K moved 3.2 % at tt for 100 mV of input common mode, because the attenuators referred their
        output common mode to the input's while the replica sat at a level set by VREF.
      - serious
-     - @C7@
+     - gx_atten has a VREF port and takes its common-mode reference from it, so the core and the replica both sit at levels set by VREF. K VREF moves at most 0.83 % (ktrack, four corners).
      - ktrack (own row gain_reference_tracking)
    * - C8
      - The gain loop settled in 1.4 to 2.0 us, and the triode-gate buffer's source kept 0.033 V over
        Vdsat at ff, 3.0 V, 125 C.
      - risks wakeup at ss_hot
-     - @C8@
+     - The triode was widened to 3.6 um and the buffer source degenerated with 25 kOhm, so VTUNE keeps 0.26 V at ss_hot and 0.126 V at ff, 3.0 V, 125 C (agc). The settling is still 1.9 to 2.5 us and stays pending, and the wake-up takes at most 2.28 us (wake).
      - agc (own rows gain_loop_settling, vtune_margin), wake
    * - C9
      - The attenuator's own error was 0.235 % FS at ff, 3.0 V, 125 C against its 0.2 % row.
      - risks linearity at hot corners
-     - @C9@
+     - With the wider triode it is 0.194 % FS at that crossing (atten, crossing runs), within its row.
      - atten at the crossings (doc/crossings.rst), lin

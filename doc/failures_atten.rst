@@ -1,5 +1,5 @@
 Attenuator and gain loop: design failures
-========================================
+=========================================
 
 These are the failures we met while redesigning gx_atten and gx_agc. Each entry gives the cause and
 the fix. Every figure is from an ngspice simulation of the schematic leaves, named by its bench and

@@ -47,72 +47,79 @@ mobility degradation cancels to first order.
 
 Every figure below comes from one whole sign-off run, `signoff run signoff/goomix.toml`, of the commit that
 carries this table, at the four corners of the limits file (tt, ss_cold, ss_hot, ff_hot) and with 30
-fixed-seed mismatch samples where a row asks for them. All are schematic figures: the leaf cells are
-netlisted from xschem and the levels above carry estimated wire loads. The core is not drawn yet, so rows
-that the specification judges on extracted transistors are held to the schematic until then. Rows marked
-"own" are our block rows, not the specification's. The table is printed by `tools/results_table.py` from
-that run's `build/signoff/goomix/spec/values.csv`.
+fixed-seed mismatch samples where a row asks for them. The leaf cells are netlisted from xschem with
+estimated wire loads, and every bench that instantiates gx_core simulates it extracted from its layout
+("schematic, core extracted"); the other rows are schematic. The sign-off tool itself prints such rows
+as schematic, because the other blocks have no layout. Rows marked "own" are our block rows, not the
+specification's. The table is printed by `tools/results_table.py` from that run's
+`build/signoff/goomix/spec/values.csv`.
 
 | row | figure | limit | at tt | worst (where) | status | from |
 |---|---|---|---|---|---|---|
-| function_tt | func.gain | >= 0.9 and <= 1.1 1/V | 0.9998 | 0.9998 (tt) | met | schematic |
-| function | func.gain | >= 0.8 and <= 1.2 1/V | 0.9998 | 1.141 (ff_hot) | met | schematic |
-| linearity | lin.err_pct | <= 1 % FS | 0.4471 | 0.7726 (ss_hot) | met | schematic |
-| linearity_k0 | lin_k0.err_pct | printed only % FS | 0.2001 | 0.2273 (ss_hot) | stretch, gates nothing | schematic |
-| thd | thd.thd_pct | <= 0.5 % | 0.1416 | 0.3193 (ss_hot) | met | schematic |
-| thd_typical | thd.thd_pct | <= 0.25 % | 0.1416 | 0.1416 (tt) | stretch, gates nothing | schematic |
-| bandwidth_x | bw.x_mhz | >= 5 MHz | 6.089 | 5.234 (ss_hot) | met | schematic |
-| bandwidth_y | bw.y_mhz | >= 5 MHz | 9.553 | 6.831 (ss_hot) | met | schematic |
-| wakeup | wake.settle_us | <= 3 us | 1.244 | 2.137 (ss_hot) | met | schematic |
-| offset | offset.vos_mv | >= -50 and <= 50 mV | -68.05, 53.41 | -68.05 (tt, 3sigma of 30 samples) | pending | schematic |
-| supply_on | supply.idd_on_ma | <= 1.2 mA | 1.143 | 1.143 (tt) | met | schematic |
-| supply_off | supply.idd_off_ua | <= 2 uA |  | 0.03657 (ff_hot) | met | schematic |
-| noise_x | noise.x_nv | <= 200 nV/rtHz | 2484 | 3116 (ss_hot) | stretch, gates nothing | schematic |
+| function_tt | func.gain | >= 0.9 and <= 1.1 1/V | 1.015 | 1.015 (tt) | met | schematic, core extracted |
+| function | func.gain | >= 0.8 and <= 1.2 1/V | 1.015 | 1.038 (ss_cold) | met | schematic, core extracted |
+| linearity | lin.err_pct | <= 1 % FS | 0.1765 | 0.441 (ss_hot) | met | schematic, core extracted |
+| linearity_k0 | lin_k0.err_pct | printed only % FS | 0.3334 | 0.4719 (ss_hot) | stretch, gates nothing | schematic |
+| thd | thd.thd_pct | <= 0.5 % | 0.164 | 0.3204 (ss_hot) | met | schematic, core extracted |
+| thd_typical | thd.thd_pct | <= 0.25 % | 0.164 | 0.164 (tt) | stretch, gates nothing | schematic, core extracted |
+| bandwidth_x | bw.x_mhz | >= 5 MHz | 6.945 | 5.659 (ss_hot) | met | schematic, core extracted |
+| bandwidth_y | bw.y_mhz | >= 5 MHz | 8.084 | 5.929 (ss_hot) | met | schematic, core extracted |
+| wakeup | wake.settle_us | <= 3 us | 2.016 | 2.284 (ff_hot) | met | schematic, core extracted |
+| offset | offset.vos_mv | >= -50 and <= 50 mV | -36.5, 38.18 | 38.18 (tt, 3sigma of 30 samples) | met | schematic, core extracted |
+| supply_on | supply.idd_on_ma | <= 1.2 mA | 0.9393 | 0.9393 (tt) | met | schematic, core extracted |
+| supply_off | supply.idd_off_ua | <= 2 uA |  | 0.06224 (ff_hot) | met | schematic, core extracted |
+| noise_x | noise.x_nv | <= 200 nV/rtHz | 899.2 | 914.1 (ss_cold) | stretch, gates nothing | schematic, core extracted |
 | model_linearity | model.lin_gap_pct | <= 0.2 | | | pending, not built | |
-| stability_phase | loop.pm_deg | >= 60 deg | 67.09 | 62.73 (ff_hot) | met | schematic |
-| stability_gain | loop.gm_db | >= 10 dB | 20.92 | 20.2 (ss_cold) | met | schematic |
-| startup | bias_start.iref_ua | >= 2 uA | 10.08 | 7.739 (ss_cold) | met | schematic |
+| stability_phase | loop.pm_deg | >= 60 deg | 67.05 | 62.01 (ff_hot) | met | schematic, core extracted |
+| stability_gain | loop.gm_db | >= 10 dB | 16.47 | 15.18 (ss_cold) | met | schematic, core extracted |
+| startup | bias_start.iref_ua | >= 2 uA | 5.049 | 3.874 (ss_cold) | met | schematic, core extracted |
 | logic_bench | logic_sim.failures | <= 0 | | | pending, not built | |
 | logic_reset | logic_sim.unknown_outputs | <= 0 | | | pending, not built | |
 | logic_setup | logic_flow.setup_slack_ns | >= 0 | | | pending, not built | |
 | logic_hold | logic_flow.hold_slack_ns | >= 0 | | | pending, not built | |
 | logic_route | logic_flow.route_violations | <= 0 | | | pending, not built | |
-| gain_mismatch (own) | func.gain | >= 0.8 and <= 1.2  | 0.8707, 1.148 | 1.148 (tt, 3sigma of 30 samples) | met | schematic |
-| squarer_overdrive (own) | func.vov_min_v | >= 0.2 V | 0.3044 | 0.2437 (ss_cold) | met | schematic |
-| level_shift_delay (own) | bias.lvl_delay_ns | <= 10 ns | 1.891 | 3.051 (ss_cold) | met | schematic |
-| attenuator_linearity (own) | atten.lin_pct | <= 0.2 % FS | 0.03992 | 0.1424 (ss_cold) | met | schematic |
-| attenuator_tail (own) | atten.tail_mv | >= 50 mV | 251.6 | 188 (ss_hot) | met | schematic |
-| attenuator_pole (own) | atten.bw_mhz | >= 30 MHz | 6.695 | 5.966 (ss_hot) | pending | schematic |
-| attenuator_cm_stability (own) | atten.cm_pm_deg | >= 60 deg | 65.93 | 61.24 (ss_cold) | met | schematic |
-| gain_loop_stability (own) | agc_loop.pm_deg | >= 60 deg | 82.23 | 78.34 (ss_cold) | met | schematic |
-| gain_loop_gain_margin (own) | agc_loop.gm_db | >= 10 dB | 27.58 | 24.81 (ss_cold) | met | schematic |
-| gain_loop_settling (own) | agc.settle_us | <= 0.5 us | 0.4884 | 1.515 (ss_hot) | pending | schematic |
-| vtune_margin (own) | agc.vtune_margin_v | >= 0.1 V | 0.2705 | 0.1272 (ss_cold) | met | schematic |
-| squarer_gate_current (own) | sqcell.ig_na | <= 10 nA | 5.515 | 16.86 (ss_cold) | pending | schematic |
-| source_buffer_resistance (own) | ybuf.rout_ohm | <= 200 Ohm | 24.28 | 36.47 (ss_hot) | met | schematic |
-| source_buffer_stability (own) | ybuf_loop.pm_deg | >= 60 deg | 88.38 | 87.12 (ff_hot) | met | schematic |
-| source_buffer_gain_margin (own) | ybuf_loop.gm_db | >= 10 dB | 15.94 | 15.3 (ff_hot) | met | schematic |
-| output_sink (own) | ota.sink_ua | >= 150 uA | 277.7 | 156.6 (ss_cold) | met | schematic |
-| transimpedance_bandwidth (own) | ota.tz_mhz | >= 10 MHz | 14.49 | 11.36 (ss_hot) | met | schematic |
-| disabled_vref_current (own) | supply.vref_off_na | <= 100 nA | 0.0742 | 6.674 (ff_hot) | met | schematic |
-| disabled_input_current (own) | supply.in_off_na | <= 100 nA | 0.00429 | 0.09173 (ff_hot) | met | schematic |
-| replica_cm_stability (own) | agc.cm_pm_deg | >= 60 deg | 82.03 | 79.8 (ss_cold) | met | schematic |
-| level_shift_stability (own) | agc.shift_pm_deg | >= 60 deg | 64.82 | 62.19 (ff_hot) | met | schematic |
+| gain_mismatch (own) | func.gain | >= 0.8 and <= 1.2  | 0.8782, 1.152 | 1.152 (tt, 3sigma of 30 samples) | met | schematic, core extracted |
+| squarer_overdrive (own) | func.vov_min_v | >= 0.2 V | 0.2967 | 0.232 (ss_hot) | met | schematic, core extracted |
+| level_shift_delay (own) | bias.lvl_delay_ns | <= 10 ns | 1.9 | 3.061 (ss_cold) | met | schematic |
+| attenuator_linearity (own) | atten.lin_pct | <= 0.2 % FS | 0.1195 | 0.1814 (ff_hot) | met | schematic, core extracted |
+| attenuator_tail (own) | atten.tail_mv | >= 50 mV | 403.5 | 355.1 (ss_cold) | met | schematic, core extracted |
+| attenuator_pole (own) | atten.bw_mhz | >= 30 MHz | 11.24 | 10.02 (ss_hot) | pending | schematic, core extracted |
+| attenuator_cm_stability (own) | atten.cm_pm_deg | >= 60 deg | 78.44 | 75.78 (ff_hot) | met | schematic, core extracted |
+| gain_loop_stability (own) | agc_loop.pm_deg | >= 60 deg | 70.22 | 63.91 (ss_cold) | met | schematic |
+| gain_loop_gain_margin (own) | agc_loop.gm_db | >= 10 dB | 17.6 | 13.15 (ss_cold) | met | schematic |
+| gain_loop_settling (own) | agc.settle_us | <= 0.5 us | 1.914 | 2.46 (ss_cold) | pending | schematic |
+| vtune_margin (own) | agc.vtune_margin_v | >= 0.1 V | 0.4079 | 0.2614 (ss_hot) | met | schematic |
+| squarer_gate_current (own) | sqcell.ig_na | <= 10 nA | 4.163 | 9.116 (ss_cold) | met | schematic |
+| triode_gate_tracking (own) | sqcell.r_track_pct | <= 6 % | 3.363 | 3.928 (ss_cold) | met | schematic |
+| source_buffer_resistance (own) | ybuf.rout_ohm | <= 200 Ohm | 30.07 | 68.54 (ss_hot) | met | schematic |
+| source_buffer_stability (own) | ybuf_loop.pm_deg | >= 60 deg | 68.98 | 66.04 (ff_hot) | met | schematic |
+| source_buffer_gain_margin (own) | ybuf_loop.gm_db | >= 10 dB | 13.79 | 13 (ff_hot) | met | schematic |
+| output_sink (own) | ota.sink_ua | >= 150 uA | 1.514e+04 | 9258 (ss_hot) | met | schematic |
+| transimpedance_bandwidth (own) | ota.tz_mhz | >= 10 MHz | 13.03 | 10.51 (ss_hot) | met | schematic |
+| disabled_vref_current (own) | supply.vref_off_na | <= 100 nA | 0.004037 | 12.74 (ff_hot) | met | schematic, core extracted |
+| disabled_input_current (own) | supply.in_off_na | <= 100 nA | 0.0007312 | 1.006 (ff_hot) | met | schematic, core extracted |
+| replica_cm_stability (own) | agc.cm_pm_deg | >= 60 deg | 71.8 | 69.72 (ff_hot) | met | schematic |
+| level_shift_stability (own) | agc.shift_pm_deg | >= 60 deg | 65.66 | 64.8 (ff_hot) | met | schematic |
+| attenuator_cm_shift (own) | atten.cm_shift_mv | <= 1 mV | 0.0005241 | 0.0008487 (ss_cold) | met | schematic, core extracted |
+| gain_reference_tracking (own) | ktrack.dk_pct | <= 2 % | 0.6791 | 0.8289 (ss_cold) | met | schematic, core extracted |
+| predistortion_benefit (own) | core.benefit_pct | >= 0 % FS | 0.3814 | 0.1859 (ss_cold) | met | schematic |
+| saturation_margin (own) | func.sat_margin_v | >= 0.1 V | 0.228 | 0.1664 (ss_hot) | met | schematic, core extracted |
+| output_linearity (own) | out.lin_pct | <= 0.1 % FS | 0.008272 | 0.03011 (ff_hot) | met | schematic |
+| output_offset_share (own) | out.vos_mv | <= 5 mV | 4.253 | 4.253 (tt, sigma of 30 samples) | met | schematic |
+| output_pin_headroom (own) | out.pin_v | >= 1.8 V |  | 1.857 (ff_hot vdd=3.0) | met | schematic |
+| output_quiescent (own) | out.idd_ua | <= 350 uA | 288.9 | 288.9 (tt) | met | schematic |
+| pin_follower_stability (own) | pin_loop.pm_deg | >= 60 deg | 65.27 | 62.61 (ss_cold) | met | schematic |
+| pin_follower_gain_margin (own) | pin_loop.gm_db | >= 10 dB | 12.02 | 10.74 (ff_hot) | met | schematic |
 
-The predistortion does not pay at the typical corner yet. With the triode resistor shorted (lin_k0) the
-channel's linearity error is 0.20 % FS at tt against 0.45 % FS with it. Part of that is the gain: with R
-shorted K falls to about 0.63 (the slope of the lin_k0 sweeps), so the output swings less. On the core alone, the triode's gate at VSS was
-seen to make its resistance follow the X level, which undoes most of the correction; the runs are in
-`doc/design_failures.rst`. The block currents at tt
-come from the `blocks` bench: gx_bias 81.5 uA (60 uA of it delivered), gx_agc 97 uA, each gx_atten 134.5 uA,
-gx_core 76 uA besides the squarer currents, gx_isub 309 uA (the squarers' 160 uA included) and gx_ota 310 uA.
+The predistortion pays at every corner: the channel's linearity error is 0.18, 0.17, 0.44 and
+0.30 % FS at tt, ss_cold, ss_hot and ff_hot, against 0.33, 0.30, 0.47 and 0.46 % FS with the triode
+resistor shorted (lin_k0, each in % of its own full-scale swing). On the core alone the gain is larger
+(core bench, `doc/core_ksweep.png`). The X bandwidth at ss_hot is 5.66 MHz with the drawn core, below
+the 6.5 MHz we aimed for, and the offset at tt spans -36.5 to 38.2 mV (mean plus and minus 3 sigma).
+The block currents and their budget are in `doc/current_budget.rst`, each review case with its
+covering run in `doc/design_review.rst`, and each block's design failures in `doc/`.
 
-The wake bench starts from the disabled channel, whose operating point at ss_cold was found in the last
-CI run only by ngspice's transient fallback (gmin and source stepping both failed there; at tt and ff_hot
-gmin stepping converged; the run log of ss_hot shows no stepping). Disabled, the summing node, VREF and
-the pins are not driven, which is the likely cause, but the node that fails to converge has not been traced
-yet. The bench keeps EN low for 1 ms before it rises, and the settling figure is taken from EN's edge.
-
+The crossing runs (`make crossings`, outside CI) and their misses are in `doc/crossings.rst`.
 
 ## Sign-off
 
