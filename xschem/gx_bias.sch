@@ -205,3 +205,20 @@ C {lab_pin.sym} 1220 2890 0 1 {name=l117 lab=kick2}
 C {lab_pin.sym} 1180 2860 0 0 {name=l118 lab=ENB}
 C {lab_pin.sym} 1220 2830 0 1 {name=l119 lab=VDD}
 C {lab_pin.sym} 1220 2860 0 1 {name=l120 lab=VDD}
+T {estimated wire loads} -200 3250 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 0 3380 0 0 {name=CWVP model=cparasitic C=1.5e-14 spiceprefix=X}
+T {output mirror gates} 40 3310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 3350 0 0 {name=l121 lab=vp}
+C {lab_pin.sym} 0 3410 0 0 {name=l122 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 400 3380 0 0 {name=CWVQ model=cparasitic C=1e-14 spiceprefix=X}
+T {core output mirror gates} 440 3310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 400 3350 0 0 {name=l123 lab=vq}
+C {lab_pin.sym} 400 3410 0 0 {name=l124 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 800 3380 0 0 {name=CWVN model=cparasitic C=5e-15 spiceprefix=X}
+T {reference gate} 840 3310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 3350 0 0 {name=l125 lab=vn}
+C {lab_pin.sym} 800 3410 0 0 {name=l126 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1200 3380 0 0 {name=CWVM model=cparasitic C=5e-15 spiceprefix=X}
+T {core reference gate} 1240 3310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1200 3350 0 0 {name=l127 lab=vm}
+C {lab_pin.sym} 1200 3410 0 0 {name=l128 lab=VSS}

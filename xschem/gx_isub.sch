@@ -229,3 +229,36 @@ C {lab_pin.sym} 1620 2830 0 1 {name=l131 lab=y2}
 C {lab_pin.sym} 1580 2860 0 0 {name=l132 lab=ENB}
 C {lab_pin.sym} 1620 2890 0 1 {name=l133 lab=VSS}
 C {lab_pin.sym} 1620 2860 0 1 {name=l134 lab=VSS}
+T {estimated wire loads} -200 3250 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 0 3380 0 0 {name=CWDP model=cparasitic C=8e-15 spiceprefix=X}
+T {IOP mirror gates} 40 3310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 3350 0 0 {name=l135 lab=dp}
+C {lab_pin.sym} 0 3410 0 0 {name=l136 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 400 3380 0 0 {name=CWDN model=cparasitic C=8e-15 spiceprefix=X}
+T {ION mirror gates} 440 3310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 400 3350 0 0 {name=l137 lab=dn}
+C {lab_pin.sym} 400 3410 0 0 {name=l138 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 800 3380 0 0 {name=CWXP model=cparasitic C=5e-15 spiceprefix=X}
+T {IOP copy drain} 840 3310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 3350 0 0 {name=l139 lab=xp}
+C {lab_pin.sym} 800 3410 0 0 {name=l140 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1200 3380 0 0 {name=CWXN model=cparasitic C=5e-15 spiceprefix=X}
+T {ION copy drain} 1240 3310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1200 3350 0 0 {name=l141 lab=xn}
+C {lab_pin.sym} 1200 3410 0 0 {name=l142 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1600 3380 0 0 {name=CWA model=cparasitic C=8e-15 spiceprefix=X}
+T {NMOS mirror line} 1640 3310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1600 3350 0 0 {name=l143 lab=A}
+C {lab_pin.sym} 1600 3410 0 0 {name=l144 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2000 3380 0 0 {name=CWB model=cparasitic C=8e-15 spiceprefix=X}
+T {NMOS mirror gates} 2040 3310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2000 3350 0 0 {name=l145 lab=B}
+C {lab_pin.sym} 2000 3410 0 0 {name=l146 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 0 3640 0 0 {name=CWVC model=cparasitic C=1e-14 spiceprefix=X}
+T {cascode and follower gates} 40 3570 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 3610 0 0 {name=l147 lab=vc}
+C {lab_pin.sym} 0 3670 0 0 {name=l148 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 400 3640 0 0 {name=CWNB model=cparasitic C=5e-15 spiceprefix=X}
+T {sink gates} 440 3570 0 0 0.2 0.2 {}
+C {lab_pin.sym} 400 3610 0 0 {name=l149 lab=nb}
+C {lab_pin.sym} 400 3670 0 0 {name=l150 lab=VSS}

@@ -113,3 +113,12 @@ C {lab_pin.sym} 420 2050 0 1 {name=l61 lab=VSS}
 C {lab_pin.sym} 380 2080 0 0 {name=l62 lab=q}
 C {lab_pin.sym} 420 2110 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 420 2080 0 1 {name=l64 lab=VSS}
+T {estimated wire loads} -200 2470 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 0 2600 0 0 {name=CWQ model=cparasitic C=5e-15 spiceprefix=X}
+T {latch node} 40 2530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 2570 0 0 {name=l65 lab=q}
+C {lab_pin.sym} 0 2630 0 0 {name=l66 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 400 2600 0 0 {name=CWQB model=cparasitic C=5e-15 spiceprefix=X}
+T {latch node} 440 2530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 400 2570 0 0 {name=l67 lab=qb}
+C {lab_pin.sym} 400 2630 0 0 {name=l68 lab=VSS}

@@ -215,3 +215,28 @@ C {lab_pin.sym} 1220 2830 0 1 {name=l125 lab=vn}
 C {lab_pin.sym} 1180 2860 0 0 {name=l126 lab=ENB}
 C {lab_pin.sym} 1220 2890 0 1 {name=l127 lab=VSS}
 C {lab_pin.sym} 1220 2860 0 1 {name=l128 lab=VSS}
+T {estimated wire loads} -200 3250 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 0 3380 0 0 {name=CWA model=cparasitic C=1e-14 spiceprefix=X}
+T {driver gate line} 40 3310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 3350 0 0 {name=l129 lab=A}
+C {lab_pin.sym} 0 3410 0 0 {name=l130 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 400 3380 0 0 {name=CWB model=cparasitic C=1e-14 spiceprefix=X}
+T {sink gate line} 440 3310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 400 3350 0 0 {name=l131 lab=B}
+C {lab_pin.sym} 400 3410 0 0 {name=l132 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 800 3380 0 0 {name=CWLD model=cparasitic C=5e-15 spiceprefix=X}
+T {load mirror gate} 840 3310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 3350 0 0 {name=l133 lab=ld}
+C {lab_pin.sym} 800 3410 0 0 {name=l134 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1200 3380 0 0 {name=CWT model=cparasitic C=5e-15 spiceprefix=X}
+T {tail} 1240 3310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1200 3350 0 0 {name=l135 lab=tail}
+C {lab_pin.sym} 1200 3410 0 0 {name=l136 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1600 3380 0 0 {name=CWVBP model=cparasitic C=5e-15 spiceprefix=X}
+T {floating PMOS gate} 1640 3310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1600 3350 0 0 {name=l137 lab=vbp}
+C {lab_pin.sym} 1600 3410 0 0 {name=l138 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2000 3380 0 0 {name=CWVBN model=cparasitic C=5e-15 spiceprefix=X}
+T {floating NMOS gate} 2040 3310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2000 3350 0 0 {name=l139 lab=vbn}
+C {lab_pin.sym} 2000 3410 0 0 {name=l140 lab=VSS}

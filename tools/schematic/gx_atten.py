@@ -1,15 +1,6 @@
 """Input attenuator with a triode-MOS degenerated pair, gx_atten."""
 
-import schgen
-from schgen import Device, cmim, main, nmos, pmos, resistor
-
-# wire loads: the kit's cparasitic, which schgen has no symbol for yet
-schgen.SYMBOLS.setdefault("cpar", "sg13g2_pr/cap_cpara.sym")
-schgen.PINS.setdefault("cpar", [(0, -30), (0, 30)])
-
-
-def wire(name, net, farads, note):
-    return Device("cpar", name, f"{net} VSS", f"model=cparasitic C={farads:g} spiceprefix=X", note)
+from schgen import cmim, main, nmos, pmos, resistor, wire
 
 
 PORTS = [("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "EN"), ("ipin", "ENB"), ("ipin", "INP"), ("ipin", "INN"),

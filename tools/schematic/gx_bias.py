@@ -1,6 +1,6 @@
 """Constant-gm bias and constant-overdrive bias for the core, gx_bias."""
 
-from schgen import main, nmos, pmos, resistor, rppd
+from schgen import main, nmos, pmos, resistor, rppd, wire
 
 OUTPUTS = ("IBX", "IBY", "IBO", "IBA")
 CORE_OUTPUTS = ("IBC1", "IBC2")
@@ -55,6 +55,12 @@ GROUPS = [
         nmos("MSU3", "vq kick2 su2 VSS", "1u", "6u", 1, "weak pull on the core mirror"),
         nmos("MSU4", "su2 EN VSS VSS", "1u", "0.45u", 1, "opens the start-up path while disabled"),
         pmos("MSUW2", "kick2 ENB VDD VDD", "0.5u", "50u", 1, "weak keeper on kick2"),
+    ]),
+    ("estimated wire loads", [
+        wire("CWVP", "vp", 15e-15, "output mirror gates"),
+        wire("CWVQ", "vq", 10e-15, "core output mirror gates"),
+        wire("CWVN", "vn", 5e-15, "reference gate"),
+        wire("CWVM", "vm", 5e-15, "core reference gate"),
     ]),
 ]
 

@@ -1,6 +1,6 @@
 """Current subtraction of IOP and ION into IOUT, gx_isub."""
 
-from schgen import main, nmos, pmos, resistor
+from schgen import main, nmos, pmos, resistor, wire
 
 PORTS = [("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "EN"), ("ipin", "ENB"),
          ("iopin", "IOP"), ("iopin", "ION"), ("iopin", "IOUT")]
@@ -74,6 +74,16 @@ GROUPS = [
         nmos("M14", "A ENB VSS VSS", *SWITCH, "parks the NMOS mirror"),
         nmos("M20", "y1 ENB VSS VSS", *SWITCH, "parks the input cascode's source"),
         nmos("M21", "y2 ENB VSS VSS", *SWITCH, "parks the output cascode's source"),
+    ]),
+    ("estimated wire loads", [
+        wire("CWDP", "dp", 8e-15, "IOP mirror gates"),
+        wire("CWDN", "dn", 8e-15, "ION mirror gates"),
+        wire("CWXP", "xp", 5e-15, "IOP copy drain"),
+        wire("CWXN", "xn", 5e-15, "ION copy drain"),
+        wire("CWA", "A", 8e-15, "NMOS mirror line"),
+        wire("CWB", "B", 8e-15, "NMOS mirror gates"),
+        wire("CWVC", "vc", 10e-15, "cascode and follower gates"),
+        wire("CWNB", "nb", 5e-15, "sink gates"),
     ]),
 ]
 

@@ -1,6 +1,6 @@
 """Enable level shifter from VDDD to VDD, gx_lvlsh."""
 
-from schgen import main, nmos, pmos
+from schgen import main, nmos, pmos, wire
 
 PORTS = [("iopin", "VDDD"), ("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "IN"), ("opin", "OUT"), ("opin", "OUTB")]
 
@@ -35,6 +35,10 @@ GROUPS = [
     ("power-up state", [
         pmos("MCQB", "VDD qb VDD VDD", "1u", "2u", 1, "gate cap, lifts qb with VDD at power-up"),
         nmos("MCQ", "VSS q VSS VSS", "1u", "2u", 1, "gate cap, holds q low at power-up"),
+    ]),
+    ("estimated wire loads", [
+        wire("CWQ", "q", 5e-15, "latch node"),
+        wire("CWQB", "qb", 5e-15, "latch node"),
     ]),
 ]
 

@@ -1,6 +1,6 @@
 """Two-stage Miller op-amp with a class-AB output, gx_ota."""
 
-from schgen import cmim, main, nmos, pmos, rppd
+from schgen import cmim, main, nmos, pmos, rppd, wire
 
 PORTS = [("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "EN"), ("ipin", "ENB"), ("ipin", "INP"), ("ipin", "INN"),
          ("opin", "OUT"), ("iopin", "IB")]
@@ -57,6 +57,14 @@ GROUPS = [
         pmos("M28", "tail EN VDD VDD", *SWITCH, "parks the tail high, where the input pair cannot conduct"),
         pmos("M29", "vp EN VDD VDD", *SWITCH, "parks the PMOS reference stack"),
         nmos("M30", "vn ENB VSS VSS", *SWITCH, "parks the NMOS reference stack"),
+    ]),
+    ("estimated wire loads", [
+        wire("CWA", "A", 10e-15, "driver gate line"),
+        wire("CWB", "B", 10e-15, "sink gate line"),
+        wire("CWLD", "ld", 5e-15, "load mirror gate"),
+        wire("CWT", "tail", 5e-15, "tail"),
+        wire("CWVBP", "vbp", 5e-15, "floating PMOS gate"),
+        wire("CWVBN", "vbn", 5e-15, "floating NMOS gate"),
     ]),
 ]
 

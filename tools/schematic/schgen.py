@@ -11,6 +11,7 @@ SYMBOLS = {
     "pmos": "sg13g2_pr/sg13_hv_pmos.sym",
     "rppd": "sg13g2_pr/rppd.sym",
     "cmim": "sg13g2_pr/cap_cmim.sym",
+    "cpar": "sg13g2_pr/cap_cpara.sym",
 }
 
 # pin offsets in netlist order: D G S B, P M, c0 c1
@@ -19,6 +20,7 @@ PINS = {
     "pmos": [(20, 30), (-20, 0), (20, -30), (20, 0)],
     "rppd": [(0, -30), (0, 30)],
     "cmim": [(0, -30), (0, 30)],
+    "cpar": [(0, -30), (0, 30)],
 }
 
 COLUMNS = 6
@@ -44,6 +46,10 @@ def rppd(name, nets, w, l, note):
 
 def cmim(name, nets, w, l, note):
     return Device("cmim", name, nets, f"w={size(w)} l={size(l)} model=cap_cmim m=1 spiceprefix=X", note)
+
+
+def wire(name, net, farads, note):
+    return Device("cpar", name, f"{net} VSS", f"model=cparasitic C={farads:g} spiceprefix=X", note)
 
 
 def resistor(name, nets, ohms, w, note):
