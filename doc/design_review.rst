@@ -223,7 +223,7 @@ unless the entry says otherwise.
      - X bandwidth had about 70 fF of headroom per node, and no leaf carried wire loads.
      - blocks bandwidth_x once extracted
      - Every leaf carries estimated wire loads on its high-impedance nodes, and the channel benches
-       simulate the drawn core extracted. The channel's X bandwidth at ss_hot is 5.66 MHz (bw) against 5.23 MHz in the first channel, so the aim of 6.5 MHz is missed. The core alone gives 6.24 MHz at ss_hot extracted and 7.7 MHz on the schematic (core_drawn).
+       simulate the drawn core extracted. The channel's X bandwidth at ss_hot is 5.64 MHz (bw) against 5.23 MHz in the first channel, so the aim of 6.5 MHz is missed. The core alone gives 6.24 MHz at ss_hot extracted and 7.7 MHz on the schematic (core_drawn).
      - bw at every corner; gx_core's own row core_bandwidth_x on the extracted core alone
    * - R20
      - gx_isub and gx_ota added an even-order error of 0.12 % FS at tt and 0.32 % at ss_hot, and the
@@ -349,7 +349,7 @@ corners and the crossings. Its five cases follow.
      - The transimpedance loop had 59.98 degrees of margin at ff_hot with OUT at 0.65 V, where the
        class-AB sink carries the load, and 58.3 at ff, 3.0 V, 125 C.
      - blocks stability_phase
-     - gx_ota's sink-side compensation branch rose from 0.3 to 0.5 pF with 10 kOhm. The worst margin is now 62.0 degrees at ff_hot (loop), and 60.4 degrees at ff, 3.0 V, 125 C.
+     - gx_ota's sink-side compensation branch rose from 0.3 to 0.5 pF with 10 kOhm. The worst margin is now 61.6 degrees at ff_hot (loop), and 60.4 degrees at ff, 3.0 V, 125 C.
      - loop at the four corners, loop at the crossings
    * - C6
      - The offset reached 55.5 mV (mean plus 3 sigma, 30 samples) at ss_cold, because the gain loop

@@ -60,18 +60,18 @@ specification's. The table is printed by `tools/results_table.py` from that run'
 | function | func.gain | >= 0.8 and <= 1.2 1/V | 1.015 | 1.038 (ss_cold) | met | schematic, core extracted |
 | linearity | lin.err_pct | <= 1 % FS | 0.1765 | 0.441 (ss_hot) | met | schematic, core extracted |
 | linearity_k0 | lin_k0.err_pct | printed only % FS | 0.3334 | 0.4719 (ss_hot) | stretch, gates nothing | schematic |
-| thd | thd.thd_pct | <= 0.5 % | 0.164 | 0.3204 (ss_hot) | met | schematic, core extracted |
-| thd_typical | thd.thd_pct | <= 0.25 % | 0.164 | 0.164 (tt) | stretch, gates nothing | schematic, core extracted |
-| bandwidth_x | bw.x_mhz | >= 5 MHz | 6.945 | 5.659 (ss_hot) | met | schematic, core extracted |
-| bandwidth_y | bw.y_mhz | >= 5 MHz | 8.084 | 5.929 (ss_hot) | met | schematic, core extracted |
-| wakeup | wake.settle_us | <= 3 us | 2.016 | 2.284 (ff_hot) | met | schematic, core extracted |
+| thd | thd.thd_pct | <= 0.5 % | 0.1668 | 0.3226 (ss_hot) | met | schematic, core extracted |
+| thd_typical | thd.thd_pct | <= 0.25 % | 0.1668 | 0.1668 (tt) | stretch, gates nothing | schematic, core extracted |
+| bandwidth_x | bw.x_mhz | >= 5 MHz | 6.92 | 5.638 (ss_hot) | met | schematic, core extracted |
+| bandwidth_y | bw.y_mhz | >= 5 MHz | 8.051 | 5.905 (ss_hot) | met | schematic, core extracted |
+| wakeup | wake.settle_us | <= 3 us | 2.05 | 2.266 (ff_hot) | met | schematic, core extracted |
 | offset | offset.vos_mv | >= -50 and <= 50 mV | -36.5, 38.18 | 38.18 (tt, 3sigma of 30 samples) | met | schematic, core extracted |
 | supply_on | supply.idd_on_ma | <= 1.2 mA | 0.9393 | 0.9393 (tt) | met | schematic, core extracted |
 | supply_off | supply.idd_off_ua | <= 2 uA |  | 0.06224 (ff_hot) | met | schematic, core extracted |
 | noise_x | noise.x_nv | <= 200 nV/rtHz | 899.2 | 914.1 (ss_cold) | stretch, gates nothing | schematic, core extracted |
 | model_linearity | model.lin_gap_pct | <= 0.2 | | | pending, not built | |
-| stability_phase | loop.pm_deg | >= 60 deg | 67.05 | 62.01 (ff_hot) | met | schematic, core extracted |
-| stability_gain | loop.gm_db | >= 10 dB | 16.47 | 15.18 (ss_cold) | met | schematic, core extracted |
+| stability_phase | loop.pm_deg | >= 60 deg | 66.62 | 61.63 (ff_hot) | met | schematic, core extracted |
+| stability_gain | loop.gm_db | >= 10 dB | 16.2 | 14.9 (ss_cold) | met | schematic, core extracted |
 | startup | bias_start.iref_ua | >= 2 uA | 5.049 | 3.874 (ss_cold) | met | schematic, core extracted |
 | logic_bench | logic_sim.failures | <= 0 | | | pending, not built | |
 | logic_reset | logic_sim.unknown_outputs | <= 0 | | | pending, not built | |
@@ -80,7 +80,7 @@ specification's. The table is printed by `tools/results_table.py` from that run'
 | logic_route | logic_flow.route_violations | <= 0 | | | pending, not built | |
 | gain_mismatch (own) | func.gain | >= 0.8 and <= 1.2  | 0.8782, 1.152 | 1.152 (tt, 3sigma of 30 samples) | met | schematic, core extracted |
 | squarer_overdrive (own) | func.vov_min_v | >= 0.2 V | 0.2967 | 0.232 (ss_hot) | met | schematic, core extracted |
-| level_shift_delay (own) | bias.lvl_delay_ns | <= 10 ns | 1.9 | 3.061 (ss_cold) | met | schematic |
+| level_shift_delay (own) | bias.lvl_delay_ns | <= 10 ns | 1.936 | 3.119 (ss_cold) | met | schematic |
 | attenuator_linearity (own) | atten.lin_pct | <= 0.2 % FS | 0.1195 | 0.1814 (ff_hot) | met | schematic, core extracted |
 | attenuator_tail (own) | atten.tail_mv | >= 50 mV | 403.5 | 355.1 (ss_cold) | met | schematic, core extracted |
 | attenuator_pole (own) | atten.bw_mhz | >= 30 MHz | 11.24 | 10.02 (ss_hot) | pending | schematic, core extracted |
@@ -95,8 +95,8 @@ specification's. The table is printed by `tools/results_table.py` from that run'
 | source_buffer_stability (own) | ybuf_loop.pm_deg | >= 60 deg | 68.98 | 66.04 (ff_hot) | met | schematic |
 | source_buffer_gain_margin (own) | ybuf_loop.gm_db | >= 10 dB | 13.79 | 13 (ff_hot) | met | schematic |
 | output_sink (own) | ota.sink_ua | >= 150 uA | 1.514e+04 | 9258 (ss_hot) | met | schematic |
-| transimpedance_bandwidth (own) | ota.tz_mhz | >= 10 MHz | 13.03 | 10.51 (ss_hot) | met | schematic |
-| disabled_vref_current (own) | supply.vref_off_na | <= 100 nA | 0.004037 | 12.74 (ff_hot) | met | schematic, core extracted |
+| transimpedance_bandwidth (own) | ota.tz_mhz | >= 10 MHz | 12.96 | 10.45 (ss_hot) | met | schematic |
+| disabled_vref_current (own) | supply.vref_off_na | <= 100 nA | 0.004038 | 12.74 (ff_hot) | met | schematic, core extracted |
 | disabled_input_current (own) | supply.in_off_na | <= 100 nA | 0.0007312 | 1.006 (ff_hot) | met | schematic, core extracted |
 | replica_cm_stability (own) | agc.cm_pm_deg | >= 60 deg | 71.8 | 69.72 (ff_hot) | met | schematic |
 | level_shift_stability (own) | agc.shift_pm_deg | >= 60 deg | 65.66 | 64.8 (ff_hot) | met | schematic |
@@ -108,13 +108,13 @@ specification's. The table is printed by `tools/results_table.py` from that run'
 | output_offset_share (own) | out.vos_mv | <= 5 mV | 4.253 | 4.253 (tt, sigma of 30 samples) | met | schematic |
 | output_pin_headroom (own) | out.pin_v | >= 1.8 V |  | 1.857 (ff_hot vdd=3.0) | met | schematic |
 | output_quiescent (own) | out.idd_ua | <= 350 uA | 288.9 | 288.9 (tt) | met | schematic |
-| pin_follower_stability (own) | pin_loop.pm_deg | >= 60 deg | 65.27 | 62.61 (ss_cold) | met | schematic |
-| pin_follower_gain_margin (own) | pin_loop.gm_db | >= 10 dB | 12.02 | 10.74 (ff_hot) | met | schematic |
+| pin_follower_stability (own) | pin_loop.pm_deg | >= 60 deg | 65.57 | 63.05 (ss_cold) | met | schematic |
+| pin_follower_gain_margin (own) | pin_loop.gm_db | >= 10 dB | 12.11 | 10.86 (ff_hot) | met | schematic |
 
 The predistortion pays at every corner: the channel's linearity error is 0.18, 0.17, 0.44 and
 0.30 % FS at tt, ss_cold, ss_hot and ff_hot, against 0.33, 0.30, 0.47 and 0.46 % FS with the triode
 resistor shorted (lin_k0, each in % of its own full-scale swing). On the core alone the gain is larger
-(core bench, `doc/core_ksweep.png`). The X bandwidth at ss_hot is 5.66 MHz with the drawn core, below
+(core bench, `doc/core_ksweep.png`). The X bandwidth at ss_hot is 5.64 MHz with the drawn core, below
 the 6.5 MHz we aimed for, and the offset at tt spans -36.5 to 38.2 mV (mean plus and minus 3 sigma).
 The block currents and their budget are in `doc/current_budget.rst`, each review case with its
 covering run in `doc/design_review.rst`, and each block's design failures in `doc/`.
