@@ -288,9 +288,9 @@ unless the entry says otherwise.
 Review of the core changes
 --------------------------
 
-Before the core was rebuilt, an outside reader worked the planned core changes (the triode's gate on a
-follower of G, a constant idle overdrive, the matched subtraction and the replica squarers) by hand
-and with short runs. Its four cases follow.
+Before the core was rebuilt, an outside reader worked concrete cases through the planned core changes
+(the triode's gate on a follower of G, a constant idle overdrive, the matched subtraction and the
+replica squarers). Its four cases follow.
 
 .. list-table::
    :header-rows: 1
