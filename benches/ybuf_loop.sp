@@ -5,13 +5,7 @@ Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Venb enb 0 0
 Vsum sum 0 {vref}
-Vref vref 0 {vref}
-Xbias vdd 0 en enb vref ibx iby ibo iba ib ibc2 gx_bias
-Vbx ibx 0 1.0
-Vby iby 0 1.0
-Vbo ibo 0 1.0
-Vba iba 0 1.0
-Vbc ibc2 0 1.0
+.include benches/core_bias.inc
 
 Vy ys 0 {ylevel}
 Ry ys y 1k
