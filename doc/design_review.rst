@@ -78,7 +78,10 @@ First review
      - risks supply_off
      - The attenuators park the squarer gates at VSS and gx_ybuf parks the sources at VDD. The supply
        bench runs enabled, disabled, enabled and takes the off current 20 us after EN falls.
-     - supply at ff_hot; the planted fault that parks S at VSS is next
+     - supply at ff_hot. The planned fault that parks S at VSS was run once on a scratch copy
+       (supply_off 0.062 uA at ff_hot, wakeup 2.27 us at ff_hot and 2.26 us at ss_cold, as without
+       it). The gates already park at VSS, so a source at VSS leaves Vgs at zero and nothing
+       conducts, so it is not one of the planted faults.
    * - R10
      - A model of eq. 19 alone predicts about 0.1 % FS while the blocks around the core carry the
        rest, and n = 1/6 is wrong at theta = 0.3/V.
