@@ -81,7 +81,7 @@ First review
      - supply at ff_hot. The planned fault that parks S at VSS was run once on a scratch copy
        (supply_off 0.062 uA at ff_hot, wakeup 2.27 us at ff_hot and 2.26 us at ss_cold, as without
        it). The gates already park at VSS, so a source at VSS leaves Vgs at zero and nothing
-       conducts, so it is not one of the planted faults.
+       conducts. It is not one of the planted faults.
    * - R10
      - A model of eq. 19 alone predicts about 0.1 % FS while the blocks around the core carry the
        rest, and n = 1/6 is wrong at theta = 0.3/V.
