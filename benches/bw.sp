@@ -7,6 +7,8 @@ Vens ens 0 {vddd}
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(out)
 
 ac dec 40 10k 1g
@@ -16,6 +18,8 @@ let x_f3 = -1e6
 meas ac x_f3 when vdb(out)=$&x_target fall = 1
 let x_mhz = x_f3 / 1e6
 echo "x_mhz = $&x_mhz"
+let x_db = vdb(out)
+wrdata bw_x.txt x_db
 
 alter vxd dc = 1
 alter vxd ac = 0
@@ -28,5 +32,7 @@ let y_f3 = -1e6
 meas ac y_f3 when vdb(out)=$&y_target fall = 1
 let y_mhz = y_f3 / 1e6
 echo "y_mhz = $&y_mhz"
+let y_db = vdb(out)
+wrdata bw_y.txt y_db
 .endc
 .end
