@@ -10,7 +10,7 @@ LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 CROSSING_BENCHES := bias atten agc sqcell ybuf ota core func
 CROSSING_CORNERS := ss_cold_3v6,ff_hot_3v0,ss_cold_bcs,ff_hot_wcs
 
-.PHONY: all netlists layout rules picture channel ksweep test pytest signoff pending crossings clean
+.PHONY: all netlists layout rules picture schematic_picture channel ksweep test pytest signoff pending crossings clean
 
 all: netlists layout channel
 
@@ -47,6 +47,12 @@ rules: build/layout/gx_core.gds
 
 picture: build/layout/gx_core.gds
 	$(LAYOUT_PYTHON) layout/snapshot.py build/layout/gx_core.gds doc/gx_core_layout.png
+
+# the squaring cell's schematic for the docs, xschem's own PNG export on a private Xvfb display
+schematic_picture: doc/gx_sqcell_schematic.png
+
+doc/gx_sqcell_schematic.png: xschem/gx_sqcell.sch tools/render_schematic.sh
+	tools/render_schematic.sh $< $@ 2000 780
 
 channel: netlists layout
 	python3 tools/channel_table.py $(CHANNEL_BENCHES)
