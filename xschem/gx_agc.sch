@@ -10,7 +10,7 @@ C {ipin.sym} -1400 200 0 0 {name=p3 lab=EN}
 C {ipin.sym} -1400 680 0 0 {name=p4 lab=ENB}
 C {ipin.sym} -1400 -160 0 0 {name=p5 lab=VREF}
 C {opin.sym} 2660 1280 0 0 {name=p6 lab=VTUNE}
-C {iopin.sym} -1400 720 0 1 {name=p7 lab=IB}
+C {ipin.sym} -1400 720 0 0 {name=p7 lab=IB}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 3520 0 0 {name=MPBN w=9u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 3200 0 0 {name=MPB w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 3200 0 0 {name=MOC w=4u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -721,100 +721,101 @@ C {lab_pin.sym} 1440 -370 0 0 {name=l48 lab=VSS}
 C {lab_pin.sym} 200 -410 0 0 {name=l49 lab=VSS}
 C {lab_pin.sym} 540 70 0 0 {name=l50 lab=VSS}
 C {lab_pin.sym} 2200 -390 0 0 {name=l51 lab=VSS}
-C {lab_pin.sym} -720 1120 0 0 {name=l52 lab=VQ}
-C {lab_pin.sym} -720 1300 0 0 {name=l53 lab=RP}
-C {lab_pin.sym} -520 1560 0 0 {name=l54 lab=IB}
-C {lab_pin.sym} -840 1270 0 0 {name=l55 lab=VSS}
-C {lab_wire.sym} -680 1240 0 0 {name=l56 lab=AA}
-C {lab_wire.sym} -480 1340 0 0 {name=l57 lab=BA}
-C {lab_wire.sym} -680 1500 0 0 {name=l58 lab=S1}
-C {lab_pin.sym} -120 1120 0 0 {name=l59 lab=VQ}
-C {lab_pin.sym} -120 1300 0 0 {name=l60 lab=RN}
-C {lab_pin.sym} 80 1560 0 0 {name=l61 lab=IB}
-C {lab_pin.sym} -240 1270 0 0 {name=l62 lab=VSS}
-C {lab_wire.sym} -80 1240 0 0 {name=l63 lab=AB}
-C {lab_wire.sym} 120 1340 0 0 {name=l64 lab=BB}
-C {lab_wire.sym} -80 1500 0 0 {name=l65 lab=S2}
-C {lab_pin.sym} 640 1360 0 1 {name=l66 lab=RN}
-C {lab_pin.sym} 640 1420 0 0 {name=l67 lab=NB}
-C {lab_pin.sym} 760 1360 0 1 {name=l68 lab=VDD}
-C {lab_pin.sym} 760 1380 0 1 {name=l69 lab=VSS}
-C {lab_pin.sym} 760 1400 0 1 {name=l70 lab=EN}
-C {lab_pin.sym} 760 1420 0 1 {name=l71 lab=ENB}
-C {lab_pin.sym} 640 1560 0 1 {name=l72 lab=RP}
-C {lab_pin.sym} 640 1620 0 0 {name=l73 lab=NB}
-C {lab_pin.sym} 760 1560 0 1 {name=l74 lab=VDD}
-C {lab_pin.sym} 760 1580 0 1 {name=l75 lab=VSS}
-C {lab_pin.sym} 760 1600 0 1 {name=l76 lab=EN}
-C {lab_pin.sym} 760 1620 0 1 {name=l77 lab=ENB}
-C {lab_pin.sym} 640 1760 0 1 {name=l78 lab=RN}
-C {lab_pin.sym} 640 1820 0 0 {name=l79 lab=NB}
-C {lab_pin.sym} 760 1760 0 1 {name=l80 lab=VDD}
-C {lab_pin.sym} 760 1780 0 1 {name=l81 lab=VSS}
-C {lab_pin.sym} 760 1800 0 1 {name=l82 lab=EN}
-C {lab_pin.sym} 760 1820 0 1 {name=l83 lab=ENB}
-C {lab_pin.sym} 640 1960 0 1 {name=l84 lab=RP}
-C {lab_pin.sym} 640 2020 0 0 {name=l85 lab=NB}
-C {lab_pin.sym} 760 1960 0 1 {name=l86 lab=VDD}
-C {lab_pin.sym} 760 1980 0 1 {name=l87 lab=VSS}
-C {lab_pin.sym} 760 2000 0 1 {name=l88 lab=EN}
-C {lab_pin.sym} 760 2020 0 1 {name=l89 lab=ENB}
-C {lab_pin.sym} 380 1120 0 0 {name=l90 lab=EN}
-C {lab_pin.sym} 1080 1200 0 0 {name=l91 lab=EN}
-C {lab_pin.sym} 1220 1200 0 1 {name=l92 lab=ENB}
-C {lab_pin.sym} 1140 1200 0 1 {name=l93 lab=VDD}
-C {lab_pin.sym} 1280 1200 0 1 {name=l94 lab=VSS}
-C {lab_pin.sym} 1400 1060 0 0 {name=l95 lab=PB}
-C {lab_pin.sym} 1260 1360 0 0 {name=l96 lab=XT}
-C {lab_pin.sym} 1320 1360 0 1 {name=l97 lab=VDD}
-C {lab_pin.sym} 1560 1360 0 0 {name=l98 lab=VDD}
-C {lab_pin.sym} 1800 1510 0 0 {name=l99 lab=VSS}
-C {lab_pin.sym} 1900 1370 0 0 {name=l100 lab=VSS}
-C {lab_wire.sym} 600 1330 0 0 {name=l101 lab=IOPN}
-C {lab_wire.sym} 1370 1300 0 0 {name=l102 lab=VS}
-C {lab_wire.sym} 1300 1490 0 0 {name=l103 lab=XD}
-C {lab_wire.sym} 1650 1420 0 0 {name=l104 lab=XG}
-C {lab_wire.sym} 1730 1660 0 0 {name=l105 lab=X}
-C {lab_wire.sym} 1000 1450 0 0 {name=l106 lab=VTZ}
-C {lab_wire.sym} 1190 1140 0 0 {name=l107 lab=PK}
-C {lab_pin.sym} -1280 2460 0 0 {name=l108 lab=AA}
-C {lab_pin.sym} -1320 2520 0 0 {name=l109 lab=ENB}
-C {lab_pin.sym} -1020 2460 0 0 {name=l110 lab=BA}
-C {lab_pin.sym} -1060 2520 0 0 {name=l111 lab=ENB}
-C {lab_pin.sym} -760 2460 0 0 {name=l112 lab=S1}
-C {lab_pin.sym} -800 2520 0 0 {name=l113 lab=ENB}
-C {lab_pin.sym} -500 2460 0 0 {name=l114 lab=AB}
-C {lab_pin.sym} -540 2520 0 0 {name=l115 lab=ENB}
-C {lab_pin.sym} -240 2460 0 0 {name=l116 lab=BB}
-C {lab_pin.sym} -280 2520 0 0 {name=l117 lab=ENB}
-C {lab_pin.sym} 20 2460 0 0 {name=l118 lab=S2}
-C {lab_pin.sym} -20 2520 0 0 {name=l119 lab=ENB}
-C {lab_pin.sym} 280 2460 0 0 {name=l120 lab=NB}
-C {lab_pin.sym} 240 2520 0 0 {name=l121 lab=ENB}
-C {lab_pin.sym} 540 2460 0 0 {name=l122 lab=XG}
-C {lab_pin.sym} 500 2520 0 0 {name=l123 lab=ENB}
-C {lab_pin.sym} 800 2460 0 0 {name=l124 lab=VS}
-C {lab_pin.sym} 760 2520 0 0 {name=l125 lab=ENB}
-C {lab_pin.sym} 1100 2460 0 0 {name=l126 lab=IOPN}
-C {lab_pin.sym} 1300 2460 0 0 {name=l127 lab=XG}
-C {lab_pin.sym} -1400 2620 0 0 {name=l128 lab=VSS}
-C {lab_pin.sym} -640 3200 0 0 {name=l129 lab=EN}
-C {lab_pin.sym} -440 3200 0 0 {name=l130 lab=ENB}
-C {lab_pin.sym} -560 3520 0 1 {name=l131 lab=VM}
-C {lab_pin.sym} -280 3580 0 0 {name=l132 lab=EN}
-C {lab_pin.sym} 340 3740 0 0 {name=l133 lab=VREF}
-C {lab_pin.sym} 380 3200 0 0 {name=l134 lab=EN}
-C {lab_pin.sym} 100 3640 0 0 {name=l135 lab=ENB}
-C {lab_pin.sym} 700 3380 0 1 {name=l136 lab=NB}
-C {lab_pin.sym} 880 3520 0 0 {name=l137 lab=IB}
-C {lab_pin.sym} 1080 3200 0 0 {name=l138 lab=EN}
-C {lab_pin.sym} 1000 3380 0 1 {name=l139 lab=PB}
-C {lab_wire.sym} -140 3270 0 0 {name=l140 lab=VQ}
-C {lab_wire.sym} 20 3430 0 0 {name=l141 lab=VM}
-C {lab_wire.sym} 330 3580 0 0 {name=l142 lab=NT}
-C {lab_wire.sym} 380 3690 0 0 {name=l143 lab=NTR}
-C {lab_wire.sym} -500 3300 0 0 {name=l144 lab=KICK}
-C {lab_wire.sym} -240 3520 0 0 {name=l145 lab=SU}
+C {lab_wire.sym} -1000 122 0 0 {name=l52 lab=XB}
+C {lab_pin.sym} -720 1120 0 0 {name=l53 lab=VQ}
+C {lab_pin.sym} -720 1300 0 0 {name=l54 lab=RP}
+C {lab_pin.sym} -520 1560 0 0 {name=l55 lab=IB}
+C {lab_pin.sym} -840 1270 0 0 {name=l56 lab=VSS}
+C {lab_wire.sym} -680 1240 0 0 {name=l57 lab=AA}
+C {lab_wire.sym} -480 1340 0 0 {name=l58 lab=BA}
+C {lab_wire.sym} -680 1500 0 0 {name=l59 lab=S1}
+C {lab_pin.sym} -120 1120 0 0 {name=l60 lab=VQ}
+C {lab_pin.sym} -120 1300 0 0 {name=l61 lab=RN}
+C {lab_pin.sym} 80 1560 0 0 {name=l62 lab=IB}
+C {lab_pin.sym} -240 1270 0 0 {name=l63 lab=VSS}
+C {lab_wire.sym} -80 1240 0 0 {name=l64 lab=AB}
+C {lab_wire.sym} 120 1340 0 0 {name=l65 lab=BB}
+C {lab_wire.sym} -80 1500 0 0 {name=l66 lab=S2}
+C {lab_pin.sym} 640 1360 0 1 {name=l67 lab=RN}
+C {lab_pin.sym} 640 1420 0 0 {name=l68 lab=NB}
+C {lab_pin.sym} 760 1360 0 1 {name=l69 lab=VDD}
+C {lab_pin.sym} 760 1380 0 1 {name=l70 lab=VSS}
+C {lab_pin.sym} 760 1400 0 1 {name=l71 lab=EN}
+C {lab_pin.sym} 760 1420 0 1 {name=l72 lab=ENB}
+C {lab_pin.sym} 640 1560 0 1 {name=l73 lab=RP}
+C {lab_pin.sym} 640 1620 0 0 {name=l74 lab=NB}
+C {lab_pin.sym} 760 1560 0 1 {name=l75 lab=VDD}
+C {lab_pin.sym} 760 1580 0 1 {name=l76 lab=VSS}
+C {lab_pin.sym} 760 1600 0 1 {name=l77 lab=EN}
+C {lab_pin.sym} 760 1620 0 1 {name=l78 lab=ENB}
+C {lab_pin.sym} 640 1760 0 1 {name=l79 lab=RN}
+C {lab_pin.sym} 640 1820 0 0 {name=l80 lab=NB}
+C {lab_pin.sym} 760 1760 0 1 {name=l81 lab=VDD}
+C {lab_pin.sym} 760 1780 0 1 {name=l82 lab=VSS}
+C {lab_pin.sym} 760 1800 0 1 {name=l83 lab=EN}
+C {lab_pin.sym} 760 1820 0 1 {name=l84 lab=ENB}
+C {lab_pin.sym} 640 1960 0 1 {name=l85 lab=RP}
+C {lab_pin.sym} 640 2020 0 0 {name=l86 lab=NB}
+C {lab_pin.sym} 760 1960 0 1 {name=l87 lab=VDD}
+C {lab_pin.sym} 760 1980 0 1 {name=l88 lab=VSS}
+C {lab_pin.sym} 760 2000 0 1 {name=l89 lab=EN}
+C {lab_pin.sym} 760 2020 0 1 {name=l90 lab=ENB}
+C {lab_pin.sym} 380 1120 0 0 {name=l91 lab=EN}
+C {lab_pin.sym} 1080 1200 0 0 {name=l92 lab=EN}
+C {lab_pin.sym} 1220 1200 0 1 {name=l93 lab=ENB}
+C {lab_pin.sym} 1140 1200 0 1 {name=l94 lab=VDD}
+C {lab_pin.sym} 1280 1200 0 1 {name=l95 lab=VSS}
+C {lab_pin.sym} 1400 1060 0 0 {name=l96 lab=PB}
+C {lab_pin.sym} 1260 1360 0 0 {name=l97 lab=XT}
+C {lab_pin.sym} 1320 1360 0 1 {name=l98 lab=VDD}
+C {lab_pin.sym} 1560 1360 0 0 {name=l99 lab=VDD}
+C {lab_pin.sym} 1800 1510 0 0 {name=l100 lab=VSS}
+C {lab_pin.sym} 1900 1370 0 0 {name=l101 lab=VSS}
+C {lab_wire.sym} 600 1330 0 0 {name=l102 lab=IOPN}
+C {lab_wire.sym} 1370 1300 0 0 {name=l103 lab=VS}
+C {lab_wire.sym} 1300 1490 0 0 {name=l104 lab=XD}
+C {lab_wire.sym} 1650 1420 0 0 {name=l105 lab=XG}
+C {lab_wire.sym} 1730 1660 0 0 {name=l106 lab=X}
+C {lab_wire.sym} 1000 1450 0 0 {name=l107 lab=VTZ}
+C {lab_wire.sym} 1190 1140 0 0 {name=l108 lab=PK}
+C {lab_pin.sym} -1280 2460 0 0 {name=l109 lab=AA}
+C {lab_pin.sym} -1320 2520 0 0 {name=l110 lab=ENB}
+C {lab_pin.sym} -1020 2460 0 0 {name=l111 lab=BA}
+C {lab_pin.sym} -1060 2520 0 0 {name=l112 lab=ENB}
+C {lab_pin.sym} -760 2460 0 0 {name=l113 lab=S1}
+C {lab_pin.sym} -800 2520 0 0 {name=l114 lab=ENB}
+C {lab_pin.sym} -500 2460 0 0 {name=l115 lab=AB}
+C {lab_pin.sym} -540 2520 0 0 {name=l116 lab=ENB}
+C {lab_pin.sym} -240 2460 0 0 {name=l117 lab=BB}
+C {lab_pin.sym} -280 2520 0 0 {name=l118 lab=ENB}
+C {lab_pin.sym} 20 2460 0 0 {name=l119 lab=S2}
+C {lab_pin.sym} -20 2520 0 0 {name=l120 lab=ENB}
+C {lab_pin.sym} 280 2460 0 0 {name=l121 lab=NB}
+C {lab_pin.sym} 240 2520 0 0 {name=l122 lab=ENB}
+C {lab_pin.sym} 540 2460 0 0 {name=l123 lab=XG}
+C {lab_pin.sym} 500 2520 0 0 {name=l124 lab=ENB}
+C {lab_pin.sym} 800 2460 0 0 {name=l125 lab=VS}
+C {lab_pin.sym} 760 2520 0 0 {name=l126 lab=ENB}
+C {lab_pin.sym} 1100 2460 0 0 {name=l127 lab=IOPN}
+C {lab_pin.sym} 1300 2460 0 0 {name=l128 lab=XG}
+C {lab_pin.sym} -1400 2620 0 0 {name=l129 lab=VSS}
+C {lab_pin.sym} -640 3200 0 0 {name=l130 lab=EN}
+C {lab_pin.sym} -440 3200 0 0 {name=l131 lab=ENB}
+C {lab_pin.sym} -560 3520 0 1 {name=l132 lab=VM}
+C {lab_pin.sym} -280 3580 0 0 {name=l133 lab=EN}
+C {lab_pin.sym} 340 3740 0 0 {name=l134 lab=VREF}
+C {lab_pin.sym} 380 3200 0 0 {name=l135 lab=EN}
+C {lab_pin.sym} 100 3640 0 0 {name=l136 lab=ENB}
+C {lab_pin.sym} 700 3380 0 1 {name=l137 lab=NB}
+C {lab_pin.sym} 880 3520 0 0 {name=l138 lab=IB}
+C {lab_pin.sym} 1080 3200 0 0 {name=l139 lab=EN}
+C {lab_pin.sym} 1000 3380 0 1 {name=l140 lab=PB}
+C {lab_wire.sym} -140 3270 0 0 {name=l141 lab=VQ}
+C {lab_wire.sym} 20 3430 0 0 {name=l142 lab=VM}
+C {lab_wire.sym} 330 3580 0 0 {name=l143 lab=NT}
+C {lab_wire.sym} 380 3690 0 0 {name=l144 lab=NTR}
+C {lab_wire.sym} -500 3300 0 0 {name=l145 lab=KICK}
+C {lab_wire.sym} -240 3520 0 0 {name=l146 lab=SU}
 T {load, sets
 the output
 pole} 110 -440 0 0 0.2 0.2 {}

@@ -13,7 +13,7 @@ C {ipin.sym} -1300 570 0 0 {name=p6 lab=INN}
 C {opin.sym} 2560 -240 0 0 {name=p7 lab=OUTP}
 C {opin.sym} 2560 -280 0 0 {name=p8 lab=OUTN}
 C {ipin.sym} -1300 -240 0 0 {name=p9 lab=VTUNE}
-C {iopin.sym} -1300 650 0 1 {name=p10 lab=IB}
+C {ipin.sym} -1300 650 0 0 {name=p10 lab=IB}
 C {ipin.sym} -1300 -300 0 0 {name=p11 lab=VREF}
 C {sg13g2_pr/rppd.sym} -1000 -130 0 0 {name=RSP w=5e-07 l=0.0002527 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} -1000 540 2 1 {name=RSN w=5e-07 l=0.0002527 model=rppd body=VSS spiceprefix=X b=0 m=1}
