@@ -35,7 +35,7 @@ mobility degradation cancels to first order.
 | gx_atten | xschem leaf, 2 | rppd input divider, NMOS pair with triode degeneration whose gate is buffered on the pair's source midpoint, load-supply common-mode feedback to 2.0 V |
 | gx_agc | xschem leaf | gain tracking: replica attenuator and four gx_sqrep squarers hold K to a ratio of rppd values |
 | gx_sqcell | xschem leaf, 4 | predistorted squaring cell: main squarer, replica pair, PMOS mirror, triode R with its gate on the midpoint of G and MG |
-| gx_sqrep | xschem leaf, 4 | gx_sqcell at half W/L for gx_agc's replica, typed out from gx_sqcell by `tools/schematic/gx_sqrep.py` |
+| gx_sqrep | xschem leaf, 4 | gx_sqcell's circuit at half W/L for gx_agc's replica: every device but the park switches at twice the length |
 | gx_ybuf | xschem leaf, 2 | flipped voltage follower that drives two squarer sources one Vgs below Y |
 | gx_isub | xschem leaf | flipped-voltage-follower pin mirrors with cascoded copies, IOUT = ION - IOP |
 | gx_ota | xschem leaf | two-stage Miller op-amp with a class-AB output |
@@ -152,13 +152,13 @@ The flow needs xschem, ngspice 45, the `signoff` command, the IHP SG13G2 PDK und
 
 | path | contents |
 |---|---|
-| `xschem/` | leaf schematics; gx_sqcell and gx_ybuf are hand-written, the others are typed out by the scripts in `tools/schematic/` (edit the script, then rerun it) |
+| `xschem/` | leaf schematics, each drawn with wires in xschem and edited there; `make schematic_picture` renders gx_sqcell into `doc/gx_sqcell_schematic.png` (needs Xvfb) |
 | `netlist/` | hand-written SPICE levels: gx_core, gx_out, goomix |
 | `layout/` | the drawn core's KLayout script, the LU.b and wide-metal rule script and the layout picture script |
 | `crossings/` | the crossing corners for `make crossings` |
 | `benches/` | ngspice decks, one per bench, the fixtures `channel.inc` and `channel_open.inc`, and two command benches that run a deck on an edited copy of the netlist: `lin_k0.py` (predistortion shorted) and `loop_cut.py` (a loop inside a cell opened at a gate for Tian's method: gx_ybuf and gx_agc) |
 | `measure/` | measurement code the benches call: linearity fit, gain fit, THD, settling, loop margins, and the netlist edits of the command benches |
-| `tools/` | the schematic scripts, the printers of the results and crossing tables, and the k sweep plot |
+| `tools/` | the netlist match and the schematic picture script, the printers of the results and crossing tables, and the k sweep plot |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest for the measurement code and the schematic scripts; inputs we wrote are in `tests/cases/` |
+| `tests/` | pytest for the measurement code, the netlist match, and the leaf schematics, each netlisted by xschem and matched device by device to its netlist from before the redraw (`tests/cases/*_before.spice`); inputs we wrote are in `tests/cases/` |
 | `doc/` | the design review, each block's design failures, the current budget, the crossing runs, the core's k sweep and the layout picture |
