@@ -9,7 +9,7 @@ C {iopin.sym} -1400 760 0 1 {name=p2 lab=VSS}
 C {ipin.sym} -1400 200 0 0 {name=p3 lab=EN}
 C {ipin.sym} -1400 680 0 0 {name=p4 lab=ENB}
 C {ipin.sym} -1400 -160 0 0 {name=p5 lab=VREF}
-C {opin.sym} 2660 1280 0 0 {name=p6 lab=VTUNE}
+C {opin.sym} 2860 1280 0 0 {name=p6 lab=VTUNE}
 C {ipin.sym} -1400 720 0 0 {name=p7 lab=IB}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 3520 0 0 {name=MPBN w=9u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 3200 0 0 {name=MPB w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -46,23 +46,23 @@ C {sg13g2_pr/rppd.sym} -1000 -130 0 0 {name=RGN w=5e-07 l=0.001362 model=rppd bo
 C {sg13g2_pr/rppd.sym} -1000 -20 0 0 {name=RBA w=5e-07 l=0.003114 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} -1000 70 0 0 {name=RBB w=5e-07 l=0.001946 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} -1020 160 0 0 {name=MXB w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1500 -180 0 0 {name=RCRP w=5e-07 l=0.001557 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1720 -180 0 0 {name=RCRN w=5e-07 l=0.001557 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1640 -40 0 0 {name=RDR w=5e-07 l=0.003666 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1560 -180 0 0 {name=RCRP w=5e-07 l=0.001557 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1780 -180 0 0 {name=RCRN w=5e-07 l=0.001557 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1700 -40 0 0 {name=RDR w=5e-07 l=0.003666 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} -780 -130 0 0 {name=CGN w=6.8e-06 l=6.8e-06 model=cap_cmim m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -780 -20 0 0 {name=CBA w=4.5e-06 l=4.5e-06 model=cap_cmim m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -780 70 0 0 {name=CBB w=5.6e-06 l=5.6e-06 model=cap_cmim m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1400 -180 0 0 {name=CCRP w=6.3e-06 l=6.3e-06 model=cap_cmim m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1800 -180 0 0 {name=CCRN w=6.3e-06 l=6.3e-06 model=cap_cmim m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1540 -40 0 0 {name=CDR w=4.1e-06 l=4.1e-06 model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1460 -180 0 0 {name=CCRP w=6.3e-06 l=6.3e-06 model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1920 -180 0 0 {name=CCRN w=6.3e-06 l=6.3e-06 model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 -40 0 0 {name=CDR w=4.1e-06 l=4.1e-06 model=cap_cmim m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1340 -600 0 1 {name=MRTS w=20u l=0.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1980 -140 0 0 {name=MRC1 w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -140 0 1 {name=MRC2 w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2000 -40 0 0 {name=RE1 w=5e-07 l=0.0001457 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2280 -40 0 0 {name=RE2 w=5e-07 l=0.0001457 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 100 0 0 {name=MRCT w=18u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2020 -600 0 1 {name=MRCL1 w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2260 -600 0 0 {name=MRCL2 w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2180 -140 0 0 {name=MRC1 w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 -140 0 1 {name=MRC2 w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2200 -40 0 0 {name=RE1 w=5e-07 l=0.0001457 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2480 -40 0 0 {name=RE2 w=5e-07 l=0.0001457 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 100 0 0 {name=MRCT w=18u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2220 -600 0 1 {name=MRCL1 w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2460 -600 0 0 {name=MRCL2 w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1560 -420 0 0 {name=RZ w=5e-07 l=0.0003111 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 1560 -330 0 0 {name=CCR w=2e-05 l=2e-05 model=cap_cmim m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -700 1300 0 0 {name=M1A w=4.8u l=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -96,7 +96,7 @@ C {sg13g2_pr/cap_cmim.sym} 1800 1480 0 0 {name=CX w=1.1e-05 l=1.1e-05 model=cap_
 C {sg13g2_pr/cap_cmim.sym} 1000 1510 0 0 {name=CT w=7.3e-05 l=7.3e-05 model=cap_cmim m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1000 1400 0 0 {name=RTZ w=2e-06 l=0.0001016 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 1120 1080 0 0 {name=RPK w=5e-07 l=0.000136 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1240 1200 2 1 {name=MPKN w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1200 2 1 {name=MPKN w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1100 1200 0 0 {name=MPKP w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -120 680 0 0 {name=MDB w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1100 3200 0 0 {name=MDPB w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -106,13 +106,13 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 520 2520 0 0 {name=MDXG w=1u l=0.45u ng=1 m=1 mod
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 1120 0 0 {name=MDIO w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1440 -600 0 0 {name=MDTR w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} -600 -600 0 0 {name=MDIR w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1780 -600 0 0 {name=MDDR w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1980 -600 0 0 {name=MDDR w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 660 -60 0 0 {name=MDGR w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1120 -180 0 0 {name=MDRP w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -180 0 0 {name=MDRN w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -180 0 0 {name=MDRP w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 -180 0 0 {name=MDRN w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 880 320 0 0 {name=MDMR w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -600 0 0 {name=MDCR w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2160 -60 0 0 {name=MDCT w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2360 -60 0 0 {name=MDCT w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -1040 2520 0 0 {name=MDBA w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -260 2520 0 0 {name=MDBB w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -780 2520 0 0 {name=MDS1 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -126,7 +126,7 @@ C {sg13g2_pr/cap_cpara.sym} 900 -170 0 0 {name=CWRP model=cparasitic C=1e-14 spi
 C {sg13g2_pr/cap_cpara.sym} 1440 -340 2 1 {name=CWRN model=cparasitic C=1e-14 spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 200 -440 0 0 {name=CWTR model=cparasitic C=5e-15 spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 540 40 0 0 {name=CWGR model=cparasitic C=5e-15 spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2200 -420 0 0 {name=CWCG model=cparasitic C=5e-15 spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2400 -420 0 0 {name=CWCG model=cparasitic C=5e-15 spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 1300 2520 0 0 {name=CWXG model=cparasitic C=5e-15 spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 1100 2520 0 0 {name=CWIO model=cparasitic C=5e-15 spiceprefix=X}
 N -380 -630 -380 -700 {}
@@ -206,7 +206,9 @@ N 540 240 540 180 {}
 N 480 180 480 270 {}
 N 480 270 420 270 {}
 N 380 270 360 270 {}
+N 360 270 360 230 {}
 N 600 240 620 240 {}
+N 620 240 620 200 {}
 N 480 -170 480 180 {}
 N 480 -260 480 -230 {}
 N 480 -570 480 -320 {}
@@ -251,22 +253,22 @@ N 1300 -600 1300 -700 {}
 N 1460 -630 1460 -700 {}
 N 1460 -600 1480 -600 {}
 N 1480 -600 1480 -700 {}
-N 1800 -630 1800 -700 {}
-N 1800 -600 1820 -600 {}
-N 1820 -600 1820 -700 {}
 N 2000 -630 2000 -700 {}
-N 2000 -600 1980 -600 {}
-N 1980 -600 1980 -700 {}
-N 2280 -630 2280 -700 {}
-N 2280 -600 2300 -600 {}
-N 2300 -600 2300 -700 {}
+N 2000 -600 2020 -600 {}
+N 2020 -600 2020 -700 {}
+N 2200 -630 2200 -700 {}
+N 2200 -600 2180 -600 {}
+N 2180 -600 2180 -700 {}
+N 2480 -630 2480 -700 {}
+N 2480 -600 2500 -600 {}
+N 2500 -600 2500 -700 {}
 N 1020 -500 1320 -500 {}
 N 1320 -500 1360 -500 {}
 N 1360 -500 1360 -300 {}
 N 1360 -300 1560 -300 {}
 N 1320 -570 1320 -500 {}
-N 2280 -480 2040 -480 {}
-N 2040 -480 1560 -480 {}
+N 2480 -480 2240 -480 {}
+N 2240 -480 1560 -480 {}
 N 1560 -480 1460 -480 {}
 N 1460 -480 1380 -480 {}
 N 1380 -480 1380 -600 {}
@@ -274,73 +276,75 @@ N 1380 -600 1360 -600 {}
 N 1460 -570 1460 -480 {}
 N 1560 -360 1560 -390 {}
 N 1560 -450 1560 -480 {}
-N 2040 -600 2240 -600 {}
-N 2140 -600 2140 -540 {}
-N 2140 -540 2000 -540 {}
-N 2000 -570 2000 -540 {}
-N 2000 -540 2000 -520 {}
-N 2000 -520 2000 -170 {}
-N 2280 -570 2280 -480 {}
-N 2280 -480 2280 -170 {}
-N 1800 -570 1800 -520 {}
-N 1800 -520 2000 -520 {}
-N 2000 -110 2000 -70 {}
-N 2280 -110 2280 -70 {}
-N 2000 -10 2000 20 {}
-N 2000 20 2120 20 {}
-N 2120 20 2180 20 {}
-N 2180 20 2280 20 {}
-N 2280 20 2280 -10 {}
-N 2120 70 2120 20 {}
-N 2120 130 2120 760 {}
-N 2120 100 2140 100 {}
-N 2140 100 2140 760 {}
-N 2180 -30 2180 20 {}
-N 2180 -60 2200 -60 {}
-N 2200 -60 2200 -90 {}
-N 2200 -90 2180 -90 {}
-N 2180 -90 2180 -110 {}
-N 2000 -140 2020 -140 {}
-N 2280 -140 2260 -140 {}
-N 1500 -210 1500 -240 {}
-N 1720 -210 1720 -280 {}
-N 1500 -150 1500 -120 {}
-N 1500 -120 1640 -120 {}
-N 1640 -120 1720 -120 {}
-N 1720 -120 1720 -150 {}
-N 1720 -120 1800 -120 {}
-N 1800 -120 1860 -120 {}
-N 1860 -120 1940 -120 {}
-N 1940 -120 1940 -140 {}
-N 1940 -140 1960 -140 {}
-N 1640 -70 1640 -120 {}
-N 1640 -10 1640 760 {}
+N 2240 -600 2440 -600 {}
+N 2340 -600 2340 -540 {}
+N 2340 -540 2200 -540 {}
+N 2200 -570 2200 -540 {}
+N 2200 -540 2200 -520 {}
+N 2200 -520 2200 -170 {}
+N 2480 -570 2480 -480 {}
+N 2480 -480 2480 -170 {}
+N 2000 -570 2000 -520 {}
+N 2000 -520 2200 -520 {}
+N 2200 -110 2200 -70 {}
+N 2480 -110 2480 -70 {}
+N 2200 -10 2200 20 {}
+N 2200 20 2320 20 {}
+N 2320 20 2380 20 {}
+N 2380 20 2480 20 {}
+N 2480 20 2480 -10 {}
+N 2320 70 2320 20 {}
+N 2320 130 2320 760 {}
+N 2320 100 2340 100 {}
+N 2340 100 2340 760 {}
+N 2380 -30 2380 20 {}
+N 2380 -60 2400 -60 {}
+N 2400 -60 2400 -90 {}
+N 2400 -90 2380 -90 {}
+N 2380 -90 2380 -110 {}
+N 2200 -140 2220 -140 {}
+N 2220 -140 2220 -180 {}
+N 2480 -140 2460 -140 {}
+N 2460 -140 2460 -180 {}
+N 1560 -210 1560 -240 {}
+N 1780 -210 1780 -280 {}
+N 1560 -150 1560 -120 {}
+N 1560 -120 1700 -120 {}
+N 1700 -120 1780 -120 {}
+N 1780 -120 1780 -150 {}
+N 1780 -120 1920 -120 {}
+N 1920 -120 2060 -120 {}
+N 2060 -120 2140 -120 {}
+N 2140 -120 2140 -140 {}
+N 2140 -140 2160 -140 {}
+N 1700 -70 1700 -120 {}
+N 1700 -10 1700 760 {}
 N 20 -240 900 -240 {}
-N 900 -240 1140 -240 {}
-N 1140 -240 1400 -240 {}
-N 1400 -240 1500 -240 {}
-N 1500 -240 2460 -240 {}
-N 1020 -280 1320 -280 {}
-N 1320 -280 1440 -280 {}
-N 1440 -280 1720 -280 {}
-N 1720 -280 1800 -280 {}
-N 1800 -280 2460 -280 {}
-N 1140 -210 1140 -240 {}
-N 1140 -150 1140 760 {}
-N 1140 -180 1160 -180 {}
-N 1160 -180 1160 760 {}
-N 1320 -210 1320 -280 {}
-N 1320 -150 1320 760 {}
-N 1320 -180 1340 -180 {}
-N 1340 -180 1340 760 {}
-N 1400 -210 1400 -240 {}
-N 1400 -150 1400 -120 {}
-N 1400 -120 1500 -120 {}
-N 1800 -210 1800 -280 {}
-N 1800 -150 1800 -120 {}
-N 1540 -70 1540 -120 {}
-N 1540 -10 1540 10 {}
-N 1540 10 1640 10 {}
+N 900 -240 1120 -240 {}
+N 1120 -240 1460 -240 {}
+N 1460 -240 1560 -240 {}
+N 1560 -240 2660 -240 {}
+N 1020 -280 1280 -280 {}
+N 1280 -280 1440 -280 {}
+N 1440 -280 1780 -280 {}
+N 1780 -280 1920 -280 {}
+N 1920 -280 2660 -280 {}
+N 1120 -210 1120 -240 {}
+N 1120 -150 1120 760 {}
+N 1120 -180 1140 -180 {}
+N 1140 -180 1140 760 {}
+N 1280 -210 1280 -280 {}
+N 1280 -150 1280 760 {}
+N 1280 -180 1300 -180 {}
+N 1300 -180 1300 760 {}
+N 1460 -210 1460 -240 {}
+N 1460 -150 1460 -120 {}
+N 1460 -120 1560 -120 {}
+N 1920 -210 1920 -280 {}
+N 1920 -150 1920 -120 {}
+N 1600 -70 1600 -120 {}
+N 1600 -10 1600 10 {}
+N 1600 10 1700 10 {}
 N -1400 -160 -1000 -160 {}
 N -1000 -160 -780 -160 {}
 N -780 -160 -60 -160 {}
@@ -381,7 +385,7 @@ N 900 -240 900 -200 {}
 N 1440 -280 1440 -310 {}
 N 200 -500 200 -470 {}
 N 480 10 540 10 {}
-N 2200 -480 2200 -450 {}
+N 2400 -480 2400 -450 {}
 N -680 1090 -680 1000 {}
 N -680 1120 -660 1120 {}
 N -660 1120 -660 1000 {}
@@ -476,22 +480,24 @@ N 420 1150 420 1250 {}
 N 420 1250 600 1250 {}
 N 820 1280 1000 1280 {}
 N 1000 1280 1120 1280 {}
-N 1120 1280 1260 1280 {}
-N 1260 1280 1780 1280 {}
+N 1120 1280 1320 1280 {}
+N 1320 1280 1780 1280 {}
 N 1780 1280 1900 1280 {}
-N 1900 1280 2660 1280 {}
+N 1900 1280 2860 1280 {}
 N 1000 1370 1000 1280 {}
 N 1000 1430 1000 1480 {}
 N 1000 1540 1000 2300 {}
 N 1120 1050 1120 1000 {}
 N 1120 1110 1120 1140 {}
 N 1120 1140 1120 1170 {}
-N 1120 1140 1260 1140 {}
-N 1260 1140 1260 1170 {}
+N 1120 1140 1320 1140 {}
+N 1320 1140 1320 1170 {}
 N 1120 1230 1120 1280 {}
-N 1260 1230 1260 1280 {}
+N 1320 1230 1320 1280 {}
 N 1120 1200 1140 1200 {}
-N 1260 1200 1280 1200 {}
+N 1140 1200 1140 1160 {}
+N 1320 1200 1340 1200 {}
+N 1340 1200 1340 1160 {}
 N 1440 1030 1440 1000 {}
 N 1440 1060 1460 1060 {}
 N 1460 1060 1460 1000 {}
@@ -501,7 +507,9 @@ N 1300 1300 1440 1300 {}
 N 1440 1300 1580 1300 {}
 N 1580 1300 1580 1330 {}
 N 1300 1360 1320 1360 {}
+N 1320 1360 1320 1320 {}
 N 1580 1360 1560 1360 {}
+N 1560 1360 1560 1320 {}
 N 1300 1390 1300 1460 {}
 N 1300 1460 1300 1490 {}
 N 1580 1390 1580 1420 {}
@@ -664,8 +672,8 @@ N 920 3300 920 3490 {}
 N 1120 3230 1120 3300 {}
 N 1120 3300 920 3300 {}
 N 920 3380 1000 3380 {}
-N -1400 -700 2300 -700 {}
-N -1400 760 2140 760 {}
+N -1400 -700 2500 -700 {}
+N -1400 760 2340 760 {}
 N -1400 1000 1460 1000 {}
 N -1400 2300 1800 2300 {}
 N -1400 3000 1140 3000 {}
@@ -674,8 +682,8 @@ C {lab_pin.sym} -1400 1000 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -1400 3000 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} -1400 2300 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} -1400 3860 0 0 {name=l4 lab=VSS}
-C {lab_pin.sym} 360 270 0 0 {name=l5 lab=VSS}
-C {lab_pin.sym} 620 240 0 1 {name=l6 lab=VSS}
+C {lab_pin.sym} 360 230 0 0 {name=l5 lab=VSS}
+C {lab_pin.sym} 620 200 0 1 {name=l6 lab=VSS}
 C {lab_pin.sym} 500 -200 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 440 -200 0 0 {name=l8 lab=VTUNE}
 C {lab_pin.sym} 440 -600 0 0 {name=l9 lab=ENB}
@@ -693,26 +701,26 @@ C {lab_pin.sym} 680 -10 0 0 {name=l20 lab=VSS}
 C {lab_pin.sym} 860 320 0 0 {name=l21 lab=ENB}
 C {lab_pin.sym} -620 -600 0 0 {name=l22 lab=EN}
 C {lab_pin.sym} 1420 -600 0 0 {name=l23 lab=EN}
-C {lab_pin.sym} 1760 -600 0 0 {name=l24 lab=EN}
-C {lab_pin.sym} 2080 100 0 0 {name=l25 lab=IB}
-C {lab_pin.sym} 2140 -60 0 0 {name=l26 lab=EN}
-C {lab_pin.sym} 2180 -110 0 0 {name=l27 lab=VDD}
-C {lab_pin.sym} 2320 -140 0 1 {name=l28 lab=VREF}
-C {lab_pin.sym} 2020 -140 0 1 {name=l29 lab=VSS}
-C {lab_pin.sym} 2260 -140 0 0 {name=l30 lab=VSS}
+C {lab_pin.sym} 1960 -600 0 0 {name=l24 lab=EN}
+C {lab_pin.sym} 2280 100 0 0 {name=l25 lab=IB}
+C {lab_pin.sym} 2340 -60 0 0 {name=l26 lab=EN}
+C {lab_pin.sym} 2380 -110 0 0 {name=l27 lab=VDD}
+C {lab_pin.sym} 2520 -140 0 1 {name=l28 lab=VREF}
+C {lab_pin.sym} 2220 -180 0 1 {name=l29 lab=VSS}
+C {lab_pin.sym} 2460 -180 0 0 {name=l30 lab=VSS}
 C {lab_wire.sym} 1460 -300 0 0 {name=l31 lab=TR}
-C {lab_wire.sym} 2080 -480 0 0 {name=l32 lab=CGR}
+C {lab_wire.sym} 2280 -480 0 0 {name=l32 lab=CGR}
 C {lab_wire.sym} 1560 -375 0 0 {name=l33 lab=CZ}
-C {lab_wire.sym} 2000 -300 0 0 {name=l34 lab=CDR}
-C {lab_wire.sym} 2000 -90 0 0 {name=l35 lab=CE1}
-C {lab_wire.sym} 2280 -90 0 0 {name=l36 lab=CE2}
-C {lab_wire.sym} 2060 20 0 0 {name=l37 lab=CTR}
+C {lab_wire.sym} 2200 -300 0 0 {name=l34 lab=CDR}
+C {lab_wire.sym} 2200 -90 0 0 {name=l35 lab=CE1}
+C {lab_wire.sym} 2480 -90 0 0 {name=l36 lab=CE2}
+C {lab_wire.sym} 2260 20 0 0 {name=l37 lab=CTR}
 C {lab_wire.sym} 1760 -120 0 0 {name=l38 lab=CMR}
 C {lab_pin.sym} 1060 0 0 1 {name=l39 lab=GRN}
-C {lab_pin.sym} 2460 -240 0 1 {name=l40 lab=RP}
-C {lab_pin.sym} 2460 -280 0 1 {name=l41 lab=RN}
-C {lab_pin.sym} 1100 -180 0 0 {name=l42 lab=ENB}
-C {lab_pin.sym} 1280 -180 0 0 {name=l43 lab=ENB}
+C {lab_pin.sym} 2660 -240 0 1 {name=l40 lab=RP}
+C {lab_pin.sym} 2660 -280 0 1 {name=l41 lab=RN}
+C {lab_pin.sym} 1080 -180 0 0 {name=l42 lab=ENB}
+C {lab_pin.sym} 1240 -180 0 0 {name=l43 lab=ENB}
 C {lab_pin.sym} -1120 -80 0 0 {name=l44 lab=GRN}
 C {lab_pin.sym} -1120 25 0 0 {name=l45 lab=XT}
 C {lab_pin.sym} -140 680 0 0 {name=l46 lab=ENB}
@@ -720,7 +728,7 @@ C {lab_pin.sym} 900 -140 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 1440 -370 0 0 {name=l48 lab=VSS}
 C {lab_pin.sym} 200 -410 0 0 {name=l49 lab=VSS}
 C {lab_pin.sym} 540 70 0 0 {name=l50 lab=VSS}
-C {lab_pin.sym} 2200 -390 0 0 {name=l51 lab=VSS}
+C {lab_pin.sym} 2400 -390 0 0 {name=l51 lab=VSS}
 C {lab_wire.sym} -1000 122 0 0 {name=l52 lab=XB}
 C {lab_pin.sym} -720 1120 0 0 {name=l53 lab=VQ}
 C {lab_pin.sym} -720 1300 0 0 {name=l54 lab=RP}
@@ -762,13 +770,13 @@ C {lab_pin.sym} 760 2000 0 1 {name=l89 lab=EN}
 C {lab_pin.sym} 760 2020 0 1 {name=l90 lab=ENB}
 C {lab_pin.sym} 380 1120 0 0 {name=l91 lab=EN}
 C {lab_pin.sym} 1080 1200 0 0 {name=l92 lab=EN}
-C {lab_pin.sym} 1220 1200 0 1 {name=l93 lab=ENB}
-C {lab_pin.sym} 1140 1200 0 1 {name=l94 lab=VDD}
-C {lab_pin.sym} 1280 1200 0 1 {name=l95 lab=VSS}
+C {lab_pin.sym} 1280 1200 0 1 {name=l93 lab=ENB}
+C {lab_pin.sym} 1140 1160 0 1 {name=l94 lab=VDD}
+C {lab_pin.sym} 1340 1160 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 1400 1060 0 0 {name=l96 lab=PB}
 C {lab_pin.sym} 1260 1360 0 0 {name=l97 lab=XT}
-C {lab_pin.sym} 1320 1360 0 1 {name=l98 lab=VDD}
-C {lab_pin.sym} 1560 1360 0 0 {name=l99 lab=VDD}
+C {lab_pin.sym} 1320 1320 0 1 {name=l98 lab=VDD}
+C {lab_pin.sym} 1560 1320 0 0 {name=l99 lab=VDD}
 C {lab_pin.sym} 1800 1510 0 0 {name=l100 lab=VSS}
 C {lab_pin.sym} 1900 1370 0 0 {name=l101 lab=VSS}
 C {lab_wire.sym} 600 1330 0 0 {name=l102 lab=IOPN}
@@ -777,7 +785,7 @@ C {lab_wire.sym} 1300 1490 0 0 {name=l104 lab=XD}
 C {lab_wire.sym} 1650 1420 0 0 {name=l105 lab=XG}
 C {lab_wire.sym} 1730 1660 0 0 {name=l106 lab=X}
 C {lab_wire.sym} 1000 1450 0 0 {name=l107 lab=VTZ}
-C {lab_wire.sym} 1190 1140 0 0 {name=l108 lab=PK}
+C {lab_wire.sym} 1220 1140 0 0 {name=l108 lab=PK}
 C {lab_pin.sym} -1280 2460 0 0 {name=l109 lab=AA}
 C {lab_pin.sym} -1320 2520 0 0 {name=l110 lab=ENB}
 C {lab_pin.sym} -1020 2460 0 0 {name=l111 lab=BA}
@@ -816,9 +824,8 @@ C {lab_wire.sym} 330 3580 0 0 {name=l143 lab=NT}
 C {lab_wire.sym} 380 3690 0 0 {name=l144 lab=NTR}
 C {lab_wire.sym} -500 3300 0 0 {name=l145 lab=KICK}
 C {lab_wire.sym} -240 3520 0 0 {name=l146 lab=SU}
-T {load, sets
-the output
-pole} 110 -440 0 0 0.2 0.2 {}
+T {load, sets the
+output pole} 40 -492 0 0 0.2 0.2 {}
 T {load} 1110 -440 0 0 0.2 0.2 {}
 T {at twice the
 length, pair,
@@ -859,17 +866,16 @@ T {triode degeneration, small
 gate for a fast buffer, wide
 enough that its gate leaves
 the buffer source room at
-ss_hot} 160 200 0 0 0.2 0.2 {}
+ss_hot} 50 290 0 0 0.2 0.2 {}
 T {source
 midpoint, 15
 % of the
 degeneration} 720 130 0 0 0.2 0.2 {}
 T {source
 midpoint} 790 360 0 0 0.2 0.2 {}
-T {gate buffer diode,
-weak so that less
-buffer current leaves
-the tails} 640 170 0 0 0.2 0.2 {}
+T {gate buffer diode, weak so
+that less buffer current
+leaves the tails} 450 322 0 0 0.2 0.2 {}
 T {buffer current
 from VTUNE, low
 Vdsat at ss_hot} 560 -210 0 0 0.2 0.2 {}
@@ -900,24 +906,24 @@ T {replica
 load
 supply off} 1400 -690 0 0 0.2 0.2 {}
 T {parks the
-mirror} 1820 -690 0 0 0.2 0.2 {}
+mirror} 2020 -690 0 0 0.2 0.2 {}
 T {mirror
-load} 1920 -690 0 0 0.2 0.2 {}
+load} 2120 -690 0 0 0.2 0.2 {}
 T {mirror
-load} 2320 -690 0 0 0.2 0.2 {}
+load} 2520 -690 0 0 0.2 0.2 {}
 T {output
 common
-mode sense} 1930 -230 0 0 0.2 0.2 {}
+mode sense} 2130 -230 0 0 0.2 0.2 {}
 T {reference
-input} 2340 -230 0 0 0.2 0.2 {}
+input} 2540 -230 0 0 0.2 0.2 {}
 T {degeneration,
-as in the main} 1860 -30 0 0 0.2 0.2 {}
-T {degeneration} 2380 -30 0 0 0.2 0.2 {}
+as in the main} 2060 -30 0 0 0.2 0.2 {}
+T {degeneration} 2580 -30 0 0 0.2 0.2 {}
 T {amplifier
-tail, 5 uA} 2160 150 0 0 0.2 0.2 {}
+tail, 5 uA} 2360 150 0 0 0.2 0.2 {}
 T {parks the replica
 amplifier tail high,
-since MRC2 sees VREF} 2200 30 0 0 0.2 0.2 {}
+since MRC2 sees VREF} 2400 30 0 0 0.2 0.2 {}
 T {Miller capacitor,
 0.6 pF, for 60
 degrees at ss, 3.0
@@ -931,32 +937,32 @@ T {sense, 4x the
 main's, so
 both outputs
 see the same
-load} 1380 -60 0 0 0.2 0.2 {}
+load} 1440 -60 0 0 0.2 0.2 {}
 T {sense, 4x
 the
 main's, so
 both
 outputs
 see the
-same load} 1740 -250 0 0 0.2 0.2 {}
+same load} 1800 -250 0 0 0.2 0.2 {}
 T {CMR at 0.825 of
 the output
 level, as in the
-main} 1660 60 0 0 0.2 0.2 {}
+main} 1720 60 0 0 0.2 0.2 {}
 T {parks the
 replica
-output} 1080 -100 0 0 0.2 0.2 {}
+output} 1060 -100 0 0 0.2 0.2 {}
 T {parks the
 replica
-output} 1260 -100 0 0 0.2 0.2 {}
+output} 1220 -100 0 0 0.2 0.2 {}
 T {60 fF, 48 ns
-with RCRP} 1310 -20 0 0 0.2 0.2 {}
+with RCRP} 1330 -30 0 0 0.2 0.2 {}
 T {60 fF, 48
 ns with
-RCRN} 1815 -240 0 0 0.2 0.2 {}
+RCRN} 1935 -250 0 0 0.2 0.2 {}
 T {25 fF, 48
 ns with
-RDR} 1460 60 0 0 0.2 0.2 {}
+RDR} 1500 80 0 0 0.2 0.2 {}
 T {0.35 V, the
 main's full-
 scale gate
@@ -995,7 +1001,7 @@ T {replica
 triode
 gate} 555 90 0 0 0.2 0.2 {}
 T {feedback
-output} 2120 -400 0 0 0.2 0.2 {}
+output} 2320 -400 0 0 0.2 0.2 {}
 T {follower current, half
 of gx_ybuf's, twice
 MOD's W/L} -640 1040 0 0 0.2 0.2 {}
@@ -1052,10 +1058,10 @@ off} 1040 1240 0 0 0.2 0.2 {}
 T {parks
 VTUNE at
 VDD when
-off} 1300 1230 0 0 0.2 0.2 {}
+off} 1360 1230 0 0 0.2 0.2 {}
 T {amplifier tail,
 2.5 uA} 1480 1150 0 0 0.2 0.2 {}
-T {PMOS pair} 1140 1440 0 0 0.2 0.2 {}
+T {PMOS pair} 1330 1418 0 0 0.2 0.2 {}
 T {PMOS pair for inputs
 near 0.5 V, 32 um2 for
 matching} 1440 1600 0 0 0.2 0.2 {}

@@ -10,8 +10,8 @@ C {ipin.sym} -1300 180 0 0 {name=p3 lab=EN}
 C {ipin.sym} -1300 620 0 0 {name=p4 lab=ENB}
 C {ipin.sym} -1300 -160 0 0 {name=p5 lab=INP}
 C {ipin.sym} -1300 570 0 0 {name=p6 lab=INN}
-C {opin.sym} 2560 -240 0 0 {name=p7 lab=OUTP}
-C {opin.sym} 2560 -280 0 0 {name=p8 lab=OUTN}
+C {opin.sym} 2760 -240 0 0 {name=p7 lab=OUTP}
+C {opin.sym} 2760 -280 0 0 {name=p8 lab=OUTN}
 C {ipin.sym} -1300 -240 0 0 {name=p9 lab=VTUNE}
 C {ipin.sym} -1300 650 0 0 {name=p10 lab=IB}
 C {ipin.sym} -1300 -300 0 0 {name=p11 lab=VREF}
@@ -42,37 +42,37 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 460 -200 0 0 {name=MTC w=32u l=4u ng=8 m=1 model=
 C {sg13g2_pr/rppd.sym} 480 -290 0 0 {name=RTS w=1e-06 l=9.646e-05 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 460 -600 0 0 {name=MTCS w=8u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1340 -600 0 1 {name=MTS w=80u l=0.5u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1500 -180 0 0 {name=RCP w=5e-07 l=0.000389 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1720 -180 0 0 {name=RCN w=5e-07 l=0.000389 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1640 -40 0 0 {name=RD w=5e-07 l=0.0009164 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1980 -140 0 0 {name=MC1 w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -140 0 1 {name=MC2 w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2000 -40 0 0 {name=RE1 w=5e-07 l=0.0001457 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2280 -40 0 0 {name=RE2 w=5e-07 l=0.0001457 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 100 0 0 {name=MCT w=18u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2020 -600 0 1 {name=MCL1 w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2260 -600 0 0 {name=MCL2 w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1560 -180 0 0 {name=RCP w=5e-07 l=0.000389 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1780 -180 0 0 {name=RCN w=5e-07 l=0.000389 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1700 -40 0 0 {name=RD w=5e-07 l=0.0009164 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2180 -140 0 0 {name=MC1 w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 -140 0 1 {name=MC2 w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2200 -40 0 0 {name=RE1 w=5e-07 l=0.0001457 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2480 -40 0 0 {name=RE2 w=5e-07 l=0.0001457 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 100 0 0 {name=MCT w=18u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2220 -600 0 1 {name=MCL1 w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2460 -600 0 0 {name=MCL2 w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1560 -420 0 0 {name=RZ w=5e-07 l=3.865e-05 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 1560 -330 0 0 {name=CCM w=1.63e-05 l=1.63e-05 model=cap_cmim m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -120 680 0 0 {name=MDB w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1440 -600 0 0 {name=MDT w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} -600 -600 0 0 {name=MDI w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1780 -600 0 0 {name=MDD w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2160 -60 0 0 {name=MDC w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1980 -600 0 0 {name=MDD w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2360 -60 0 0 {name=MDC w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -640 270 0 0 {name=MDM w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 660 -60 0 0 {name=MDG w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 880 320 0 0 {name=MDS w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -600 0 0 {name=MDCS w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1120 -180 0 0 {name=MOP w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -180 0 0 {name=MON w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -180 0 0 {name=MOP w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 -180 0 0 {name=MON w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 900 -170 0 0 {name=CWP model=cparasitic C=1e-14 spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 1440 -340 2 1 {name=CWN model=cparasitic C=1e-14 spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 200 -440 0 0 {name=CWT model=cparasitic C=1e-14 spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 540 40 0 0 {name=CWG model=cparasitic C=8e-15 spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} -560 60 0 0 {name=CWGP model=cparasitic C=5e-15 spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} -860 560 0 0 {name=CWGN model=cparasitic C=5e-15 spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2200 -420 0 0 {name=CWC model=cparasitic C=5e-15 spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1860 -60 0 0 {name=CWS model=cparasitic C=5e-15 spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2400 -420 0 0 {name=CWC model=cparasitic C=5e-15 spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2060 -60 0 0 {name=CWS model=cparasitic C=5e-15 spiceprefix=X}
 N -1300 -160 -1000 -160 {}
 N -1000 -100 -1000 0 {}
 N -1000 0 -1000 30 {}
@@ -185,7 +185,9 @@ N 540 240 540 180 {}
 N 480 180 480 270 {}
 N 480 270 420 270 {}
 N 380 270 360 270 {}
+N 360 270 360 230 {}
 N 600 240 620 240 {}
+N 620 240 620 200 {}
 N 480 -170 480 180 {}
 N 480 -260 480 -230 {}
 N 480 -570 480 -320 {}
@@ -239,22 +241,22 @@ N 1300 -600 1300 -700 {}
 N 1460 -630 1460 -700 {}
 N 1460 -600 1480 -600 {}
 N 1480 -600 1480 -700 {}
-N 1800 -630 1800 -700 {}
-N 1800 -600 1820 -600 {}
-N 1820 -600 1820 -700 {}
 N 2000 -630 2000 -700 {}
-N 2000 -600 1980 -600 {}
-N 1980 -600 1980 -700 {}
-N 2280 -630 2280 -700 {}
-N 2280 -600 2300 -600 {}
-N 2300 -600 2300 -700 {}
+N 2000 -600 2020 -600 {}
+N 2020 -600 2020 -700 {}
+N 2200 -630 2200 -700 {}
+N 2200 -600 2180 -600 {}
+N 2180 -600 2180 -700 {}
+N 2480 -630 2480 -700 {}
+N 2480 -600 2500 -600 {}
+N 2500 -600 2500 -700 {}
 N 1020 -500 1320 -500 {}
 N 1320 -500 1360 -500 {}
 N 1360 -500 1360 -300 {}
 N 1360 -300 1560 -300 {}
 N 1320 -570 1320 -500 {}
-N 2280 -480 2040 -480 {}
-N 2040 -480 1560 -480 {}
+N 2480 -480 2240 -480 {}
+N 2240 -480 1560 -480 {}
 N 1560 -480 1460 -480 {}
 N 1460 -480 1380 -480 {}
 N 1380 -480 1380 -600 {}
@@ -262,72 +264,74 @@ N 1380 -600 1360 -600 {}
 N 1460 -570 1460 -480 {}
 N 1560 -360 1560 -390 {}
 N 1560 -450 1560 -480 {}
-N 2040 -600 2240 -600 {}
-N 2140 -600 2140 -540 {}
-N 2140 -540 2000 -540 {}
-N 2000 -570 2000 -540 {}
-N 2000 -540 2000 -520 {}
-N 2000 -520 2000 -170 {}
-N 2280 -570 2280 -480 {}
-N 2280 -480 2280 -170 {}
-N 1800 -570 1800 -520 {}
-N 1800 -520 2000 -520 {}
-N 2000 -110 2000 -70 {}
-N 2280 -110 2280 -70 {}
-N 2000 -10 2000 20 {}
-N 2000 20 2120 20 {}
-N 2120 20 2180 20 {}
-N 2180 20 2280 20 {}
-N 2280 20 2280 -10 {}
-N 2120 70 2120 20 {}
-N 2120 130 2120 760 {}
-N 2120 100 2140 100 {}
-N 2140 100 2140 760 {}
-N 2180 -30 2180 20 {}
-N 2180 -60 2200 -60 {}
-N 2200 -60 2200 -90 {}
-N 2200 -90 2180 -90 {}
-N 2180 -90 2180 -110 {}
-N 2000 -140 2020 -140 {}
-N 2280 -140 2260 -140 {}
-N 1500 -210 1500 -240 {}
-N 1720 -210 1720 -280 {}
-N 1500 -150 1500 -120 {}
-N 1500 -120 1640 -120 {}
-N 1640 -120 1720 -120 {}
-N 1720 -120 1720 -150 {}
-N 1720 -120 1800 -120 {}
-N 1800 -120 1860 -120 {}
-N 1860 -120 1940 -120 {}
-N 1940 -120 1940 -140 {}
-N 1940 -140 1960 -140 {}
-N 1640 -70 1640 -120 {}
-N 1640 -10 1640 760 {}
+N 2240 -600 2440 -600 {}
+N 2340 -600 2340 -540 {}
+N 2340 -540 2200 -540 {}
+N 2200 -570 2200 -540 {}
+N 2200 -540 2200 -520 {}
+N 2200 -520 2200 -170 {}
+N 2480 -570 2480 -480 {}
+N 2480 -480 2480 -170 {}
+N 2000 -570 2000 -520 {}
+N 2000 -520 2200 -520 {}
+N 2200 -110 2200 -70 {}
+N 2480 -110 2480 -70 {}
+N 2200 -10 2200 20 {}
+N 2200 20 2320 20 {}
+N 2320 20 2380 20 {}
+N 2380 20 2480 20 {}
+N 2480 20 2480 -10 {}
+N 2320 70 2320 20 {}
+N 2320 130 2320 760 {}
+N 2320 100 2340 100 {}
+N 2340 100 2340 760 {}
+N 2380 -30 2380 20 {}
+N 2380 -60 2400 -60 {}
+N 2400 -60 2400 -90 {}
+N 2400 -90 2380 -90 {}
+N 2380 -90 2380 -110 {}
+N 2200 -140 2220 -140 {}
+N 2220 -140 2220 -180 {}
+N 2480 -140 2460 -140 {}
+N 2460 -140 2460 -180 {}
+N 1560 -210 1560 -240 {}
+N 1780 -210 1780 -280 {}
+N 1560 -150 1560 -120 {}
+N 1560 -120 1700 -120 {}
+N 1700 -120 1780 -120 {}
+N 1780 -120 1780 -150 {}
+N 1780 -120 1920 -120 {}
+N 1920 -120 2060 -120 {}
+N 2060 -120 2140 -120 {}
+N 2140 -120 2140 -140 {}
+N 2140 -140 2160 -140 {}
+N 1700 -70 1700 -120 {}
+N 1700 -10 1700 760 {}
 N 20 -240 900 -240 {}
-N 900 -240 1140 -240 {}
-N 1140 -240 1500 -240 {}
-N 1500 -240 2560 -240 {}
-N 1020 -280 1320 -280 {}
-N 1320 -280 1440 -280 {}
-N 1440 -280 1720 -280 {}
-N 1720 -280 2560 -280 {}
-N 1140 -210 1140 -240 {}
-N 1140 -150 1140 760 {}
-N 1140 -180 1160 -180 {}
-N 1160 -180 1160 760 {}
-N 1320 -210 1320 -280 {}
-N 1320 -150 1320 760 {}
-N 1320 -180 1340 -180 {}
-N 1340 -180 1340 760 {}
+N 900 -240 1120 -240 {}
+N 1120 -240 1560 -240 {}
+N 1560 -240 2760 -240 {}
+N 1020 -280 1280 -280 {}
+N 1280 -280 1440 -280 {}
+N 1440 -280 1780 -280 {}
+N 1780 -280 2760 -280 {}
+N 1120 -210 1120 -240 {}
+N 1120 -150 1120 760 {}
+N 1120 -180 1140 -180 {}
+N 1140 -180 1140 760 {}
+N 1280 -210 1280 -280 {}
+N 1280 -150 1280 760 {}
+N 1280 -180 1300 -180 {}
+N 1300 -180 1300 760 {}
 N 900 -240 900 -200 {}
 N 1440 -280 1440 -310 {}
 N 200 -500 200 -470 {}
 N 480 10 540 10 {}
 N -560 0 -560 30 {}
-N 2200 -480 2200 -450 {}
-N 1860 -120 1860 -90 {}
-N -1300 -700 2300 -700 {}
-N -1300 760 2140 760 {}
+N 2400 -480 2400 -450 {}
+N 2060 -120 2060 -90 {}
+N -1300 -700 2500 -700 {}
+N -1300 760 2340 760 {}
 C {lab_pin.sym} -760 180 0 1 {name=l1 lab=ENB}
 C {lab_pin.sym} -760 300 0 1 {name=l2 lab=ENB}
 C {lab_pin.sym} -980 180 0 1 {name=l3 lab=VSS}
@@ -336,8 +340,8 @@ C {lab_pin.sym} -820 180 0 0 {name=l5 lab=VDD}
 C {lab_pin.sym} -820 300 0 0 {name=l6 lab=VDD}
 C {lab_pin.sym} -660 270 0 0 {name=l7 lab=ENB}
 C {lab_pin.sym} -800 480 0 1 {name=l8 lab=GN}
-C {lab_pin.sym} 360 270 0 0 {name=l9 lab=VSS}
-C {lab_pin.sym} 620 240 0 1 {name=l10 lab=VSS}
+C {lab_pin.sym} 360 230 0 0 {name=l9 lab=VSS}
+C {lab_pin.sym} 620 200 0 1 {name=l10 lab=VSS}
 C {lab_pin.sym} 500 -200 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 440 -200 0 0 {name=l12 lab=VTUNE}
 C {lab_pin.sym} 440 -600 0 0 {name=l13 lab=ENB}
@@ -357,30 +361,30 @@ C {lab_pin.sym} -620 -600 0 0 {name=l26 lab=EN}
 C {lab_pin.sym} 1060 0 0 1 {name=l27 lab=GN}
 C {lab_pin.sym} -140 680 0 0 {name=l28 lab=ENB}
 C {lab_pin.sym} 1420 -600 0 0 {name=l29 lab=EN}
-C {lab_pin.sym} 1760 -600 0 0 {name=l30 lab=EN}
-C {lab_pin.sym} 2080 100 0 0 {name=l31 lab=IB}
-C {lab_pin.sym} 2140 -60 0 0 {name=l32 lab=EN}
-C {lab_pin.sym} 2180 -110 0 0 {name=l33 lab=VDD}
-C {lab_pin.sym} 2320 -140 0 1 {name=l34 lab=VREF}
-C {lab_pin.sym} 2020 -140 0 1 {name=l35 lab=VSS}
-C {lab_pin.sym} 2260 -140 0 0 {name=l36 lab=VSS}
+C {lab_pin.sym} 1960 -600 0 0 {name=l30 lab=EN}
+C {lab_pin.sym} 2280 100 0 0 {name=l31 lab=IB}
+C {lab_pin.sym} 2340 -60 0 0 {name=l32 lab=EN}
+C {lab_pin.sym} 2380 -110 0 0 {name=l33 lab=VDD}
+C {lab_pin.sym} 2520 -140 0 1 {name=l34 lab=VREF}
+C {lab_pin.sym} 2220 -180 0 1 {name=l35 lab=VSS}
+C {lab_pin.sym} 2460 -180 0 0 {name=l36 lab=VSS}
 C {lab_wire.sym} 1460 -300 0 0 {name=l37 lab=T}
-C {lab_wire.sym} 2080 -480 0 0 {name=l38 lab=CG}
+C {lab_wire.sym} 2280 -480 0 0 {name=l38 lab=CG}
 C {lab_wire.sym} 1560 -375 0 0 {name=l39 lab=CZ}
-C {lab_wire.sym} 2000 -300 0 0 {name=l40 lab=CD}
-C {lab_wire.sym} 2000 -90 0 0 {name=l41 lab=CE1}
-C {lab_wire.sym} 2280 -90 0 0 {name=l42 lab=CE2}
-C {lab_wire.sym} 2060 20 0 0 {name=l43 lab=CT}
+C {lab_wire.sym} 2200 -300 0 0 {name=l40 lab=CD}
+C {lab_wire.sym} 2200 -90 0 0 {name=l41 lab=CE1}
+C {lab_wire.sym} 2480 -90 0 0 {name=l42 lab=CE2}
+C {lab_wire.sym} 2260 20 0 0 {name=l43 lab=CT}
 C {lab_wire.sym} 1760 -120 0 0 {name=l44 lab=CMS}
-C {lab_pin.sym} 1100 -180 0 0 {name=l45 lab=ENB}
-C {lab_pin.sym} 1280 -180 0 0 {name=l46 lab=ENB}
+C {lab_pin.sym} 1080 -180 0 0 {name=l45 lab=ENB}
+C {lab_pin.sym} 1240 -180 0 0 {name=l46 lab=ENB}
 C {lab_pin.sym} 900 -140 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 1440 -370 0 0 {name=l48 lab=VSS}
 C {lab_pin.sym} 200 -410 0 0 {name=l49 lab=VSS}
 C {lab_pin.sym} 540 70 0 0 {name=l50 lab=VSS}
 C {lab_pin.sym} -560 90 0 0 {name=l51 lab=VSS}
-C {lab_pin.sym} 2200 -390 0 0 {name=l52 lab=VSS}
-C {lab_pin.sym} 1860 -30 0 0 {name=l53 lab=VSS}
+C {lab_pin.sym} 2400 -390 0 0 {name=l52 lab=VSS}
+C {lab_pin.sym} 2060 -30 0 0 {name=l53 lab=VSS}
 C {lab_wire.sym} -800 0 0 0 {name=l54 lab=GP}
 C {lab_wire.sym} -920 120 0 0 {name=l55 lab=MP}
 C {lab_wire.sym} -920 240 0 0 {name=l56 lab=MC}
@@ -409,9 +413,8 @@ reference,
 switch halves
 off} -600 190 0 0 0.2 0.2 {}
 T {pair gate} -845 610 0 0 0.2 0.2 {}
-T {load, sets
-the output
-pole} 110 -440 0 0 0.2 0.2 {}
+T {load, sets the
+output pole} 40 -492 0 0 0.2 0.2 {}
 T {load} 1110 -440 0 0 0.2 0.2 {}
 T {pair, 0.16 V
 overdrive at
@@ -440,17 +443,16 @@ T {triode degeneration, small
 gate for a fast buffer, wide
 enough that its gate leaves
 the buffer source room at
-ss_hot} 160 200 0 0 0.2 0.2 {}
+ss_hot} 50 290 0 0 0.2 0.2 {}
 T {source
 midpoint, 15
 % of the
 degeneration} 720 130 0 0 0.2 0.2 {}
 T {source
 midpoint} 790 360 0 0 0.2 0.2 {}
-T {gate buffer diode,
-weak so that less
-buffer current leaves
-the tails} 640 170 0 0 0.2 0.2 {}
+T {gate buffer diode, weak so
+that less buffer current
+leaves the tails} 450 322 0 0 0.2 0.2 {}
 T {buffer current
 from VTUNE, low
 Vdsat at ss_hot} 560 -210 0 0 0.2 0.2 {}
@@ -480,41 +482,41 @@ ss_hot} 1180 -690 0 0 0.2 0.2 {}
 T {load
 supply off} 1400 -690 0 0 0.2 0.2 {}
 T {parks the
-mirror} 1820 -690 0 0 0.2 0.2 {}
+mirror} 2020 -690 0 0 0.2 0.2 {}
 T {mirror
-load} 1920 -690 0 0 0.2 0.2 {}
+load} 2120 -690 0 0 0.2 0.2 {}
 T {mirror
-load} 2320 -690 0 0 0.2 0.2 {}
+load} 2520 -690 0 0 0.2 0.2 {}
 T {sense
-input} 1930 -230 0 0 0.2 0.2 {}
+input} 2130 -230 0 0 0.2 0.2 {}
 T {VREF as
 reference, as
-in the replica} 2340 -230 0 0 0.2 0.2 {}
+in the replica} 2540 -230 0 0 0.2 0.2 {}
 T {degeneration,
 widens the
-input range} 1860 -30 0 0 0.2 0.2 {}
-T {degeneration} 2380 -30 0 0 0.2 0.2 {}
+input range} 2060 -30 0 0 0.2 0.2 {}
+T {degeneration} 2580 -30 0 0 0.2 0.2 {}
 T {amplifier
-tail, 5 uA} 2160 150 0 0 0.2 0.2 {}
+tail, 5 uA} 2360 150 0 0 0.2 0.2 {}
 T {parks the amplifier
 tail high, since MC2
-sees VREF} 2200 30 0 0 0.2 0.2 {}
+sees VREF} 2400 30 0 0 0.2 0.2 {}
 T {Miller capacitor,
 0.4 pF} 1670 -360 0 0 0.2 0.2 {}
 T {zero for the
 Miller loop} 1670 -450 0 0 0.2 0.2 {}
 T {output common-
 mode sense, 5
-% of the load} 1380 -60 0 0 0.2 0.2 {}
+% of the load} 1440 -60 0 0 0.2 0.2 {}
 T {output
 common-
-mode sense} 1740 -250 0 0 0.2 0.2 {}
+mode sense} 1800 -250 0 0 0.2 0.2 {}
 T {CMS at 0.825 of
-the output level} 1660 60 0 0 0.2 0.2 {}
+the output level} 1720 60 0 0 0.2 0.2 {}
 T {parks OUTP
-at VSS} 1080 -100 0 0 0.2 0.2 {}
+at VSS} 1060 -100 0 0 0.2 0.2 {}
 T {parks OUTN
-at VSS} 1260 -100 0 0 0.2 0.2 {}
+at VSS} 1220 -100 0 0 0.2 0.2 {}
 T {output
 routing} 915 -120 0 0 0.2 0.2 {}
 T {output
@@ -526,8 +528,8 @@ T {triode
 gate} 555 90 0 0 0.2 0.2 {}
 T {pair gate} -545 100 0 0 0.2 0.2 {}
 T {feedback
-output} 2120 -400 0 0 0.2 0.2 {}
-T {sense node} 1875 -10 0 0 0.2 0.2 {}
+output} 2320 -400 0 0 0.2 0.2 {}
+T {sense node} 2075 -10 0 0 0.2 0.2 {}
 T {The outputs are held at VREF / 0.825, the replica's level, and not at the input common mode, since K moved by 3 % per 0.1 V of
 input common mode when the core followed it. Half of each pair current comes from a current source, so the loads drop only 0.5 V
 while the pair's current swing stays a quarter of its bias at full scale. The diode MD stands on the midpoint of SP and SN, so the

@@ -220,6 +220,7 @@ N -580 900 -580 1000 {}
 N -580 1000 -580 1040 {}
 N -580 1040 -580 1330 {}
 N -580 840 -560 840 {}
+N -560 840 -560 800 {}
 N -580 1390 -580 1460 {}
 N -580 1360 -560 1360 {}
 N -560 1360 -560 1460 {}
@@ -272,7 +273,7 @@ C {lab_pin.sym} -460 -90 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} -300 230 0 0 {name=l12 lab=VSS}
 C {lab_pin.sym} -800 560 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} -800 1460 0 0 {name=l14 lab=VSS}
-C {lab_pin.sym} -560 840 0 1 {name=l15 lab=VDD}
+C {lab_pin.sym} -560 800 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} -620 1360 0 0 {name=l16 lab=IB}
 C {lab_pin.sym} -320 660 0 0 {name=l17 lab=EN}
 C {lab_pin.sym} -120 660 0 0 {name=l18 lab=EN}
