@@ -7,7 +7,9 @@ picture=$2
 width=${3:-1400}
 height=${4:-900}
 [ -f "$schematic" ] || { echo "no schematic $schematic"; exit 1; }
-command -v Xvfb >/dev/null || { echo "Xvfb is missing (Debian package xvfb)"; exit 1; }
+for tool in Xvfb magick; do
+  command -v $tool >/dev/null || { echo "$tool is missing (Debian packages xvfb and imagemagick)"; exit 1; }
+done
 
 work=$(mktemp -d)
 Xvfb -displayfd 3 -screen 0 1600x1200x24 -nolisten tcp 3>"$work/display" 2>"$work/xvfb.log" &
