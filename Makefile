@@ -10,7 +10,7 @@ LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 CROSSING_BENCHES := bias atten agc sqcell ybuf ota core func
 CROSSING_CORNERS := ss_cold_3v6,ff_hot_3v0,ss_cold_bcs,ff_hot_wcs
 
-.PHONY: all netlists layout rules picture schematic_picture channel ksweep test pytest signoff pending crossings clean
+.PHONY: all netlists layout rules picture schematic_picture channel ksweep datasheet test pytest signoff pending crossings clean
 
 all: netlists layout channel
 
@@ -72,6 +72,11 @@ pending:
 # the core bench's k sweep at the four corners, for the datasheet
 ksweep: netlists
 	python3 tools/plot_ksweep.py doc/core_ksweep.png
+
+# the datasheet's curves from fresh bench runs, and its table from the last whole sign-off run
+datasheet: netlists layout picture schematic_picture ksweep
+	python3 tools/datasheet_plots.py doc
+	python3 tools/datasheet_table.py doc/datasheet_table.rst
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 crossings: netlists layout
