@@ -48,9 +48,9 @@ alter vs dc = 0.65
 foreach level 1.9 2.1 2.3
 alter vg dc = $level
 dc vd 1.8 2.8 0.02
-let vds = v(d) - v(s)
+let vgs = v(g) - v(s)
 let id = -i(vd)
-wrdata model_cell_d{$level}.txt vds id
+wrdata model_cell_d{$level}.txt vgs id
 end
 
 * source buffer with its load, then with 10 uA more into its output

@@ -17,7 +17,7 @@ def _increasing(values, what):
     return values
 
 
-def _levels(folder, pattern, what):
+def _levels(folder, pattern, what, least=4):
     """Files PATTERN (one {} for the level) in FOLDER, sorted by the level in their names."""
     found = []
     regex = re.compile(re.escape(pattern).replace(r"\{\}", r"([-+0-9.eE]+)") + "$")
@@ -25,8 +25,8 @@ def _levels(folder, pattern, what):
         match = regex.search(os.path.basename(path))
         if match:
             found.append((float(match.group(1)), path))
-    if len(found) < 4:
-        raise MeasurementError(f"{what}: expected four sweeps {pattern} or more in {folder}, found {len(found)}")
+    if len(found) < least:
+        raise MeasurementError(f"{what}: expected {least} sweeps {pattern} or more in {folder}, found {len(found)}")
     return sorted(found)
 
 
@@ -157,10 +157,9 @@ class OutputStage:
 class CellSweeps:
     """gx_sqcell's drain current and gate lift over G and S, with R in place and shorted, from model_cell_s*.txt."""
 
-    def __init__(self, gate, source, current, current_k0, lift, drain):
+    def __init__(self, gate, source, current, current_k0, lift):
         self.gate = _increasing(gate, "the cell's gate sweep")
         self.source = _increasing(source, "the cell's source levels")
-        self.drain = drain
         shape = (self.source.size, self.gate.size)
         for name, values in (("current", current), ("current with R shorted", current_k0), ("lift", lift)):
             if np.shape(values) != shape:
@@ -170,7 +169,7 @@ class CellSweeps:
         self._lift = RectBivariateSpline(self.source, self.gate, lift)
 
     @classmethod
-    def read(cls, folder, drain):
+    def read(cls, folder):
         levels = _levels(folder, "model_cell_s{}.txt", "gx_sqcell")
         gate = None
         rows = {"id": [], "id_k0": [], "lift": []}
@@ -184,7 +183,7 @@ class CellSweeps:
             gate = sweep
             for name in rows:
                 rows[name].append(column(table, name))
-        return cls(gate, np.array([level for level, _ in levels]), *(np.array(rows[name]) for name in rows), drain)
+        return cls(gate, np.array([level for level, _ in levels]), *(np.array(rows[name]) for name in rows))
 
     def window(self, gate, source):
         _inside(gate, self.gate[0], self.gate[-1], "the squarer gate")
@@ -200,29 +199,24 @@ class CellSweeps:
 
 
 class DrainEffect:
-    """The squarer current's relative slope against its drain voltage, from model_cell_d*.txt.
+    """The squarer current's relative slope against its drain level, from model_cell_d*.txt.
 
-    The slope is taken at the pins' idle level and interpolated over the gate level; the cell sweeps
-    hold their drains at that level.
+    Each sweep holds G and S and moves the drain. The slope is taken at LEVEL, where the cell sweeps
+    hold their drains, and is interpolated over the cell's gate-source voltage.
     """
 
-    def __init__(self, gates, slopes, level):
-        order = np.argsort(gates)
-        self.gates = np.asarray(gates, dtype=float)[order]
+    def __init__(self, vgs, slopes, level):
+        order = np.argsort(vgs)
+        self.vgs = np.asarray(vgs, dtype=float)[order]
         self.slopes = np.asarray(slopes, dtype=float)[order]
+        if self.vgs.size < 2 or np.any(np.diff(self.vgs) <= 0):
+            raise MeasurementError("the drain sweeps need two gate levels or more")
         self.level = level
 
     @classmethod
-    def read(cls, folder, level, source):
-        found = []
-        for path in glob.glob(os.path.join(folder, "model_cell_d*.txt")):
-            match = re.search(r"model_cell_d([0-9.]+)\.txt$", path)
-            if match:
-                found.append((float(match.group(1)), path))
-        if len(found) < 2:
-            raise MeasurementError(f"expected two drain sweeps model_cell_d*.txt or more in {folder}, found {len(found)}")
-        gates, slopes = [], []
-        for gate, path in sorted(found):
+    def read(cls, folder, level):
+        vgs, slopes = [], []
+        for _, path in _levels(folder, "model_cell_d{}.txt", "the drain sweeps", least=2):
             table = read_table(path)
             drain = table[next(iter(table))]
             current = column(table, "id")
@@ -230,11 +224,11 @@ class DrainEffect:
             if np.count_nonzero(inside) < 3:
                 raise MeasurementError(f"{path} does not reach the pins' level {level:.3f} V")
             slope, value = np.polyfit(drain[inside] - level, current[inside], 1)
-            gates.append(gate - source)
+            vgs.append(float(np.mean(column(table, "vgs"))))
             slopes.append(slope / value)
-        return cls(np.array(gates), np.array(slopes), level)
+        return cls(vgs, slopes, level)
 
     def factor(self, vgs, drain):
         """Current at DRAIN over the current at the sweeps' drain level."""
-        slope = np.interp(vgs, self.gates, self.slopes)
+        slope = np.interp(vgs, self.vgs, self.slopes)
         return 1 + slope * (np.asarray(drain, dtype=float) - self.level)

@@ -44,10 +44,22 @@ def quarter_square(current, window, a, b):
 
 @dataclass
 class Fit:
+    """A squarer law with its residuals: the quarter-square current in parts of its full scale, the
+    absolute current in parts of itself."""
+
     law: object
     quarter_rms: float
     quarter_max: float
     absolute_rms: float
+
+
+@dataclass
+class LiftFit:
+    """Eq. 7 with its residual against the measured lift, in V."""
+
+    law: object
+    rms: float
+    worst: float
 
 
 def fit_squarer(cells, window, thermal, full=True):
@@ -123,8 +135,7 @@ def fit_predistortion(cells, window):
 
     result = _solve(residuals, [0.2, 0.5, 0.0, 0.5], [0.0, -1.0, -3.0, 0.0], [5.0, 1.5, 3.0, 5.0],
                     lambda x: Predistortion(*x))
-    rms = float(np.sqrt(np.mean(result.fun ** 2)))
-    return Fit(result.law, rms, float(np.max(np.abs(result.fun))), rms)
+    return LiftFit(result.law, float(np.sqrt(np.mean(result.fun ** 2))), float(np.max(np.abs(result.fun))))
 
 
 @dataclass
