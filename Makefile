@@ -10,7 +10,7 @@ LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 CROSSING_BENCHES := bias atten agc sqcell ybuf ota core func
 CROSSING_CORNERS := ss_cold_3v6,ff_hot_3v0,ss_cold_bcs,ff_hot_wcs
 
-.PHONY: all netlists layout rules picture channel ksweep test pytest signoff pending crossings clean
+.PHONY: all netlists layout rules picture channel ksweep budget test pytest signoff pending crossings clean
 
 all: netlists layout channel
 
@@ -63,9 +63,14 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# the core bench's k sweep at the four corners, for the datasheet
-ksweep: netlists
+# the core bench's k sweep at the four corners beside the model's, for the datasheet
+ksweep: netlists layout
 	python3 tools/plot_ksweep.py doc/core_ksweep.png
+
+# the error budget from sign-off runs, a whole run's by default, and the model bench's figures
+BUDGET_RUNS ?= build/signoff/goomix
+budget:
+	python3 tools/error_budget.py $(BUDGET_RUNS)
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 crossings: netlists layout

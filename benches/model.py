@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from benches.core import WIDTH_SCALES  # noqa: E402
+from benches.core import WIDTH_SCALES, scale_triode  # noqa: E402
 from benches.lin_k0 import short_predistortion  # noqa: E402
 from measure.data import MeasurementError, column, main, read_table, report, run_dir  # noqa: E402
 from measure.linearity import worst_deviation_pct  # noqa: E402
@@ -32,13 +32,21 @@ def unchanged(netlist):
     return netlist
 
 
-def add_shorted_cell(netlist):
-    """Append gx_sqcell_k0, a copy of gx_sqcell whose triode resistor is shorted."""
+def copy_name(scale):
+    """The name of gx_sqcell's copy whose triode is SCALE times as wide (k is 1/SCALE times the design's)."""
+    return f"gx_sqcell_w{round(100 * scale)}"
+
+
+def add_cell_copies(netlist):
+    """Append gx_sqcell_k0, a copy of gx_sqcell whose triode is shorted, and one copy for each scaled triode."""
     start, end = subckt_span(netlist, "gx_sqcell")
     header = list(re.finditer(r"^\.subckt\s+gx_sqcell\b.*$", netlist[:start], re.IGNORECASE | re.MULTILINE))[-1]
-    cell = short_predistortion(netlist[header.start():end] + ".ends\n")
-    cell = re.sub(r"^\.subckt\s+gx_sqcell\b", ".subckt gx_sqcell_k0", cell, count=1, flags=re.IGNORECASE)
-    return netlist + "\n" + cell
+    cell = netlist[header.start():end] + ".ends\n"
+    copies = [("gx_sqcell_k0", short_predistortion(cell))]
+    copies += [(copy_name(scale), scale_triode(cell, scale)) for scale in WIDTH_SCALES if scale != 1.0]
+    for name, text in copies:
+        netlist += "\n" + re.sub(r"^\.subckt\s+gx_sqcell\b", f".subckt {name}", text, count=1, flags=re.IGNORECASE)
+    return netlist
 
 
 def core_is_extracted(netlist):
@@ -106,14 +114,18 @@ def paper_figures(plain, window):
     return overdrive, best, worst
 
 
-def k_sweep(core, folder):
-    """The core's error at the core bench's k values and with R shorted, written to model_ksweep.txt."""
+def k_sweep(core, cells, folder):
+    """The core's error at the core bench's k values, each with its measured lift, and with R shorted.
+
+    The rows go to model_ksweep.txt, as the core bench writes its own.
+    """
     rows = []
-    for k_rel in tuple(1 / scale for scale in WIDTH_SCALES) + (0.0,):
-        core.k_scale = k_rel
+    design = core.lift
+    for strength in tuple(1 / scale for scale in WIDTH_SCALES) + (0.0,):
+        core.lift = None if strength == 0 else (lambda gate, source, k=strength: cells.lift(gate, source, k))
         error, swing = core.product_error()
-        rows.append((k_rel, error, swing))
-    core.k_scale = 1.0
+        rows.append((strength, error, swing))
+    core.lift = design
     rows.sort()
     with open(os.path.join(folder, "model_ksweep.txt"), "w") as handle:
         handle.write("k_rel err_pct fs_v\n")
@@ -135,7 +147,7 @@ def _run():
     attenuator = Attenuator.read(folder)
     pin_level = float(np.mean(output.pins(PIN_CURRENT, PIN_CURRENT)))
 
-    simulate([("model_cell", "goomix model: gx_sqcell and gx_ybuf", add_shorted_cell, "benches/model_cell.sp",
+    simulate([("model_cell", "goomix model: gx_sqcell and gx_ybuf", add_cell_copies, "benches/model_cell.sp",
                {"vpin": f"{pin_level:.4f}"}),
               ("model_lin", "goomix model: lin on the transistors", unchanged, channel_deck(folder))])
     buffer = SourceBuffer.read(folder)
@@ -155,7 +167,7 @@ def _run():
     predicted = channel.linearity_pct()
     measured = worst_deviation_pct(transistor_sweeps(folder))
 
-    rows = k_sweep(core, folder)
+    rows = k_sweep(core, cells, folder)
     design = next(row for row in rows if row[0] == 1.0)
     shorted = next(row for row in rows if row[0] == 0.0)
     best = min(rows, key=lambda row: row[1])

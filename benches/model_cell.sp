@@ -1,4 +1,4 @@
-* goomix model: gx_sqcell with R in place and shorted over the core's gate and source range, and gx_ybuf
+* goomix model: gx_sqcell over the core's gate and source range with R as drawn, shorted and scaled, and gx_ybuf
 .param vpin=2.2
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
@@ -13,6 +13,13 @@ Vd d 0 {vpin}
 Vd0 d0 0 {vpin}
 Xcell vdd 0 en enb g s d ib gx_sqcell
 Xk0 vdd 0 en enb g s d0 ib gx_sqcell_k0
+
+* copies whose triode is 0.7, 0.85, 1.2 and 1.5 times as wide, the core bench's k sweep, for their lift
+Xw70 vdd 0 en enb g s dw ib gx_sqcell_w70
+Xw85 vdd 0 en enb g s dw ib gx_sqcell_w85
+Xw120 vdd 0 en enb g s dw ib gx_sqcell_w120
+Xw150 vdd 0 en enb g s dw ib gx_sqcell_w150
+Vdw dw 0 {vpin}
 
 * source buffer driven as by an attenuator output, loaded by two squarers at the X idle level
 Vy y 0 2.0
@@ -29,7 +36,7 @@ Xsub vdd 0 en enb iop ion sum gx_isub
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(g) v(s) v(d) i(vd) i(vd0) v(xcell.mg) v(y) v(sb) i(vm1) i(vm2)
+save v(g) v(s) v(d) i(vd) i(vd0) v(xcell.mg) v(xw70.mg) v(xw85.mg) v(xw120.mg) v(xw150.mg) v(y) v(sb) i(vm1) i(vm2)
 
 * gate swept at each source level
 foreach level 0.350 0.375 0.400 0.425 0.450 0.475 0.500 0.525 0.550 0.575 0.600 0.625 0.650 0.675 0.700 0.725 0.750 0.775 0.800 0.825 0.850 0.875 0.900 0.925 0.950 0.975 1.000
@@ -40,7 +47,11 @@ let vsb = v(s)
 let id = -i(vd)
 let id_k0 = -i(vd0)
 let lift = v(xcell.mg) - v(g)
-wrdata model_cell_s{$level}.txt vgs vsb id id_k0 lift
+let lift_w70 = v(xw70.mg) - v(g)
+let lift_w85 = v(xw85.mg) - v(g)
+let lift_w120 = v(xw120.mg) - v(g)
+let lift_w150 = v(xw150.mg) - v(g)
+wrdata model_cell_s{$level}.txt vgs vsb id id_k0 lift lift_w70 lift_w85 lift_w120 lift_w150
 end
 
 * drain swept at the idle source level and three gate levels

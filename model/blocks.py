@@ -155,24 +155,31 @@ class OutputStage:
 
 
 class CellSweeps:
-    """gx_sqcell's drain current and gate lift over G and S, with R in place and shorted, from model_cell_s*.txt."""
+    """gx_sqcell's drain current and gate lift over G and S, from model_cell_s*.txt.
 
-    def __init__(self, gate, source, current, current_k0, lift):
+    The current is taken with R as drawn and with R shorted. The lift MG - G is taken as drawn and, in
+    columns lift_wNN, for copies whose triode is NN % as wide, whose predistortion strength k is
+    100/NN times the design's.
+    """
+
+    def __init__(self, gate, source, current, current_k0, lift, scaled=None):
         self.gate = _increasing(gate, "the cell's gate sweep")
         self.source = _increasing(source, "the cell's source levels")
+        lifts = {1.0: lift, **(scaled or {})}
         shape = (self.source.size, self.gate.size)
-        for name, values in (("current", current), ("current with R shorted", current_k0), ("lift", lift)):
+        for name, values in [("current", current), ("current with R shorted", current_k0)] + \
+                [(f"lift at k x {strength:.3g}", values) for strength, values in lifts.items()]:
             if np.shape(values) != shape:
                 raise MeasurementError(f"the cell's {name} does not fill its grid")
         self._current = RectBivariateSpline(self.source, self.gate, current)
         self._current_k0 = RectBivariateSpline(self.source, self.gate, current_k0)
-        self._lift = RectBivariateSpline(self.source, self.gate, lift)
+        self._lifts = {strength: RectBivariateSpline(self.source, self.gate, values) for strength, values in lifts.items()}
 
     @classmethod
     def read(cls, folder):
         levels = _levels(folder, "model_cell_s{}.txt", "gx_sqcell")
         gate = None
-        rows = {"id": [], "id_k0": [], "lift": []}
+        rows = {}
         for level, path in levels:
             table = read_table(path)
             sweep = table[next(iter(table))]
@@ -180,10 +187,20 @@ class CellSweeps:
                 raise MeasurementError(f"{path} sweeps G over other values")
             if not np.allclose(column(table, "vsb"), level, atol=1e-6):
                 raise MeasurementError(f"{path} does not hold S at {level}")
+            names = ["id", "id_k0", "lift"] + [name for name in table if re.fullmatch(r"lift_w\d+", name)]
+            if rows and sorted(rows) != sorted(names):
+                raise MeasurementError(f"{path} holds other columns than the first sweep")
             gate = sweep
-            for name in rows:
-                rows[name].append(column(table, name))
-        return cls(gate, np.array([level for level, _ in levels]), *(np.array(rows[name]) for name in rows))
+            for name in names:
+                rows.setdefault(name, []).append(column(table, name))
+        grids = {name: np.array(values) for name, values in rows.items()}
+        scaled = {100 / int(name[6:]): grids[name] for name in grids if name.startswith("lift_w")}
+        return cls(gate, np.array([level for level, _ in levels]), grids["id"], grids["id_k0"], grids["lift"], scaled)
+
+    @property
+    def strengths(self):
+        """The predistortion strengths, over the design's, at which the lift was measured."""
+        return sorted(self._lifts)
 
     def window(self, gate, source):
         _inside(gate, self.gate[0], self.gate[-1], "the squarer gate")
@@ -193,9 +210,13 @@ class CellSweeps:
         self.window(gate, source)
         return (self._current_k0 if shorted else self._current).ev(source, gate)
 
-    def lift(self, gate, source):
+    def lift(self, gate, source, strength=1.0):
+        """MG - G at STRENGTH times the design's k, as measured."""
         self.window(gate, source)
-        return self._lift.ev(source, gate)
+        found = [key for key in self._lifts if abs(key - strength) < 1e-3]
+        if not found:
+            raise MeasurementError(f"no lift was measured at {strength:.3g} times the design's k")
+        return self._lifts[found[0]].ev(source, gate)
 
 
 class DrainEffect:

@@ -6,7 +6,7 @@ from measure import core as core_measure
 from measure.data import MeasurementError
 from measure.linearity import worst_deviation_pct
 
-# buffer load and drain level settle to well under a nanoampere in three passes
+# passes over the buffers' load and the drains' level, which settle to well under a nanoampere in three
 PASSES = 4
 # the lin bench's sweeps: -1 to 1 V in 50 mV steps, the other input at +-FS
 SWEEP = np.linspace(-1.0, 1.0, 41)
@@ -19,23 +19,20 @@ class Core:
     """gx_core: four squaring cells on two source buffers, drains into gx_out's pins.
 
     Squarer ij has its gate at Xi and its source at Sj; IOP = I11 + I22 and ION = I12 + I21 (section III,
-    Figure 3). The cell current is the squarer law at the gate raised by LIFT(gate, source) times
-    k_scale (eq. 1), corrected for the drain level that gx_out's pins hold at that current.
+    Figure 3). The cell current is the squarer law at the gate raised by LIFT(gate, source) (eq. 1), or
+    not raised where LIFT is None, corrected for the drain level that gx_out's pins hold at that current.
     """
 
-    def __init__(self, squarer, lift, buffer, drain, pins, k_scale=1.0):
+    def __init__(self, squarer, lift, buffer, drain, pins):
         self.squarer = squarer
         self.lift = lift
         self.buffer = buffer
         self.drain = drain
         self.pins = pins
-        self.k_scale = k_scale
 
     def cell(self, gate, source, drain):
         vgs = gate - source
-        lifted = vgs
-        if self.k_scale != 0:
-            lifted = vgs + self.k_scale * self.lift(gate, source)
+        lifted = vgs if self.lift is None else vgs + self.lift(gate, source)
         return self.squarer.current(lifted, source) * self.drain.factor(vgs, drain)
 
     def currents(self, x1, x2, y1, y2):

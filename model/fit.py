@@ -11,8 +11,6 @@ from model.squarer import Predistortion, SquarerLaw
 # the absolute current pins beta and VT; the core sees only the quarter-square combination
 ABSOLUTE_WEIGHT = 0.05
 GRID_POINTS = 23
-# the predistortion strengths, over the design's, whose gate levels the law must cover (the k sweep's ends)
-K_SPAN = (0.0, 1.0, 1.43)
 
 
 @dataclass
@@ -66,19 +64,23 @@ def fit_squarer(cells, window, thermal, full=True):
     """The main squarer's law from gx_sqcell with R shorted: eq. 2 with the body effect, or with FULL the wider law.
 
     The predistortion raises the main gate by the measured lift, so the law is fitted over the gate
-    levels it reaches for each strength in K_SPAN. The target at strength k is the shorted cell's
-    current at G + k lift(G, S), which is the main transistor's own current at that gate.
+    levels it reaches with R shorted, as drawn and at the largest strength measured. The target there
+    is the shorted cell's current at G + lift(G, S), which is the main transistor's own current at that
+    gate.
     """
     a, b = window.grid()
     gates = np.concatenate([window.gate + a, window.gate - a])
     sources = np.concatenate([window.source - b, window.source + b])
+    strengths = (0.0, 1.0, max(cells.strengths))
 
-    def lifted(scale):
-        return lambda g, s: g + scale * cells.lift(g, s)
+    def lifted(strength):
+        if strength == 0:
+            return lambda g, s: g
+        return lambda g, s: g + cells.lift(g, s, strength)
 
     targets, absolutes = [], []
-    for scale in K_SPAN:
-        raise_gate = lifted(scale)
+    for strength in strengths:
+        raise_gate = lifted(strength)
         targets.append(quarter_square(lambda g, s: cells.current(raise_gate(g, s), s, shorted=True), window, a, b))
         absolutes.append(cells.current(raise_gate(gates, sources), sources, shorted=True))
     scale_current = np.max(np.abs(targets[0]))
@@ -89,12 +91,12 @@ def fit_squarer(cells, window, thermal, full=True):
 
     def residuals(law):
         parts = []
-        for scale, target in zip(K_SPAN, targets):
-            raise_gate = lifted(scale)
+        for strength, target in zip(strengths, targets):
+            raise_gate = lifted(strength)
             parts.append((quarter_square(lambda g, s: law.current(raise_gate(g, s) - s, s), window, a, b) - target)
                          / scale_current)
-        for scale, absolute in zip(K_SPAN, absolutes):
-            gate = lifted(scale)(gates, sources)
+        for strength, absolute in zip(strengths, absolutes):
+            gate = lifted(strength)(gates, sources)
             parts.append(ABSOLUTE_WEIGHT * (law.current(gate - sources, sources) - absolute) / absolute)
         return np.concatenate(parts)
 
@@ -103,7 +105,7 @@ def fit_squarer(cells, window, thermal, full=True):
 
     first = _solve(residuals, [1e-4, 0.6, 0.0, 0.6], [1e-6, 0.0, -3.0, 0.0], [1e-2, 1.5, 3.0, 2.0], plain)
     if not full:
-        return _summary(first, a.size)
+        return _summary(first, a.size, len(strengths))
 
     def wide(x):
         return SquarerLaw(beta=x[0], vt0=x[1], theta=x[2], gamma=x[3], slope=x[4], theta2=x[5], theta3=x[6],
@@ -118,7 +120,7 @@ def fit_squarer(cells, window, thermal, full=True):
                         wide)
         if best is None or result.cost < best.cost:
             best = result
-    return _summary(best, a.size)
+    return _summary(best, a.size, len(strengths))
 
 
 def fit_predistortion(cells, window):
@@ -152,8 +154,8 @@ def _solve(residuals, start, low, high, build):
     return _Result(build(result.x), float(result.cost), result.fun)
 
 
-def _summary(result, count):
-    quarter = result.fun[:len(K_SPAN) * count]
-    absolute = result.fun[len(K_SPAN) * count:] / ABSOLUTE_WEIGHT
+def _summary(result, count, windows):
+    quarter = result.fun[:windows * count]
+    absolute = result.fun[windows * count:] / ABSOLUTE_WEIGHT
     return Fit(result.law, float(np.sqrt(np.mean(quarter ** 2))), float(np.max(np.abs(quarter))),
                float(np.sqrt(np.mean(absolute ** 2))))

@@ -1,7 +1,10 @@
 import os
+import re
 import shutil
 import subprocess
 import sys
+
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -24,7 +27,8 @@ def cell_grid(law, lift):
     g, s = np.meshgrid(GATES, SOURCES)
     shorted = law.current(g - s, s)
     raised = lift.lift(g - s, s)
-    return CellSweeps(GATES, SOURCES, law.current(g - s + raised, s), shorted, raised)
+    stronger = replace(lift, k=lift.k / 0.7).lift(g - s, s)
+    return CellSweeps(GATES, SOURCES, law.current(g - s + raised, s), shorted, raised, {1 / 0.7: stronger})
 
 
 # equations
@@ -192,12 +196,25 @@ def test_the_bench_exits_non_zero_without_a_core(tmp_path):
 
 # netlist copies
 
-def test_the_shorted_copy_is_added_beside_the_cell(case):
-    cells = bench.add_shorted_cell(case("sqcell_cells.spice"))
+def test_the_shorted_and_scaled_copies_are_added_beside_the_cell(case):
+    cells = bench.add_cell_copies(case("sqcell_cells.spice"))
     assert ".subckt gx_sqcell_k0 VDD VSS G S D" in cells
     assert cells.count("RK0 G MG 1m") == 1
-    assert cells.count("XMK G VSS MG MG") == 1
-    assert cells.index("XMK G VSS MG MG") < cells.index(".subckt gx_sqcell_k0") < cells.index("RK0 G MG 1m")
+    assert cells.index("XMK G VSS MG MG sg13_hv_pmos w=3u") < cells.index(".subckt gx_sqcell_k0") < cells.index("RK0 G MG 1m")
+    for scale, width in ((0.7, "2.1u"), (0.85, "2.55u"), (1.2, "3.6u"), (1.5, "4.5u")):
+        name = bench.copy_name(scale)
+        body = cells[cells.index(f".subckt {name} VDD VSS G S D"):]
+        assert f"XMK G VSS MG MG sg13_hv_pmos w={width} l=2u" in body.split(".ends")[0]
+    assert cells.count("XMM D MG S VSS") == 6
+
+
+def test_the_cell_deck_holds_one_copy_for_each_scaled_triode():
+    with open(os.path.join(ROOT, "benches", "model_cell.sp")) as handle:
+        deck = handle.read()
+    wanted = {bench.copy_name(scale) for scale in bench.WIDTH_SCALES if scale != 1.0}
+    assert set(re.findall(r"\bgx_sqcell_w\d+", deck)) == wanted
+    for name in wanted:
+        assert f"lift_{name[10:]}" in deck
 
 
 def test_the_extracted_core_is_told_from_the_schematic(case):
