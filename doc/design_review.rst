@@ -83,8 +83,10 @@ First review
      - A model of eq. 19 alone predicts about 0.1 % FS while the blocks around the core carry the
        rest, and n = 1/6 is wrong at theta = 0.3/V.
      - blocks model_linearity
-     - The model wraps eq. 19 in the measured block transfer curves and keeps a and b in eq. 22.
-     - model (not built yet, listed as pending)
+     - The model wraps the squarer's fitted law in the measured block transfer curves (attenuator,
+       source buffer, gx_out) and keeps a and b in eq. 22. Eq. 2 with theta alone does not describe
+       the core (R15), so the law is widened (doc/model.rst).
+     - model (row model_linearity at every corner), doc/core_ksweep.png
    * - R11
      - EN came from an ideal source, so short requests and drops in mid-wake were never run with the
        bias start-up.

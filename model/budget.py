@@ -26,11 +26,12 @@ class Line:
 
 
 def read_values(paths):
-    """Row figures of signoff's values.csv files as ({row: {where: [values]}}, {row: path}).
+    """Row figures of signoff's values.csv files as ({row: {where: [values]}}, {row: [paths]}).
 
-    A row found in two files fails, because the table must name one run for each line.
+    A row may come from several runs at different corners, but a row at one corner from two runs fails,
+    because each figure must name one run.
     """
-    rows, origin = {}, {}
+    rows, origin, seen = {}, {}, {}
     for path in paths:
         if not os.path.isfile(path):
             raise MeasurementError(f"missing values file {path}")
@@ -41,14 +42,16 @@ def read_values(paths):
         for record in records:
             if not record["value"]:
                 continue
-            name = record["row"]
-            if origin.setdefault(name, path) != path:
-                raise MeasurementError(f"row {name} is in both {origin[name]} and {path}")
+            name, where = record["row"], record["where"]
+            if seen.setdefault((name, where), path) != path:
+                raise MeasurementError(f"row {name} at {where} is in both {seen[(name, where)]} and {path}")
             try:
                 value = float(record["value"])
             except ValueError:
                 raise MeasurementError(f"{path}: row {name} holds '{record['value']}'")
-            rows.setdefault(name, {}).setdefault(record["where"], []).append(value)
+            rows.setdefault(name, {}).setdefault(where, []).append(value)
+            if path not in origin.setdefault(name, []):
+                origin[name].append(path)
     return rows, origin
 
 
@@ -78,9 +81,10 @@ def _row(rows, name):
 def _per_corner(rows, name):
     found = {}
     for where, values in _row(rows, name).items():
-        corner = where.split()[0]
-        if corner in CORNERS and where == corner:
-            found[corner] = values
+        # "tt" or "tt, 3sigma of 30 samples"; "ff_hot vdd=3.0" is a point off the corner
+        corner = where.split(",")[0].strip()
+        if corner in CORNERS:
+            found.setdefault(corner, []).extend(values)
     if not found:
         raise MeasurementError(f"row {name} has no figure at a plain corner")
     return found

@@ -45,8 +45,9 @@ def test_figures_at_a_crossing_are_not_a_corner():
 def test_a_row_in_two_runs_a_garbled_value_and_a_missing_file_fail(tmp_path):
     values = os.path.join(RUN, "spec", "values.csv")
     rows, origin = budget.read_values([values])
-    assert rows["offset"]["tt"] == [-36.5, 38.2]
-    assert origin["linearity"] == values
+    assert rows["offset"]["tt, 3sigma of 30 samples"] == [-36.5, 38.2]
+    assert budget.offset_line(rows, "").values == {"tt": pytest.approx(3.82)}
+    assert origin["linearity"] == [values]
     with pytest.raises(MeasurementError):
         budget.read_values([values, os.path.join(CASES, "values_again.csv")])
     with pytest.raises(MeasurementError):
