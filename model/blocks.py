@@ -173,7 +173,8 @@ class CellSweeps:
                 raise MeasurementError(f"the cell's {name} does not fill its grid")
         self._current = RectBivariateSpline(self.source, self.gate, current)
         self._current_k0 = RectBivariateSpline(self.source, self.gate, current_k0)
-        self._lifts = {strength: RectBivariateSpline(self.source, self.gate, values) for strength, values in lifts.items()}
+        self._lifts = {strength: RectBivariateSpline(self.source, self.gate, values)
+                       for strength, values in lifts.items()}
 
     @classmethod
     def read(cls, folder):

@@ -18,9 +18,10 @@ CORE_FULL_SCALE = 20e-6
 class Core:
     """gx_core: four squaring cells on two source buffers, drains into gx_out's pins.
 
-    Squarer ij has its gate at Xi and its source at Sj; IOP = I11 + I22 and ION = I12 + I21 (section III,
-    Figure 3). The cell current is the squarer law at the gate raised by LIFT(gate, source) (eq. 1), or
-    not raised where LIFT is None, corrected for the drain level that gx_out's pins hold at that current.
+    Squarer ij has its gate at Xi and its source at Sj, IOP = I11 + I22 and ION = I12 + I21 ("A New Low
+    Distortion Analog Multiplier", section III, Figure 3). The cell current is the squarer law at the gate
+    raised by LIFT(gate, source) (section II, eq. 1), or not raised where LIFT is None, corrected for the
+    drain level that gx_out's pins hold at that current.
     """
 
     def __init__(self, squarer, lift, buffer, drain, pins):

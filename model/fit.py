@@ -33,8 +33,8 @@ class Window:
 def quarter_square(current, window, a, b):
     """I(X1, S1) + I(X2, S2) - I(X1, S2) - I(X2, S1) with X1,2 = gate +- a and S1,2 = source -+ b.
 
-    CURRENT takes (gate, source) levels. This is the core's IOP - ION (section III, eqs. 13 to 15), so
-    it is what a fit for the core must match.
+    CURRENT takes (gate, source) levels. This is the core's IOP - ION ("A New Low Distortion Analog
+    Multiplier", section III, eqs. 13 to 15), so it is what a fit for the core must match.
     """
     g, s = window.gate, window.source
     return current(g + a, s - b) + current(g - a, s + b) - current(g + a, s + b) - current(g - a, s - b)

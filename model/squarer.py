@@ -18,25 +18,30 @@ def thermal_voltage(celsius):
 
 
 def square_law(overdrive, beta, theta):
-    """Drain current with mobility degradation (section II, eq. 2)."""
+    """Drain current with mobility degradation ("A New Low Distortion Analog Multiplier", section II, eq. 2)."""
     overdrive = np.asarray(overdrive, dtype=float)
     return beta / 2 * overdrive ** 2 / (1 + theta * overdrive)
 
 
 def predistorted_gate(vg, vt, k):
-    """Gate-source voltage raised by the predistortion (section II, eq. 1)."""
+    """Gate-source voltage raised by the predistortion ("A New Low Distortion Analog Multiplier", section II, eq. 1)."""
     vg = np.asarray(vg, dtype=float)
     return vg + k * (vg - vt) ** 2
 
 
 def lifted_gate(vg, vt, k, theta1):
-    """Eq. 1 with the replica's own mobility degradation theta1 (section II, eq. 7)."""
+    """Eq. 1 with the replica's own mobility degradation theta1.
+
+    "A New Low Distortion Analog Multiplier", section II, eq. 7.
+    """
     vg = np.asarray(vg, dtype=float)
     return vg + k * (vg - vt) ** 2 / (1 + theta1 * (vg - vt))
 
 
 def relative_error(vx, theta, n):
-    """E - 1 of the predistorted squarer with k = n theta, against (beta/2) vx^2 (section II, eqs. 9 and 10).
+    """E - 1 of the predistorted squarer with k = n theta, against (beta/2) vx^2.
+
+    "A New Low Distortion Analog Multiplier", section II, eqs. 9 and 10.
 
     Eq. 10 as printed has (1 + n) theta Vx as the numerator's linear term. Eqs. 2 and 7 give twice that,
     which eq. 17 also uses and which returns eq. 2 at n = 0, so the doubled term is used here.
@@ -54,7 +59,10 @@ def bias_factors(theta, overdrive):
 
 
 def best_n(a, b):
-    """n = k/theta that cancels the third-order product term (section III, eq. 22)."""
+    """n = k/theta that cancels the third-order product term.
+
+    "A New Low Distortion Analog Multiplier", section III, eq. 22.
+    """
     denominator = 8 * a ** 5 - 2 * b ** 5
     if denominator == 0:
         raise ValueError("eq. 22 has no finite n at these a and b")
@@ -62,11 +70,16 @@ def best_n(a, b):
 
 
 def multiplier_current(vdx, vdy, beta, theta, n, a, b):
-    """Output current of the predistorted quarter-square core (section III, eqs. 19 and 20)."""
+    """Output current of the predistorted quarter-square core.
+
+    "A New Low Distortion Analog Multiplier", section III, eqs. 19 and 20.
+    """
     vdx = np.asarray(vdx, dtype=float)
     vdy = np.asarray(vdy, dtype=float)
     z = vdx ** 2 + vdy ** 2
-    return beta * vdx * vdy * ((1 + 2 * n) / (a ** 3 - a * theta ** 2 / 2 * z) - 2 * n / (b ** 3 - 2 * b * theta ** 2 * z))
+    first = (1 + 2 * n) / (a ** 3 - a * theta ** 2 / 2 * z)
+    second = 2 * n / (b ** 3 - 2 * b * theta ** 2 * z)
+    return beta * vdx * vdy * (first - second)
 
 
 @dataclass

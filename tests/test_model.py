@@ -200,7 +200,8 @@ def test_the_shorted_and_scaled_copies_are_added_beside_the_cell(case):
     cells = bench.add_cell_copies(case("sqcell_cells.spice"))
     assert ".subckt gx_sqcell_k0 VDD VSS G S D" in cells
     assert cells.count("RK0 G MG 1m") == 1
-    assert cells.index("XMK G VSS MG MG sg13_hv_pmos w=3u") < cells.index(".subckt gx_sqcell_k0") < cells.index("RK0 G MG 1m")
+    original = cells.index("XMK G VSS MG MG sg13_hv_pmos w=3u")
+    assert original < cells.index(".subckt gx_sqcell_k0") < cells.index("RK0 G MG 1m")
     for scale, width in ((0.7, "2.1u"), (0.85, "2.55u"), (1.2, "3.6u"), (1.5, "4.5u")):
         name = bench.copy_name(scale)
         body = cells[cells.index(f".subckt {name} VDD VSS G S D"):]
