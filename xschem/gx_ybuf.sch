@@ -128,9 +128,9 @@ T {bias current into
 the follower} 460 -290 0 0 0.2 0.2 {}
 T {follower at the squarers'
 density, so their idle
-overdrive is its own, 0.5 V at
-8 uA from the constant-
-overdrive bias} 530 -60 0 0 0.2 0.2 {}
+overdrive is its own, set by
+gx_bias's constant-overdrive
+current (about 14 uA at tt)} 530 -60 0 0 0.2 0.2 {}
 T {sink for two squarers, 130
 uA at ss_hot and Y = -FS;
 W/L 16 keeps 0.16 V above
