@@ -10,7 +10,7 @@ LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 CROSSING_BENCHES := bias atten agc sqcell ybuf ota core func
 CROSSING_CORNERS := ss_cold_3v6,ff_hot_3v0,ss_cold_bcs,ff_hot_wcs
 
-.PHONY: all netlists layout rules picture channel ksweep test pytest signoff pending crossings clean
+.PHONY: all netlists layout logic rules picture channel ksweep test pytest signoff pending crossings clean
 
 all: netlists layout channel
 
@@ -42,6 +42,21 @@ build/layout/%.spice: build/xschem/%.spice
 	@mkdir -p build/layout
 	grep -vw cparasitic $< >$@
 
+# goomix_ctrl through the kit's stock flow, then its routed gates typed out in SPICE; the copy in
+# netlist/ must equal build/logic/goomix_ctrl.spice
+LOGIC_FLOW := build/logic/flow
+LOGIC_GATES := $(LOGIC_FLOW)/results/ihp-sg13g2/goomix_ctrl/base/6_final.v
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+logic: build/logic/goomix_ctrl.spice
+
+$(LOGIC_GATES): rtl/goomix_ctrl.sv $(wildcard flow/goomix_ctrl/*) benches/logic_flow.py
+	rm -rf $(LOGIC_FLOW)
+	python3 benches/logic_flow.py $(LOGIC_FLOW)
+
+build/logic/goomix_ctrl.spice: $(LOGIC_GATES) tools/gate_spice.py
+	python3 tools/gate_spice.py $< $(STDCELL_SPICE) $@ --ports clk rst_n en_req en ready
+
 rules: build/layout/gx_core.gds
 	python3 layout/rules.py build/layout/gx_core.gds
 
@@ -51,12 +66,12 @@ picture: build/layout/gx_core.gds
 channel: netlists layout
 	python3 tools/channel_table.py $(CHANNEL_BENCHES)
 
-test: netlists layout pytest rules signoff pending
+test: netlists layout logic pytest rules signoff pending
 
 pytest:
 	python3 -m pytest -q tests
 
-signoff: netlists layout
+signoff: netlists layout logic
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:

@@ -138,7 +138,7 @@ module goomix_ctrl_tb;
         #(10.0) en_req = 1'b0;
         #(PERIOD) en_req = 1'b1;
         idle_cycles(WAKE_CYCLES + 5);
-        en_req = 1'b0;
+        #(10.0) en_req = 1'b0;
         idle_cycles(5);
 
         // reset in mid-wake, released with en_req still high
@@ -147,7 +147,7 @@ module goomix_ctrl_tb;
         idle_cycles(15);
         #(33.0) reset_pulse(3 * PERIOD + 17.0);
         idle_cycles(WAKE_CYCLES + 10);
-        en_req = 1'b0;
+        #(10.0) en_req = 1'b0;
         idle_cycles(5);
 
         // reset released just after and just before an edge
@@ -158,16 +158,16 @@ module goomix_ctrl_tb;
         idle_cycles(20);
         #(5.0) reset_pulse(PERIOD - 5.01);
         idle_cycles(WAKE_CYCLES + 5);
-        en_req = 1'b0;
+        #(10.0) en_req = 1'b0;
         idle_cycles(5);
 
         // reset after ready
         at_offset(70.0);
         en_req = 1'b1;
         idle_cycles(WAKE_CYCLES + 5);
-        reset_pulse(150.0);
+        #(10.0) reset_pulse(150.0);
         idle_cycles(WAKE_CYCLES + 5);
-        en_req = 1'b0;
+        #(10.0) en_req = 1'b0;
         idle_cycles(5);
     endtask
 
@@ -193,7 +193,7 @@ module goomix_ctrl_tb;
             if (cycles > 1)
                 idle_cycles(cycles - 1);
         end
-        en_req = 1'b0;
+        #(10.0) en_req = 1'b0;
         idle_cycles(5);
     endtask
 

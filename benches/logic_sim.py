@@ -10,7 +10,7 @@ sys.path.insert(0, ROOT)
 from measure.data import MeasurementError, main, run_dir  # noqa: E402
 from measure.logic import read_counts  # noqa: E402
 
-RTL = os.path.join(ROOT, "rtl", "goomix_ctrl.sv")
+RTL = [os.path.join(ROOT, "rtl", "goomix_ctrl.sv")]
 BENCH = os.path.join(ROOT, "benches", "goomix_ctrl_tb.sv")
 RESET_BENCH = os.path.join(ROOT, "benches", "goomix_ctrl_reset_tb.sv")
 SEEDS = (1, 2, 3)
@@ -25,23 +25,29 @@ def run(command, folder, log):
     return result.stdout
 
 
-def compile_bench(folder, bench, image):
-    run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", image, RTL, bench], folder, image + ".log")
+def compile_bench(folder, design, bench, image, warnings=True):
+    flags = ["-Wall", "-Wno-timescale"] if warnings else ["-Wno-timescale"]
+    run(["iverilog", "-g2012", *flags, "-o", image, *design, bench], folder, image + ".log")
+
+
+def bench_failures(folder, design, name, warnings=True):
+    """Failed checks of the bench around the reference model, summed over the seeds."""
+    compile_bench(folder, design, BENCH, f"{name}.vvp", warnings)
+    failures = 0
+    for seed in SEEDS:
+        output = run(["vvp", "-n", f"{name}.vvp", f"+seed={seed}"], folder, f"{name}_seed{seed}.log")
+        counts = read_counts(output, ["checks", "failures"])
+        if counts["checks"] == 0:
+            raise MeasurementError(f"{name} made no checks at seed {seed}")
+        failures += counts["failures"]
+    return failures
 
 
 def _run():
     folder = run_dir()
+    failures = bench_failures(folder, RTL, "bench")
 
-    compile_bench(folder, BENCH, "bench.vvp")
-    failures = 0
-    for seed in SEEDS:
-        output = run(["vvp", "-n", "bench.vvp", f"+seed={seed}"], folder, f"bench_seed{seed}.log")
-        counts = read_counts(output, ["checks", "failures"])
-        if counts["checks"] == 0:
-            raise MeasurementError(f"seed {seed} made no checks")
-        failures += counts["failures"]
-
-    compile_bench(folder, RESET_BENCH, "reset.vvp")
+    compile_bench(folder, RTL, RESET_BENCH, "reset.vvp")
     counts = read_counts(run(["vvp", "-n", "reset.vvp"], folder, "reset.log"),
                          ["checks", "failures", "unknown_outputs"])
     failures += counts["failures"]

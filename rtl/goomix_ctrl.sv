@@ -1,8 +1,8 @@
 // goomix_ctrl: enable sequencing of the goomix channel.
 // en_req is asynchronous and reaches en, the channel's EN, through a two-flop synchroniser. Once en is
-// high, a cycle counter raises ready 40 clocks (4 us at 10 MHz) later, when the channel's output has
-// settled. Whenever en falls, ready falls on the same edge and the count restarts from zero on the next
-// enable, and rst_n clears every register at once.
+// high, a cycle counter sets a flag 40 clocks (4 us at 10 MHz) later, when the channel's output has
+// settled, and ready is that flag gated by en. When en falls, ready falls with it, and the flag and the
+// count clear on the next edge, so the count restarts from zero on the next enable.
 module goomix_ctrl #(
     parameter int WAKE_CYCLES = 40
 ) (
@@ -17,6 +17,7 @@ module goomix_ctrl #(
 
     logic                  en_meta;
     logic [COUNT_BITS-1:0] count;
+    logic                  settled;
 
     // synchroniser
     always_ff @(posedge clk or negedge rst_n) begin
@@ -30,21 +31,24 @@ module goomix_ctrl #(
     end
 
     // wake count
-    // Both registers look at en_meta, the value en takes on this edge, so that ready drops on the same
-    // edge as en and is never high for a clock with en low.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            count <= '0;
-            ready <= 1'b0;
-        end else if (!en_meta) begin
-            count <= '0;
-            ready <= 1'b0;
-        end else if (en && !ready) begin
+            count   <= '0;
+            settled <= 1'b0;
+        end else if (!en) begin
+            count   <= '0;
+            settled <= 1'b0;
+        end else if (!settled) begin
             if (count == COUNT_BITS'(WAKE_CYCLES - 1))
-                ready <= 1'b1;
+                settled <= 1'b1;
             else
                 count <= count + 1'b1;
         end
     end
+
+    // The first stage drives nothing but the second, so ready takes en instead of looking ahead at
+    // en_meta. It can show a short runt after an edge where en and settled change together, which
+    // logic on clk never samples.
+    assign ready = settled & en;
 
 endmodule
