@@ -7,8 +7,8 @@ Vxd xd 0 1
 Vyd yd 0 1
 
 * The logic's gates stop ngspice on "timestep too small" at clock edges unless vntol and abstol are
-* raised and the step is held to 1 ns. Both tolerances stay far below the
-* 10 mV band and the microampere currents read here.
+* raised and the step is held to 0.5 ns (1 ns was not enough at ss_cold). Both tolerances stay far
+* below the 10 mV band and the microampere currents read here.
 .option vntol=1e-4 abstol=1e-9
 
 * The run starts from the operating point with rst_n low and the channel disabled. Clock edges rise
@@ -38,7 +38,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(vref) v(ens) v(ready) @n.xdut.xbias.xmref.nsg13_hv_nmos[ids] @n.xdut.xbias.xmrc.nsg13_hv_nmos[ids]
-tran 5n 9.6u 0 1n
+tran 5n 9.6u 0 0.5n
 let vout = v(out) - v(vref)
 let ven = v(ens)
 let vready = v(ready)
