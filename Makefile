@@ -93,9 +93,9 @@ BUDGET_RUNS ?= build/signoff/goomix
 budget:
 	python3 tools/error_budget.py $(BUDGET_RUNS)
 
-# the datasheet's curves from fresh bench runs, and its table from the last whole sign-off run
-datasheet: netlists layout picture schematic_picture ksweep budget
-	python3 tools/datasheet_plots.py doc
+# the datasheet's curves, budget and table from the last whole sign-off run (make signoff)
+datasheet: picture schematic_picture budget
+	python3 tools/datasheet_plots.py doc build/signoff/goomix
 	python3 tools/datasheet_table.py doc/datasheet_table.rst
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI

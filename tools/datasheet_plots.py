@@ -1,9 +1,8 @@
-"""Datasheet curves from single-bench runs of the channel (leaf schematics, gx_core extracted)."""
+"""Datasheet curves from the run folders of a whole sign-off run of signoff/goomix.toml."""
 
 import glob
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -17,9 +16,8 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from measure.data import column, read_table  # noqa: E402
 
-CONFIG = "signoff/goomix.toml"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
-RUNS = os.path.join("build", "datasheet")
+RUNS = os.path.join("build", "signoff", "goomix")
 SWEEPS = {
     "lin_x_ypos.txt": "X swept, Y = +1 V",
     "lin_x_yneg.txt": "X swept, Y = -1 V",
@@ -28,13 +26,6 @@ SWEEPS = {
 }
 SIZE = (5.5, 3.6)
 DPI = 100
-
-
-def simulate(benches, corners, samples, folder):
-    command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners), "--samples", str(samples),
-               "-j", "2", "--out", folder]
-    if subprocess.run(command).returncode != 0:
-        raise SystemExit(f"signoff sim failed: {' '.join(command)}")
 
 
 def run_folder(folder, bench, corner):
@@ -126,9 +117,9 @@ def plot_bandwidth(output):
 
 
 # untrimmed offset over mismatch
-def plot_offset(folder, output):
+def plot_offset(output):
     values = []
-    for path in sorted(glob.glob(os.path.join(folder, "spec", "offset", "tt_sample_*", "run.log"))):
+    for path in sorted(glob.glob(os.path.join(RUNS, "spec", "offset", "tt_sample_*", "run.log"))):
         with open(path) as handle:
             match = re.search(r"^vos_mv = (\S+)", handle.read(), re.M)
         if not match:
@@ -151,16 +142,35 @@ def plot_offset(folder, output):
     save(figure, output)
 
 
-def main(doc):
-    simulate(["lin", "thd", "bw"], CORNERS, 0, RUNS)
-    offset_runs = RUNS + "-offset"
-    simulate(["offset"], ["tt"], 30, offset_runs)
+# a burst of enables from goomix_ctrl's routed gates
+def plot_burst(output):
+    table = read_table(os.path.join(run_folder(RUNS, "burst", "tt"), "burst_wave.txt"))
+    time = column(table, "time")
+    time = (time - time[0]) * 1e6
+    figure, (signal, logic) = plt.subplots(2, 1, figsize=(8.0, 4.4), dpi=DPI, sharex=True,
+                                           gridspec_kw={"height_ratios": [2, 1]})
+    signal.plot(time, column(table, "vout"), color="tab:blue")
+    signal.set_ylabel("Vout - VREF (V)")
+    signal.set_title("tt, X = Y = +1 V, EN from goomix_ctrl's routed gates", fontsize=9)
+    signal.grid(alpha=0.3)
+    logic.plot(time, column(table, "ven"), label="en")
+    logic.plot(time, column(table, "vready"), label="ready")
+    logic.set_xlabel("time from the start of the record (us)")
+    logic.set_ylabel("V")
+    logic.grid(alpha=0.3)
+    logic.legend(fontsize=8, loc="upper left")
+    save(figure, output)
 
+
+def main(doc, runs):
+    global RUNS
+    RUNS = runs
     plot_transfer(os.path.join(doc, "datasheet_transfer.png"))
     plot_thd(os.path.join(doc, "datasheet_thd.png"))
     plot_bandwidth(os.path.join(doc, "datasheet_bandwidth.png"))
-    plot_offset(offset_runs, os.path.join(doc, "datasheet_offset.png"))
+    plot_offset(os.path.join(doc, "datasheet_offset.png"))
+    plot_burst(os.path.join(doc, "datasheet_burst.png"))
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "doc")
+    main(sys.argv[1] if len(sys.argv) > 1 else "doc", sys.argv[2] if len(sys.argv) > 2 else RUNS)
