@@ -26,5 +26,5 @@ The burst bench stopped on "timestep too small" at clock edges
    buffer and a 1 Ohm EN feed each moved the stop without removing it, and itl4 did not move it.
    Gear at reltol = 1e-4, with vntol raised to 0.1 mV, abstol to 1 nA and the step held to 1 ns, ran
    the whole burst at tt and ss_hot but still stopped at ss_cold (6.75 us into the run). Holding the
-   step to 0.5 ns ran it at ss_cold as well, and the deck now sets that. The cost is 15 to 20 CPU
+   step to 0.5 ns ran it at ss_cold as well, and the deck now sets that. The cost is 10 to 20 CPU
    minutes a corner, because the step limit applies between edges too.
