@@ -94,8 +94,12 @@ First review
      - EN came from an ideal source, so short requests and drops in mid-wake were never run with the
        bias start-up.
      - risks startup, wakeup
-     - bias_start adds a 100 ns disable in mid-wake until the logic exists.
-     - bias_start; logic in the channel next
+     - bias_start adds a 100 ns disable in mid-wake. The burst bench drives EN from goomix_ctrl's
+       routed gates through requests of one and two clocks, a drop 1.5 us into a wake and a reset
+       in mid-wake.
+     - bias_start; burst at every corner (burst_ready_margin, burst_bias_start, burst_wakeup). The
+       wake that follows the reset settles in 3.04 us at ss_hot, above 3 us, and burst_wakeup is
+       pending.
    * - R12
      - The noise budget named the attenuator as the main source.
      - minor
