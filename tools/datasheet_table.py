@@ -10,7 +10,7 @@ from results_table import RUN, benches_with_drawn_core, limit_text, specificatio
 
 # our own rows that a designer integrating the channel needs
 OWN_ROWS = ("gain_mismatch", "level_shift_delay", "disabled_vref_current", "disabled_input_current",
-            "burst_ready_margin", "burst_startup")
+            "burst_ready_margin", "burst_wakeup", "burst_bias_start", "logic_gates")
 TITLE = "Electrical characteristics"
 
 
