@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from results_table import RUN, benches_with_drawn_core, limit_text, specification  # noqa: E402
+from results_table import RUN, benches_with_drawn_core, limit_text, source, specification  # noqa: E402
 
 # our own rows that a designer integrating the channel needs
 OWN_ROWS = ("gain_mismatch", "level_shift_delay", "disabled_vref_current", "disabled_input_current",
@@ -22,15 +22,6 @@ def read_values(path):
                 values.setdefault(record["row"], []).append(
                     (record["where"], float(record["value"]), record["unit"], record["netlist"]))
     return values
-
-
-def source(row, netlist, drawn):
-    bench = row["figure"].split(".")[0]
-    if bench == "model":
-        return "model against the channel"
-    if netlist == "schematic" and bench in drawn:
-        return "schematic, core extracted"
-    return netlist
 
 
 def conditions(row, found):

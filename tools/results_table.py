@@ -37,6 +37,23 @@ def benches_with_drawn_core():
     return found
 
 
+# command benches whose figures are not a netlist's
+SOURCES = {
+    "model": "model against the channel, core extracted",
+    "logic_sim": "RTL in Icarus",
+    "logic_flow": "routed gates, stock flow",
+}
+
+
+def source(row, netlist, drawn):
+    bench = row["figure"].split(".")[0]
+    if bench in SOURCES:
+        return SOURCES[bench]
+    if netlist == "schematic" and bench in drawn:
+        return "schematic, core extracted"
+    return netlist
+
+
 def limit_text(row):
     parts = []
     if "min" in row:
@@ -84,9 +101,8 @@ def main():
         else:
             status = "met"
         label = f"{name} (own)" if row["own"] else name
-        if netlist == "schematic" and row["figure"].split(".")[0] in drawn:
-            netlist = "schematic, core extracted"
-        print(f"| {label} | {row['figure']} | {limit_text(row)} {unit} | {at_tt} | {value:.4g} ({where}) | {status} | {netlist} |")
+        print(f"| {label} | {row['figure']} | {limit_text(row)} {unit} | {at_tt} | {value:.4g} ({where}) | {status} | "
+              f"{source(row, netlist, drawn)} |")
     return 0
 
 
