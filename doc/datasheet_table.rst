@@ -85,7 +85,7 @@
      - all four
      - schematic, core extracted
    * - offset
-     - untrimmed output offset with both inputs zero, |mean| + 3 sigma within 5 % FS, mismatch, transistors
+     - untrimmed output offset with both inputs zero, \|mean\| + 3 sigma within 5 % FS, mismatch, transistors
      - >= -50 and <= 50 mV
      - -36.5
      - 

@@ -57,7 +57,7 @@ def write(values, output):
              ".. list-table::", "   :header-rows: 1", "   :widths: 14 34 10 7 7 7 12 9", ""]
     for cells in [header, *table_rows(values)]:
         lines.append(f"   * - {cells[0]}")
-        lines += [f"     - {cell}" for cell in cells[1:]]
+        lines += [f"     - {cell}".replace("|", "\\|") for cell in cells[1:]]
     with open(output, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     print(f"wrote {output}")
