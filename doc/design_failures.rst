@@ -161,3 +161,12 @@ The level-shift sinks ran on a bias the benches did not use
    constant-overdrive outputs give 13.7 uA at tt. The benches now take the current from gx_bias. The
    source buffer's rows did not change much (72.6 degrees of margin at tt), but the gate current of
    the squaring cell at ss_cold rose from 8.5 to 16.3 nA (sqcell, schematic).
+
+The wake after a reset in mid-wake took 3.04 us at ss_hot
+   The burst bench (EN from goomix_ctrl's routed gates, schematic leaves with gx_core extracted, one
+   CI run) resets the logic for 0.42 us in the middle of a wake and then lets the channel wake fully.
+   That wake settles within 1 % in 3.04 us at ss_hot, against 2.27 us for a wake from a long disable
+   (wake bench), and 1.72 to 2.18 us at the other corners. A short disable leaves the gain loop's
+   nodes part-way between their parked and working levels, and the slow gain loop (see the
+   attenuator notes, Still open) then sets the time. Not mended yet. The row burst_wakeup is pending,
+   and ready still rises 0.96 us after the output has settled.
