@@ -166,7 +166,7 @@ The wake after a reset in mid-wake took 3.04 us at ss_hot
    The burst bench (EN from goomix_ctrl's routed gates, schematic leaves with gx_core extracted, one
    CI run) resets the logic for 0.42 us in the middle of a wake and then lets the channel wake fully.
    That wake settles within 1 % in 3.04 us at ss_hot, against 2.27 us for a wake from a long disable
-   (wake bench), and 1.72 to 2.18 us at the other corners. A short disable leaves the gain loop's
-   nodes part-way between their parked and working levels, and the slow gain loop (see the
-   attenuator notes, Still open) then sets the time. Not mended yet. The row burst_wakeup is pending,
-   and ready still rises 0.96 us after the output has settled.
+   (wake bench), and 1.72 to 2.18 us at the other corners. The cause is not run down yet. We expect
+   the slow gain loop (attenuator notes, Still open), which a short disable leaves part-way between
+   its parked and working levels, but no run has probed VTUNE in this wake. Not mended yet. The row
+   burst_wakeup is pending, and ready still rises 0.96 us after the output has settled.
