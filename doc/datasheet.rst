@@ -241,7 +241,7 @@ two clocks, a drop 1.5 us into a wake, a reset in mid-wake and a full wake after
 the table above give its figures. The time from the output settling to ready rising is smallest at
 ss_hot (0.96 us), where the wake after the reset is also the slowest of all the wakes we ran (3.04 us
 against 3 us, listed as pending). Note that OUT swings to near VDD for about a microsecond in each
-wake of the burst at tt while the gain loop settles (figure below), so the output must not be used
+wake of the burst at tt before it settles (figure below), so the output must not be used
 before ready.
 
 .. figure:: datasheet_burst.png
