@@ -11,8 +11,8 @@ PERIODS = 4
 HARMONICS = 9
 
 
-def thd_pct(time, value, frequency, periods, points_per_period=256, harmonics=HARMONICS):
-    """THD in % from the last whole periods of a waveform."""
+def coherent_spectrum(time, value, frequency, periods, points_per_period=256):
+    """Magnitudes of the last whole periods resampled on a uniform grid; bin `periods` is the fundamental."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     span = periods / frequency
@@ -22,7 +22,12 @@ def thd_pct(time, value, frequency, periods, points_per_period=256, harmonics=HA
     count = periods * points_per_period
     grid = start + np.arange(count) * span / count
     samples = np.interp(grid, time, value)
-    spectrum = np.abs(np.fft.rfft(samples - samples.mean()))
+    return np.abs(np.fft.rfft(samples - samples.mean()))
+
+
+def thd_pct(time, value, frequency, periods, points_per_period=256, harmonics=HARMONICS):
+    """THD in % from the last whole periods of a waveform."""
+    spectrum = coherent_spectrum(time, value, frequency, periods, points_per_period)
     fundamental = spectrum[periods]
     if fundamental <= 0:
         raise MeasurementError("no fundamental")

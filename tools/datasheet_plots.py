@@ -15,6 +15,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from measure.data import column, read_table  # noqa: E402
+from measure.thd import FREQUENCY, PERIODS, coherent_spectrum  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 RUNS = os.path.join("build", "signoff", "goomix")
@@ -43,10 +44,10 @@ def save(figure, output):
 
 
 # transfer curves and their deviation from the best line
-def plot_transfer(output):
+def plot_transfer(runs, output):
     figure, (curves, errors) = plt.subplots(1, 2, figsize=(8.0, 3.6), dpi=DPI)
     for name, label in SWEEPS.items():
-        table = read_table(os.path.join(run_folder(RUNS, "lin", "tt"), name))
+        table = read_table(os.path.join(run_folder(runs, "lin", "tt"), name))
         sweep = table[list(table)[0]]
         curves.plot(sweep, column(table, "vout"), label=label)
     curves.set_xlabel("swept input (V differential)")
@@ -58,7 +59,7 @@ def plot_transfer(output):
     for corner in CORNERS:
         worst = None
         for name in SWEEPS:
-            table = read_table(os.path.join(run_folder(RUNS, "lin", corner), name))
+            table = read_table(os.path.join(run_folder(runs, "lin", corner), name))
             sweep = table[list(table)[0]]
             vout = column(table, "vout")
             slope, intercept = np.polyfit(sweep, vout, 1)
@@ -75,17 +76,12 @@ def plot_transfer(output):
 
 
 # output spectrum of the 100 kHz sine, at its harmonics
-def plot_thd(output):
+def plot_thd(runs, output):
     figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
-    periods, frequency, points = 4, 100e3, 256
     order = np.arange(1, 11)
     for offset, corner in ((-0.12, "tt"), (0.12, "ss_hot")):
-        table = read_table(os.path.join(run_folder(RUNS, "thd", corner), "thd_wave.txt"))
-        time = column(table, "time")
-        span = periods / frequency
-        grid = time[-1] - span + np.arange(periods * points) * span / (periods * points)
-        samples = np.interp(grid, time, column(table, "vout"))
-        spectrum = np.abs(np.fft.rfft(samples - samples.mean()))[order * periods]
+        table = read_table(os.path.join(run_folder(runs, "thd", corner), "thd_wave.txt"))
+        spectrum = coherent_spectrum(column(table, "time"), column(table, "vout"), FREQUENCY, PERIODS)[order * PERIODS]
         level = 20 * np.log10(np.maximum(spectrum / spectrum[0], 1e-9))
         axes.bar(order + offset, level + 140, bottom=-140, width=0.24, label=corner)
     axes.set_xticks(order)
@@ -99,11 +95,11 @@ def plot_thd(output):
 
 
 # frequency response of both paths
-def plot_bandwidth(output):
+def plot_bandwidth(runs, output):
     figure, (x_path, y_path) = plt.subplots(1, 2, figsize=(8.0, 3.6), dpi=DPI, sharey=True)
     for axes, name, title in ((x_path, "bw_x.txt", "X path, Y = +1 V"), (y_path, "bw_y.txt", "Y path, X = +1 V")):
         for corner in CORNERS:
-            table = read_table(os.path.join(run_folder(RUNS, "bw", corner), name))
+            table = read_table(os.path.join(run_folder(runs, "bw", corner), name))
             names = list(table)
             axes.semilogx(table[names[0]], table[names[1]] - table[names[1]][0], label=corner)
         axes.axhline(-3, color="grey", linewidth=0.8, linestyle=":")
@@ -117,9 +113,9 @@ def plot_bandwidth(output):
 
 
 # untrimmed offset over mismatch
-def plot_offset(output):
+def plot_offset(runs, output):
     values = []
-    for path in sorted(glob.glob(os.path.join(RUNS, "spec", "offset", "tt_sample_*", "run.log"))):
+    for path in sorted(glob.glob(os.path.join(runs, "spec", "offset", "tt_sample_*", "run.log"))):
         with open(path) as handle:
             match = re.search(r"^vos_mv = (\S+)", handle.read(), re.M)
         if not match:
@@ -143,8 +139,8 @@ def plot_offset(output):
 
 
 # a burst of enables from goomix_ctrl's routed gates
-def plot_burst(output):
-    table = read_table(os.path.join(run_folder(RUNS, "burst", "tt"), "burst_wave.txt"))
+def plot_burst(runs, output):
+    table = read_table(os.path.join(run_folder(runs, "burst", "tt"), "burst_wave.txt"))
     time = column(table, "time")
     time = (time - time[0]) * 1e6
     figure, (signal, logic) = plt.subplots(2, 1, figsize=(8.0, 4.4), dpi=DPI, sharex=True,
@@ -163,13 +159,11 @@ def plot_burst(output):
 
 
 def main(doc, runs):
-    global RUNS
-    RUNS = runs
-    plot_transfer(os.path.join(doc, "datasheet_transfer.png"))
-    plot_thd(os.path.join(doc, "datasheet_thd.png"))
-    plot_bandwidth(os.path.join(doc, "datasheet_bandwidth.png"))
-    plot_offset(os.path.join(doc, "datasheet_offset.png"))
-    plot_burst(os.path.join(doc, "datasheet_burst.png"))
+    plot_transfer(runs, os.path.join(doc, "datasheet_transfer.png"))
+    plot_thd(runs, os.path.join(doc, "datasheet_thd.png"))
+    plot_bandwidth(runs, os.path.join(doc, "datasheet_bandwidth.png"))
+    plot_offset(runs, os.path.join(doc, "datasheet_offset.png"))
+    plot_burst(runs, os.path.join(doc, "datasheet_burst.png"))
 
 
 if __name__ == "__main__":

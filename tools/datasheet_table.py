@@ -1,27 +1,15 @@
 """Write the datasheet's electrical characteristics from the last sign-off run of signoff/goomix.toml."""
 
-import csv
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from results_table import RUN, benches_with_drawn_core, limit_text, source, specification  # noqa: E402
+from results_table import RUN, benches_with_drawn_core, limit_text, read_values, source, specification  # noqa: E402
 
 # our own rows that a designer integrating the channel needs
 OWN_ROWS = ("gain_mismatch", "level_shift_delay", "disabled_vref_current", "disabled_input_current",
             "burst_ready_margin", "burst_wakeup", "burst_bias_start", "logic_gates")
-TITLE = "Electrical characteristics"
-
-
-def read_values(path):
-    values = {}
-    with open(path) as handle:
-        for record in csv.DictReader(handle):
-            if record["value"]:
-                values.setdefault(record["row"], []).append(
-                    (record["where"], float(record["value"]), record["unit"], record["netlist"]))
-    return values
 
 
 def conditions(row, found):

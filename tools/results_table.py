@@ -54,6 +54,17 @@ def source(row, netlist, drawn):
     return netlist
 
 
+def read_values(path):
+    """Each row's figures in a values.csv as (where, value, unit, netlist)."""
+    values = {}
+    with open(path) as handle:
+        for record in csv.DictReader(handle):
+            if record["value"]:
+                values.setdefault(record["row"], []).append(
+                    (record["where"], float(record["value"]), record["unit"], record["netlist"]))
+    return values
+
+
 def limit_text(row):
     parts = []
     if "min" in row:
@@ -76,11 +87,7 @@ def main():
     if not os.path.isfile(RUN):
         print(f"no sign-off run: {RUN} is missing", file=sys.stderr)
         return 1
-    values = {}
-    with open(RUN) as handle:
-        for record in csv.DictReader(handle):
-            if record["value"]:
-                values.setdefault(record["row"], []).append((record["where"], float(record["value"]), record["unit"], record["netlist"]))
+    values = read_values(RUN)
     pending = pending_rows()
     drawn = benches_with_drawn_core()
     print("| row | figure | limit | at tt | worst (where) | status | from |")
