@@ -10,7 +10,8 @@ current-sense signal Y and gives
 with each input at +-1 V differential about a 1.65 V common mode and the output at +-1 V about VREF
 (1.65 V). It uses sg13_hv MOS only and runs from 3.0 to 3.6 V between -40 and 125 C. Its main figure
 is a linearity error below 1 % of full scale at every corner. The monitor runs in bursts, so goomix
-wakes within 3 us of its enable and draws well under 2 uA when disabled.
+wakes within 3 us of its enable from a long disable (a wake that follows a short disable takes longer
+at ss_hot, see `Enable and burst timing`_) and draws well under 2 uA when disabled.
 
 How it works
 ------------
@@ -278,8 +279,9 @@ What is not covered
   other loads, overload recovery and ESD are not characterised.
 - Two of our own block rows are still missed and listed as pending: the attenuator's pole (about
   10 MHz against a 30 MHz aim) and the gain loop's settling (about 2 us against 0.5 us). The channel's
-  bandwidth and wake-up rows are met without them. The wake that follows a reset in mid-wake takes
-  3.04 us at ss_hot, above 3 us, and is listed as pending too.
+  bandwidth row is met without them, and so is the wake-up row from a long disable. A wake after a
+  short disable, such as a reset in mid-wake, takes 3.04 us at ss_hot, above 3 us, and is listed as
+  pending too (burst_wakeup).
 - The crossing runs (``make crossings``) are outside CI. gx_sqcell's gate current reads 10.17 nA at
   ss, -40 C with best-case passives, against our own 10 nA bound.
 - Offset trim and a gain-programmable attenuator are later work.

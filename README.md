@@ -123,12 +123,14 @@ the specification's. The table is printed by `tools/results_table.py` from that 
 | burst_wakeup (own) | burst.settle_max_us | <= 3 us | 1.719 | 3.04 (ss_hot) | pending | schematic, core extracted |
 | burst_bias_start (own) | burst.iref_min_ua | >= 2 uA | 5.049 | 3.874 (ss_cold) | met | schematic, core extracted |
 
-Every row of the specification is met. The run ends `SIGNOFF OPEN` on three of our own rows, each in
-`signoff/pending`: the attenuator's pole (10.0 MHz at ss_hot against our 30 MHz aim) and the gain
-loop's settling (2.46 us at ss_cold against 0.5 us), each still missed after three recorded rounds
-(`doc/failures_atten.rst`), and burst_wakeup, where the wake that follows a reset in mid-wake settles
-in 3.04 us at ss_hot. ready still rises 0.96 us after that output has settled. The same run signs off
-the drawn core, `signoff run signoff/gx_core.toml`, with `SIGNOFF PASS`.
+Every row of the specification is met except wake-up after a short disable: the wake that follows a
+reset in mid-wake settles in 3.04 us at ss_hot (burst_wakeup, pending), while a wake from a long
+disable settles in 2.27 us at worst (wakeup). ready still rises 0.96 us after that slow wake has
+settled. The run ends `SIGNOFF OPEN` on three of our own rows, each in `signoff/pending`:
+burst_wakeup, the attenuator's pole (10.0 MHz at ss_hot against our 30 MHz aim) and the gain loop's
+settling (2.46 us at ss_cold against 0.5 us), the last two still missed after three recorded rounds
+(`doc/failures_atten.rst`). The same run signs off the drawn core, `signoff run
+signoff/gx_core.toml`, with `SIGNOFF PASS`.
 
 The predistortion pays at every corner: the channel's linearity error is 0.18, 0.17, 0.44 and
 0.30 % FS at tt, ss_cold, ss_hot and ff_hot, against 0.33, 0.30, 0.47 and 0.46 % FS with the triode
